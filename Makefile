@@ -1,0 +1,36 @@
+# sarcap build and checks
+SHELL := /bin/bash
+PYTHON ?= python3
+export PYTHONPATH := $(CURDIR)/python
+export TMPDIR := /tmp
+
+.PHONY: all ctrl tables test tx signoff check clean
+
+all: ctrl
+
+ctrl: build/ctrl/sarcap_ctrl.spice
+
+build/ctrl/sarcap_ctrl.spice: rtl/sarcap_ctrl.sv scripts/synth_ctrl.tcl scripts/verilog_to_spice.py
+	mkdir -p build/ctrl
+	yosys -q -c scripts/synth_ctrl.tcl
+	$(PYTHON) scripts/verilog_to_spice.py build/ctrl/sarcap_ctrl.v $@
+
+tables:
+	$(PYTHON) -m sarcap.tables --out build/tables
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+tx: all
+	signoff sim signoff/sarcap.toml tx --corner tt
+
+# every configuration in signoff/, whole
+signoff: all
+	@cat signoff/pending
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+check: all test signoff
+
+clean:
+	rm -rf build

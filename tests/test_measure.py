@@ -1,0 +1,142 @@
+import math
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from sarcap import measure
+
+CASES = __import__("pathlib").Path(__file__).parent / "cases"
+
+
+@pytest.fixture(scope="module")
+def sine_raw(tmp_path_factory):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH, so the raw-file tests can't run")
+    folder = tmp_path_factory.mktemp("sine")
+    shutil.copy(CASES / "sine.sp", folder)
+    done = subprocess.run(["ngspice", "-b", "sine.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return folder / "sine.raw"
+
+
+def recovered(plot, signal="v(sig)"):
+    time = plot["time"]
+    start = 10 / measure.FC
+    value = measure.fundamental(time, plot[signal], start, 8)
+    reference = measure.fundamental(time, plot["v(ref)"], start, 8)
+    return abs(value), measure.phase_deg(value, reference)
+
+
+# Fundamental
+
+def test_known_sinusoid_from_ngspice(sine_raw):
+    amplitude, phase = recovered(measure.read_plot(sine_raw, "transient"))
+    assert amplitude == pytest.approx(0.7, abs=1e-3)
+    assert phase == pytest.approx(-30.0, abs=0.2)
+
+
+def test_doubled_amplitude_and_inverted_phase_are_caught(sine_raw):
+    plot = measure.read_plot(sine_raw, "transient")
+    plot.data[:, plot.names.index("v(sig)")] *= -2.0
+    amplitude, phase = recovered(plot)
+    assert amplitude == pytest.approx(1.4, abs=2e-3)
+    assert abs(amplitude - 0.7) > 0.5
+    assert abs(abs(phase) - 150.0) < 0.2
+
+
+def test_uneven_steps_and_dbm():
+    rng = np.random.default_rng(7)
+    time = np.sort(np.concatenate([[0.0, 30e-9], rng.uniform(0, 30e-9, 6000)]))
+    signal = 0.5 * np.cos(2 * np.pi * measure.FC * time + math.radians(45)) + 0.1
+    value = measure.fundamental(time, signal, 5e-9, 16)
+    assert abs(value) == pytest.approx(0.5, rel=2e-3)
+    assert math.degrees(np.angle(value)) == pytest.approx(45.0, abs=0.3)
+    assert measure.dbm(1.0) == pytest.approx(10.0, abs=1e-9)
+    assert measure.dbm(2.0) == pytest.approx(16.02, abs=0.01)
+
+
+def test_window_outside_run_is_refused():
+    time = np.linspace(0, 10e-9, 1000)
+    with pytest.raises(ValueError, match="outside the run"):
+        measure.fundamental(time, np.sin(time), 5e-9, 16)
+    with pytest.raises(ValueError, match="whole periods"):
+        measure.fundamental(time, np.sin(time), 0, 1.5)
+
+
+def test_settling_time_of_a_rising_envelope():
+    time = np.linspace(0, 60e-9, 60001)
+    rise = 1 - np.exp(-np.clip(time - 10e-9, 0, None) / 5e-9)
+    signal = rise * np.cos(2 * np.pi * measure.FC * time)
+    starts, amplitudes = measure.envelope(time, signal, 0, 50)
+    settled = measure.settling_time(starts, amplitudes, amplitudes[-1])
+    assert 10e-9 + 5e-9 * math.log(20) - 2e-9 < settled < 10e-9 + 5e-9 * math.log(20) + 2e-9
+    with pytest.raises(ValueError, match="not settled"):
+        measure.settling_time(starts, amplitudes, 2 * amplitudes[-1])
+
+
+# Worst values
+
+@pytest.mark.parametrize("values", [[3.0, 5.0], [5.0, 3.0]])
+def test_worst_in_either_order(values):
+    assert measure.worst(values, "max") == 5.0
+    assert measure.worst(values, "min") == 3.0
+
+
+def test_worst_refuses_missing_values():
+    with pytest.raises(ValueError, match="missing"):
+        measure.worst([1.0, float("nan")], "max")
+    with pytest.raises(ValueError, match="no values"):
+        measure.worst([], "min")
+
+
+def test_phase_spread_across_the_wrap():
+    assert measure.spread_deg([179.0, -179.0, 178.0]) == pytest.approx(3.0)
+    assert measure.spread_deg([-2.0, 4.0, 1.0]) == pytest.approx(6.0)
+
+
+# Bad input
+
+def test_truncated_raw_file_fails(sine_raw, tmp_path):
+    blob = sine_raw.read_bytes()
+    cut = tmp_path / "cut.raw"
+    cut.write_bytes(blob[: len(blob) - 1000])
+    with pytest.raises(measure.RawFileError, match="truncated"):
+        measure.read_raw(cut)
+    header_only = tmp_path / "header.raw"
+    header_only.write_bytes(blob[:60])
+    with pytest.raises(measure.RawFileError):
+        measure.read_raw(header_only)
+
+
+def test_garbled_raw_file_fails(sine_raw, tmp_path):
+    blob = bytearray(sine_raw.read_bytes())
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_bytes(blob.replace(b"No. Points:", b"No. Pints:", 1))
+    with pytest.raises(measure.RawFileError, match="no. points"):
+        measure.read_raw(garbled)
+    start = blob.index(b"Binary:\n") + len(b"Binary:\n")
+    blob[start + 16:start + 24] = b"\xff" * 8
+    garbled.write_bytes(bytes(blob))
+    with pytest.raises(measure.RawFileError, match="not numbers"):
+        measure.read_raw(garbled)
+
+
+def test_empty_and_missing_files_fail(tmp_path):
+    (tmp_path / "empty.raw").write_bytes(b"")
+    with pytest.raises(measure.RawFileError, match="empty"):
+        measure.read_raw(tmp_path / "empty.raw")
+    with pytest.raises(measure.RawFileError, match="can't read"):
+        measure.read_raw(tmp_path / "absent.raw")
+
+
+def test_ascii_raw_file(tmp_path):
+    text = ("Title: t\nDate: d\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\nNo. Points: 2\n"
+            "Variables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nValues:\n0\t0\n\t1.5\n1\t1e-9\n\t2.5\n")
+    (tmp_path / "a.raw").write_text(text)
+    plot = measure.read_plot(tmp_path / "a.raw")
+    assert list(plot["v(a)"]) == [1.5, 2.5]
+    (tmp_path / "b.raw").write_text(text.replace("\t2.5\n", ""))
+    with pytest.raises(measure.RawFileError, match="truncated"):
+        measure.read_raw(tmp_path / "b.raw")
