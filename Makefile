@@ -6,16 +6,18 @@ export TMPDIR := /tmp
 
 .PHONY: all ctrl tables test tx signoff check clean
 
-all: ctrl
+all: ctrl tables
 
 ctrl: build/ctrl/sarcap_ctrl.spice
 
 build/ctrl/sarcap_ctrl.spice: rtl/sarcap_ctrl.sv scripts/synth_ctrl.tcl scripts/verilog_to_spice.py
 	mkdir -p build/ctrl
-	yosys -q -c scripts/synth_ctrl.tcl
+	yosys -q -l build/ctrl/synth.log -c scripts/synth_ctrl.tcl
 	$(PYTHON) scripts/verilog_to_spice.py build/ctrl/sarcap_ctrl.v $@
 
-tables:
+tables: build/tables/summary.txt
+
+build/tables/summary.txt: python/sarcap/tables.py signoff/sarcap.limits.toml
 	$(PYTHON) -m sarcap.tables --out build/tables
 
 test:
