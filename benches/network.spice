@@ -2,13 +2,13 @@
 * The load resistor stays in the bench so that its node can be probed by name.
 
 .subckt network rf load vss ls=7.56n
-.param fc=915meg q=15
+.param fc=915meg q=15 twopi=6.283185307
 * resonates the array's top-plate capacitance at fc
 lser rf ser {ls}
-rser ser match {2*pi*fc*ls/q}
+rser ser match {twopi*fc*ls/q}
 * L-match: 50 ohm seen as 25 ohm from the array side
 lmat match mid 4.35n
-rmat mid load {2*pi*fc*4.35n/q}
+rmat mid load {twopi*fc*4.35n/q}
 cmat load shunt 3.48p
-rcmat shunt vss {1/(2*pi*fc*3.48p*q)}
+rcmat shunt vss {1/(twopi*fc*3.48p*q)}
 .ends network

@@ -41,8 +41,8 @@ rload_a load_a 0 50
 vvdd_b vdd_b 0 {vdd}
 vvddpa_b vddpa_b 0 {vdd}
 * copy b: LO from 50 ohm a side, stopped at a zero crossing 5 ns after en falls
-blop_b srcp_b 0 v = 0.25*sin(2*pi*{fc}*time)*(time < {tlostop} ? 1 : 0)
-blon_b srcn_b 0 v = -0.25*sin(2*pi*{fc}*time)*(time < {tlostop} ? 1 : 0)
+blop_b srcp_b 0 v = 0.25*sin(6.283185307*{fc}*time)*(time < {tlostop} ? 1 : 0)
+blon_b srcn_b 0 v = -0.25*sin(6.283185307*{fc}*time)*(time < {tlostop} ? 1 : 0)
 rlop_b srcp_b lo_p_b 50
 rlon_b srcn_b lo_n_b 50
 * copy b: control lines through kit buffers

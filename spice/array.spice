@@ -1,0 +1,115 @@
+* capacitor array: 15 unary cells and the C-2C segment, all in Cu/2 units
+
+.subckt array rf p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 p17 p18 p19 vss
+* unit 7.75 um square, 125 fF at the nominal MIM corner, so Cu = 250 fF and 4.0 pF at the top plate
+* A lone cell at code 16 then lags code 255 by 25 ps at ss_hot, against 36 ps with Cu = 400 fF.
+.param unit=7.75
+
+* unary cells, two units each, top plate first
+xu0a rf p0 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xu0b rf p0 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xu1a rf p1 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xu1b rf p1 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xu2a rf p2 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xu2b rf p2 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xu3a rf p3 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xu3b rf p3 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xu4a rf p4 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xu4b rf p4 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xu5a rf p5 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xu5b rf p5 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xu6a rf p6 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xu6b rf p6 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xu7a rf p7 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xu7b rf p7 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xu8a rf p8 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xu8b rf p8 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xu9a rf p9 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xu9b rf p9 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xu10a rf p10 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xu10b rf p10 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xu11a rf p11 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xu11b rf p11 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xu12a rf p12 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xu12b rf p12 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xu13a rf p13 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xu13b rf p13 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xu14a rf p14 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xu14b rf p14 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+
+* C-2C segment: b3 on rf, b2 to b0 on the series nodes n2 to n0
+xb3 rf p18 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xb2 n2 p17 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xb1 n1 p16 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xb0 n0 p15 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xterm n0 p19 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+
+* series capacitors, bottom plate on the node nearer rf
+* The bottom plate of rf-n2 then loads rf, where it costs nothing, and n0 carries no bottom plate at all.
+xsn2a n2 rf sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xsn2b n2 rf sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xsn1a n1 n2 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xsn1b n1 n2 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xsn0a n0 n1 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xsn0b n0 n1 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+
+* DC path for the series nodes, about 304 kohm at tt
+* Poly on field oxide, because the series nodes swing below vss and a junction there would clamp them.
+* The model puts half of its own capacitance (about 5 fF) on each end.
+xr2 n2 vss vss sky130_fd_pr__res_high_po_0p35 l=305
+xr1 n1 vss vss sky130_fd_pr__res_high_po_0p35 l=305
+xr0 n0 vss vss sky130_fd_pr__res_high_po_0p35 l=305
+
+* estimated bottom plates, 2.12 fF a unit
+* The kit's MIM model has none. Each met3 plate (8.03 um square with its enclosure) is taken over field
+* with the kit's Magic extraction terms for met3 to substrate (12.37 aF/um2, 40.99 aF/um of edge).
+cbp0 p0 vss 4.24f
+cbp1 p1 vss 4.24f
+cbp2 p2 vss 4.24f
+cbp3 p3 vss 4.24f
+cbp4 p4 vss 4.24f
+cbp5 p5 vss 4.24f
+cbp6 p6 vss 4.24f
+cbp7 p7 vss 4.24f
+cbp8 p8 vss 4.24f
+cbp9 p9 vss 4.24f
+cbp10 p10 vss 4.24f
+cbp11 p11 vss 4.24f
+cbp12 p12 vss 4.24f
+cbp13 p13 vss 4.24f
+cbp14 p14 vss 4.24f
+cbp15 p15 vss 2.12f
+cbp16 p16 vss 2.12f
+cbp17 p17 vss 2.12f
+cbp18 p18 vss 2.12f
+cbp19 p19 vss 2.12f
+cbp_rf rf vss 4.24f
+cbp_n2 n2 vss 4.24f
+cbp_n1 n1 vss 4.24f
+
+* estimated wire loads
+cw0 p0 vss 5f
+cw1 p1 vss 5f
+cw2 p2 vss 5f
+cw3 p3 vss 5f
+cw4 p4 vss 5f
+cw5 p5 vss 5f
+cw6 p6 vss 5f
+cw7 p7 vss 5f
+cw8 p8 vss 5f
+cw9 p9 vss 5f
+cw10 p10 vss 5f
+cw11 p11 vss 5f
+cw12 p12 vss 5f
+cw13 p13 vss 5f
+cw14 p14 vss 5f
+cw15 p15 vss 3f
+cw16 p16 vss 3f
+cw17 p17 vss 3f
+cw18 p18 vss 3f
+cw19 p19 vss 3f
+cw_rf rf vss 15f
+cw_n2 n2 vss 1.5f
+cw_n1 n1 vss 1.5f
+cw_n0 n0 vss 1.5f
+.ends array
