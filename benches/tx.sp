@@ -2,6 +2,7 @@
 .include ../spice/sarcap.spice
 .include network.spice
 
+* The run ends 230 ns after en, so a wake-up up to the 200 ns limit still leaves 16 settled periods to measure.
 .param fc=915meg tstop=240n
 
 * supplies at the pins, each measured
