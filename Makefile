@@ -4,7 +4,7 @@ PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/python
 export TMPDIR := /tmp
 
-.PHONY: all ctrl tables test tx signoff check clean
+.PHONY: all ctrl tables test tx signoff check plots clean
 
 all: ctrl tables
 
@@ -33,6 +33,11 @@ signoff: all
 	  echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 check: all test signoff
+
+# datasheet plots from the typical runs of the last sign-off
+RUNS := build/signoff/sarcap/spec
+plots:
+	$(PYTHON) scripts/plots.py --tx $(RUNS)/tx/tt/tx.raw --ampm $(RUNS)/ampm/tt/ampm.raw --out doc
 
 clean:
 	rm -rf build

@@ -1,0 +1,68 @@
+"""Markdown tables from a sign-off run: every row's figure at each corner, and the wall time of each bench run."""
+
+import argparse
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+def limit(row):
+    parts = [f"at least {row['min']:g}" if "min" in row else "", f"at most {row['max']:g}" if "max" in row else ""]
+    return " and ".join(part for part in parts if part) + (f" {row['unit']}" if row.get("unit") else "")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("values", type=Path, help="spec/values.csv of a sign-off run")
+    parser.add_argument("--limits", type=Path, nargs="+", default=[Path("signoff/sarcap.limits.toml"), Path("signoff/sarcap.toml")])
+    parser.add_argument("--times", action="store_true", help="print the run times of the benches in the run folder instead")
+    args = parser.parse_args()
+    if args.times:
+        return times(args.values.parent)
+
+    tables = [tomllib.loads(path.read_text()) for path in args.limits]
+    rows = [row for table in tables for row in table.get("spec", [])]
+    corners = [corner["name"] for table in tables for corner in table.get("corner", [])]
+    found = {}
+    for record in csv.DictReader(args.values.open()):
+        where = record["where"].split(" seed")[0]
+        found.setdefault(record["row"], {}).setdefault(where, []).append((float(record["value"]), record["netlist"]))
+    if not found:
+        sys.exit(f"{args.values}: no figures")
+
+    labels = {where for figures in found.values() for where in figures}
+    columns = sorted(labels, key=lambda label: (corners.index(label.split()[0]) if label.split()[0] in corners else len(corners), label))
+
+    print("| Row | Limit | " + " | ".join(columns) + " | From |")
+    print("|---|---|" + "---|" * len(columns) + "---|")
+    for row in rows:
+        figures = found.get(row["name"], {})
+        cells = []
+        for column in columns:
+            values = [value for value, _ in figures.get(column, [])]
+            if not values:
+                cells.append("")
+            elif len(values) == 1:
+                cells.append(f"{values[0]:.3g}")
+            else:
+                worst = max(values) if "max" in row else min(values)
+                cells.append(f"{worst:.3g} (worst of {len(values)})")
+        kinds = sorted({kind for runs in figures.values() for _, kind in runs}) or ["not run"]
+        name = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        print(f"| {name} | {limit(row)} | " + " | ".join(cells) + f" | {', '.join(kinds)} |")
+
+
+def times(folder):
+    """Each run's wall time, from its deck's creation to the last write of its log (post script included)."""
+    print("| Bench | Run | Minutes |")
+    print("|---|---|---|")
+    for deck in sorted(folder.glob("*/*/run.sp")):
+        logs = [path for path in deck.parent.glob("*.log") if path.is_file()]
+        if not logs:
+            sys.exit(f"{deck.parent}: no log")
+        minutes = (max(path.stat().st_mtime for path in logs) - deck.stat().st_mtime) / 60
+        print(f"| {deck.parent.parent.name} | {deck.parent.name} | {minutes:.1f} |")
+
+
+if __name__ == "__main__":
+    main()

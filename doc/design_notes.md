@@ -18,6 +18,24 @@ Failures met while building the first cut, each with its cause and the fix.
 
 **Ladder test blind to a misplaced parasitic.** Swapping the n1 and n2 parasitics went undetected because their estimates are equal. The test now swaps n0 and n2 and also flips the series capacitors, and both must disagree with ngspice.
 
+## Clock path
+
+**Receiver tails with no headroom at ss, -40 C.** Regular-threshold tails on the shared bias node need about 1.74 V of threshold sum, more than the 1.62 V supply, so the branch current collapsed. The tails are now lvt devices on the bias node, with regular-threshold series switches that cut them off the rails in power-down.
+
+**Duty cycle of a single self-biased pair.** Its output edges are asymmetric, which put the duty cycle at the leaves at 45% at ss, -40 C. A mirrored pair with swapped inputs on the same bias node and weak cross-coupled inverters between the two outputs brought it to 50 to 52% at all four corners.
+
+**Receiver power-down leak.** Pulling the second output high in power-down made a path from vdd through pair b, the shared bias node and pair a into the first output's pull-down (79 uA at ff, 1.98 V, 85 C). Both outputs are now pulled low, and the cross-coupled pull-downs are switched off while en is low.
+
+**Divider divided by 3 at ss, -40 C and 1.3 fc.** The latch pass gates with PMOS at L = 0.18 um passed only about 1.2 V, so the latches lost their state. The pass-gate PMOS are at L = 0.15 um (they touch no rail, so they cannot leak to one in power-down), with stronger keepers.
+
+**Divider toggled in reset.** With a NAND reset in both latches of the first stage the forced values disagreed, so one node followed the clock and sclk ran at the carrier rate with en low. The negative check of the div bench (divider held in reset must print a non-zero error) found it. The slave latch now resets through a NOR, so the forced values agree.
+
+**Leaf skew under mismatch.** Leaves of 1 um NMOS spread their falling edges by 9 to 11 ps at ss, -40 C with the kit's mismatch. Leaves of 3/6 um with a rescaled trunk gave 2.8 to 3.3 ps in two samples, for about 1 mW more at typical. The falling edge can still exceed the 3 ps target under mismatch at ss, -40 C.
+
+**Tap crossing moved by strong cross-coupling.** A 1/2 um cross-coupled pair on the divider taps moved their crossings about 30 ps apart at ss, -40 C, so the pair is minimum size.
+
+**Initial conditions inside a subcircuit.** ngspice rejects an expression in `.ic` on a node inside a subcircuit, so rxstart instantiates `rx_core` with its bias node on a top-level net and sets that net.
+
 ## Control block
 
 **Outputs undriven after mapping.** Yosys had no pin directions for the kit cells, so `check` reported every output undriven after abc. Reading the Liberty with `read_liberty -lib` before synthesis fixed it.
