@@ -25,7 +25,9 @@ def main():
     corners = [corner["name"] for table in tables for corner in table.get("corner", [])]
     found = {}
     for record in csv.DictReader(args.values.open()):
-        where = record["where"].split(" seed")[0]
+        where = record["where"]
+        if " sample " in where:
+            where = where.split(" sample ")[0] + " mismatch"
         found.setdefault(record["row"], {}).setdefault(where, []).append((float(record["value"]), record["netlist"]))
     if not found:
         sys.exit(f"{args.values}: no figures")

@@ -14,7 +14,40 @@ A differential LO at the carrier is squared up by a self-biased receiver and spr
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/sarcap.toml`, made by `.ci/run` on a clean clone of commit 4c30c57 (2026-12-19, 8 cores), with every block simulated from its schematic (no layout is drawn yet). The verdict of that run was SIGNOFF OPEN: every row is met except those on the pending list. `scripts/results_table.py` wrote this table from the run's `spec/values.csv`. A column such as `tt vdd=1.62` is the corner with the supply that a row sets, and `ss_cold mismatch` holds 10 fixed-seed mismatch samples.
+
+| Row | Limit | tt | tt vdd=1.62 | ss_cold | ss_cold mismatch | ss_cold vdd=1.62 | ss_hot | ss_hot vdd=1.62 | ff_hot | ff_hot vdd=1.62 | From |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| pout_full | at least 10 dBm |  | 10.8 |  |  | 10.2 |  | 10.5 |  | 10.8 | schematic |
+| efficiency_full | at least 20 % | 24.7 |  | 24.2 |  |  | 23.8 |  | 22.6 |  | schematic |
+| dnl_unary | at most 0.5 LSB |  |  |  | 0.292 (worst of 10) |  |  |  |  |  | schematic |
+| ampm_spread | at most 6 deg | 4.81 |  | 8.43 |  |  | 7.98 |  | 3.07 |  | schematic |
+| wakeup | at most 200 ns | 86.3 |  | 90.7 |  |  | 88.5 |  | 85.2 |  | schematic |
+| pd_current | at most 25 uA |  |  |  |  |  |  |  | 0.643 |  | schematic |
+| supply_power_typ | at most 120 mW | 61.8 |  |  |  |  |  |  |  |  | schematic |
+| function_tt | at least 10 dBm | 11.8 |  |  |  |  |  |  |  |  | schematic |
+| function | at least 10 dBm | 11.8 |  | 10.2 |  |  | 10.5 |  | 12.7 |  | schematic |
+| rx_startup | at most 100 ns | 3.62 |  | 6.92 |  |  | 4.73 |  | 2.48 |  | schematic |
+| rx_stability | at least 45 deg | 90.3 |  | 95.9 |  |  | 97.6 |  | 92.5 |  | schematic |
+| model_agreement | at most 0.3 dB |  |  |  |  |  |  |  |  |  | not run |
+| logic_bench | at most 0 |  |  |  |  |  |  |  |  |  | not run |
+| logic_reset | at most 0 |  |  |  |  |  |  |  |  |  | not run |
+| flow_violations | at most 0 |  |  |  |  |  |  |  |  |  | not run |
+| flow_setup_slack | at least 0 ns |  |  |  |  |  |  |  |  |  | not run |
+| flow_hold_slack | at least 0 ns |  |  |  |  |  |  |  |  |  | not run |
+| evm_16qam (stretch) | at most 4 % |  |  |  |  |  |  |  |  |  | not run |
+| efficiency_typ (stretch) | at least 30 % | 24.7 |  |  |  |  |  |  |  |  | schematic |
+| div_ratio | at most 0 | 0 |  | 0 |  |  | 0 |  | 0 |  | schematic |
+
+AM-PM misses its limit at the slow corners (8.4 degrees at ss_cold), because the finals' edge delay still depends on the code; the design notes give the numbers and the next candidate sizing. Efficiency at typical (24.7%) misses the 30% stretch goal, which gates nothing. The model, the logic bench and the OpenROAD flow are not built yet, so their rows are open.
+
+![Wake-up at typical](doc/tx_wakeup.png)
+
+Wake-up of the whole circuit at typical from the run above (tx bench): en rises at 10 ns, ready after the synchroniser and the 16-cycle count, and the load envelope is within 5% of its final value 86 ns after en.
+
+![Amplitude and phase against code at typical](doc/ampm.png)
+
+Load amplitude and phase against code at typical from the same run (ampm bench). `make plots` redraws both from the last sign-off run.
 
 ## Getting started
 
@@ -76,4 +109,28 @@ After en rises, the receiver starts at once and the divider begins to produce sc
 
 ## Benches and run times
 
-BENCH_TABLE
+Every bench is a plain ngspice deck in `benches/`. Signals and clocks come through a real source impedance with real edges: the LO from 50 ohms a side (a 250 mV sine, the least the port allows), and control and data lines through sky130_fd_sc_hd__buf_2. The output network (`benches/network.spice`) has a Q of 15 on every element. Benches that hold the control block keep rst_n low for their first 5 ns, and idle currents come from a transient. tx and ampm write a raw file with only the nodes that their figures need, and a post script reads it through `python/sarcap/measure.py`, which takes the fundamental by a single-bin DFT over whole carrier periods after settling. The other benches measure in ngspice itself.
+
+| Bench | Holds | Figures |
+|---|---|---|
+| tx | Whole circuit with the control block and the network; rst_n released at 5 ns, en at 10 ns, code 255 | wakeup_ns, pout_dbm, supply_mw, efficiency_pct |
+| ampm | rx, tree, cells, core and network; 16 codes from 16 to 255, 12 carrier periods each (4 settling, 8 measured) | spread_deg |
+| dnl | Cells and core, top plate floating after a reset switch opens, clock held high | dnl_max_lsb |
+| standby | Two copies of the whole circuit: reset with the LO running, and en low with the LO stopped 5 ns later; mean over 20 ns, 100 ns after entry | idd_ua |
+| rxstart | rx loaded by the tree, bias node started at vss and at vdd | startup_ns |
+| rxloop | rx at its balanced operating point, self-bias loop opened with a Tian probe | phase_margin_deg |
+| div | rx, tree and divider, 64 carrier periods at fc and at 1.3 fc | ratio_error |
+
+Wall time of each run in that sign-off, with up to 8 runs side by side on 8 cores (from the run folders' file times, `scripts/results_table.py --times`). The whole of `.ci/run` took 36 minutes.
+
+| Bench | Runs | Minutes a run |
+|---|---|---|
+| tx | 8 (four corners, each also at 1.62 V) | 15.5 to 16.4 |
+| standby | 1 (ff_hot) | 18.0 |
+| ampm | 4 | 4.8 to 5.2 |
+| div | 4 | 3.3 to 3.9 |
+| rxstart | 4 | 1.3 to 1.6 |
+| dnl | 10 mismatch samples at ss_cold | 0.8 to 0.9 |
+| rxloop | 4 | under 0.1 |
+
+The ss corners already sit at 1.62 V, so their second tx run repeats the first; the pout_full row asks for 1.62 V at every corner.
