@@ -10,11 +10,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT / "python"), str(ROOT / "benches")]
+from ampm_post import code_figures  # noqa: E402
 from sarcap import measure  # noqa: E402
-
-# timing of benches/ampm.sp
-START_CYCLES, SEGMENT_CYCLES, SETTLING_CYCLES, MEASURED_CYCLES = 37, 12, 4, 8
 
 
 def wakeup(raw, out):
@@ -35,15 +34,7 @@ def wakeup(raw, out):
 
 
 def ampm(raw, out):
-    plot = measure.read_plot(raw, "transient")
-    time, load, lo = plot["time"], plot["v(load)"], plot["v(srcp)"] - plot["v(srcn)"]
-    codes, amplitudes, phases = [], [], []
-    for segment in range(16):
-        start = (START_CYCLES + segment * SEGMENT_CYCLES + SETTLING_CYCLES) / measure.FC
-        value = measure.fundamental(time, load, start, MEASURED_CYCLES)
-        codes.append(round(16 + 239 * segment / 15))
-        amplitudes.append(abs(value))
-        phases.append(measure.phase_deg(value, measure.fundamental(time, lo, start, MEASURED_CYCLES)))
+    codes, amplitudes, phases = code_figures(raw)
     figure, left = plt.subplots(figsize=(6, 3.2), dpi=100)
     left.plot(codes, amplitudes, "o-", color="C0", ms=3)
     left.set_xlabel("code")
