@@ -2,8 +2,9 @@
 .include ../spice/sarcap.spice
 .include network.spice
 
-* The run ends 230 ns after en, so a wake-up up to the 200 ns limit still leaves 16 settled periods to measure.
-.param fc=915meg tstop=240n
+* The run ends 140 ns after en, which leaves 16 settled periods after a 91 ns wake-up. A wake-up later
+* than about 120 ns then settles inside the measured window, and tx_post fails the run rather than pass it.
+.param fc=915meg tstop=150n
 
 * supplies at the pins, each measured
 vvdd vdd 0 {vdd}
