@@ -4,7 +4,7 @@ PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/python
 export TMPDIR := /tmp
 
-.PHONY: all ctrl tables test tx signoff check plots clean
+.PHONY: all ctrl tables test tx signoff check crossed plots clean
 
 all: ctrl tables
 
@@ -33,6 +33,11 @@ signoff: all
 	  echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 check: all test signoff
+
+# crossed corners, outside CI: each block's shortest bench and the rows it holds
+CROSSED := ss_cold_1v98,ff_cold_1v62,ff_hot_1v62,tt_cold,tt_hot,ss_cold_rc_low,ff_hot_rc_high
+crossed: all
+	signoff sim benches/crossed.toml rxstart rxloop div dnl ampm tx --corner $(CROSSED) --samples 0 --out build/crossed
 
 # datasheet plots from the typical runs of the last sign-off
 RUNS := build/signoff/sarcap/spec
