@@ -53,14 +53,26 @@ xsn1b n1 n2 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 xsn0a n0 n1 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 xsn0b n0 n1 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 
-* DC path for the series nodes, about 304 kohm at tt
-* Poly on field oxide, because the series nodes swing below vss and a junction there would clamp them.
-* The model puts half of its own capacitance (about 5 fF) on each end.
-xr2 n2 vss vss sky130_fd_pr__res_high_po_0p35 l=305
-xr1 n1 vss vss sky130_fd_pr__res_high_po_0p35 l=305
-xr0 n0 vss vss sky130_fd_pr__res_high_po_0p35 l=305
+* trims across the series capacitors, bottom plate on the node nearer rf
+* Sized with python/sarcap/ladder.py (size_trims) so that each bit weighs half the next with the
+* estimated parasitics below; rerun it on the extracted ones. xtrim0 would be 3.3 fF but stays at
+* the kit's 2 um minimum, which leaves b0 1.2% heavy (0.01 LSB).
+xtrim0 n0 n1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xtrim1 n1 n2 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xtrim2 n2 rf sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 
-* estimated bottom plates, 2.12 fF a unit
+* DC path for the series nodes, about 100 kohm at tt
+* Poly on field oxide, because the series nodes swing below vss and a junction there would clamp them.
+* The model puts half of its own capacitance on each end, 1.8 fF here against 5.3 fF at 305 um.
+* At 915 MHz the nodes' reactance is about 350 ohm, so any resistor above a few tens of kohm will do.
+* The lower bound comes from the dnl testbench, which reads static steps while the nodes drain
+* through these resistors. With about 50 ns of time constant the drift stays linear over the
+* 2 ns around a step that the testbench fits.
+xr2 n2 vss vss sky130_fd_pr__res_high_po_0p35 l=100
+xr1 n1 vss vss sky130_fd_pr__res_high_po_0p35 l=100
+xr0 n0 vss vss sky130_fd_pr__res_high_po_0p35 l=100
+
+* estimated bottom plates, 2.12 fF a unit and 0.44 to 0.54 fF a trim
 * The kit's MIM model has none. Each met3 plate (8.03 um square with its enclosure) is taken over field
 * with the kit's Magic extraction terms for met3 to substrate (12.37 aF/um2, 40.99 aF/um of edge).
 cbp0 p0 vss 4.24f
@@ -86,6 +98,9 @@ cbp19 p19 vss 2.12f
 cbp_rf rf vss 4.24f
 cbp_n2 n2 vss 4.24f
 cbp_n1 n1 vss 4.24f
+cbp_trim2 rf vss 0.54f
+cbp_trim1 n2 vss 0.48f
+cbp_trim0 n1 vss 0.44f
 
 * estimated wire loads
 cw0 p0 vss 5f

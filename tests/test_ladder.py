@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 import shutil
 import subprocess
 from dataclasses import replace
@@ -12,6 +13,8 @@ SOURCES = ["unary", "b0", "b1", "b2", "b3"]
 
 # the equations and ngspice must agree to this share of a unary weight
 TOLERANCE = 1e-7
+
+ARRAY = Path(__file__).resolve().parents[1] / "spice" / "array.spice"
 
 
 def ladder_copy(segment, active, parasitic_nodes=("n0", "n1", "n2")):
@@ -31,9 +34,9 @@ def ladder_copy(segment, active, parasitic_nodes=("n0", "n1", "n2")):
         f"cb1{s} n1{s} db1{s} {segment.shunt_units * unit!r}",
         f"cb0{s} n0{s} db0{s} {segment.shunt_units * unit!r}",
         f"cterm{s} n0{s} 0 {segment.termination_units * unit!r}",
-        f"cs2{s} rf{s} n2{s} {segment.series_units * unit!r}",
-        f"cs1{s} n2{s} n1{s} {segment.series_units * unit!r}",
-        f"cs0{s} n1{s} n0{s} {segment.series_units * unit!r}",
+        f"cs2{s} rf{s} n2{s} {segment.series_units * unit + segment.trim[2]!r}",
+        f"cs1{s} n2{s} n1{s} {segment.series_units * unit + segment.trim[1]!r}",
+        f"cs0{s} n1{s} n0{s} {segment.series_units * unit + segment.trim[0]!r}",
     ]
     if segment.top_parasitic:
         lines.append(f"ctop{s} rf{s} 0 {segment.top_parasitic!r}")
@@ -118,6 +121,14 @@ def test_equations_match_ngspice(tmp_path):
     assert worst_error(segment, simulated) < TOLERANCE
 
 
+def test_equations_match_ngspice_with_trims(tmp_path):
+    segment = ladder.netlist_segment(ARRAY.read_text(), "low")
+    simulated = run_ladder(tmp_path, segment)
+    assert worst_error(segment, simulated) < TOLERANCE
+    untrimmed = replace(segment, trim=(0.0, 0.0, 0.0))
+    assert worst_error(untrimmed, simulated) > 100 * TOLERANCE
+
+
 def test_equations_match_ngspice_with_large_parasitics(tmp_path):
     segment = replace(ladder.array_segment(frequency=20e6),
                       parasitic=(0.05 * ladder.UNIT_F, 0.10 * ladder.UNIT_F, 0.15 * ladder.UNIT_F))
@@ -143,3 +154,47 @@ def test_garbled_output_fails():
     output = "re_unary = 1.0e-01\nim_unary = 0\nre_b0 = 3.1e-03\n"
     with pytest.raises(pytest.fail.Exception):
         parse_weights(output)
+
+
+# Trim sizing
+
+
+def test_trims_known_answer():
+    # Without resistors the trims follow by hand: t0 = p0, t1 = p1 + t0/2, t2 = p2 + t1/2.
+    femto = 1e-15
+    segment = ladder.Segment(parasitic=(4 * femto, 8 * femto, 12 * femto))
+    sides, trimmed = ladder.size_trims(segment, plates=False, minimum=0.0, grid=1e-6)
+    assert np.array(trimmed.trim) / femto == pytest.approx([4.0, 10.0, 17.0], abs=0.01)
+    assert trimmed.bit_ratios() == pytest.approx([1 / 16, 1 / 8, 1 / 4, 1 / 2], rel=1e-4)
+
+
+def test_trim_kept_at_the_kit_minimum():
+    segment = ladder.Segment(parasitic=(4e-15, 8e-15, 12e-15))
+    sides, trimmed = ladder.size_trims(segment, plates=False)
+    assert sides[0] == ladder.MIM_MIN_SIDE
+    assert trimmed.trim[0] == pytest.approx(ladder.mim(2.0, 2.0))
+    assert trimmed.bit_ratios()[0] * 16 == pytest.approx(1.0 + 5.25 / 515, abs=2e-3)
+
+
+def test_array_netlist_carries_its_sized_trims():
+    text = ARRAY.read_text()
+    segment = ladder.netlist_segment(text)
+    sides, _ = ladder.size_trims(segment, plates=False)
+    drawn = [ladder.mim(side, side) for side in sides]
+    assert segment.trim == pytest.approx(drawn, abs=0.05e-15)
+    estimated, _ = ladder.size_trims(ladder.array_segment())
+    assert estimated == sides
+    for corner in ladder.MIM_CORNERS:
+        bits, full_scale, low, high = ladder.summary(ladder.netlist_segment(text, corner))
+        assert bits == pytest.approx([1, 2, 4, 8], abs=0.05)
+        assert full_scale == pytest.approx(1.0, abs=0.005)
+
+
+def test_netlist_reader_sees_a_moved_parasitic():
+    text = ARRAY.read_text()
+    segment = ladder.netlist_segment(text)
+    moved = ladder.netlist_segment(text.replace("cw_n0 n0 vss", "cw_n0 n2 vss"))
+    assert moved.parasitic[0] == pytest.approx(segment.parasitic[0] - 1.5e-15)
+    assert moved.parasitic[2] == pytest.approx(segment.parasitic[2] + 1.5e-15)
+    with pytest.raises(ValueError, match="no resistor"):
+        ladder.netlist_segment(text.replace("xr1 n1", "xr1 n9"))
