@@ -76,6 +76,49 @@ def test_settling_time_of_a_rising_envelope():
         measure.settling_time(starts, amplitudes, 2 * amplitudes[-1])
 
 
+# Static steps
+
+def test_crossings_both_ways():
+    rng = np.random.default_rng(3)
+    time = np.sort(np.concatenate([[0.0, 4e-9], rng.uniform(0, 4e-9, 400)]))
+    triangle = np.interp(time, [0, 1e-9, 2e-9, 3e-9, 4e-9], [0, 1.8, 1.8, 0, 0])
+    found = measure.crossings(time, triangle, 0.9, 0, 4e-9)
+    assert found == pytest.approx([0.5e-9, 2.5e-9], abs=1e-15)
+    assert measure.crossings(time, triangle, 0.9, 1e-9, 2e-9).size == 0
+    with pytest.raises(ValueError, match="not inside the run"):
+        measure.crossings(time, triangle, 0.9, 2e-9, 1e-9)
+
+
+def test_step_carried_across_a_drift():
+    time = np.linspace(0, 20e-9, 2001)
+    level = 1.0 + 2e6 * time + 0.5 * (time >= 10e-9)
+    before = measure.line_at(time, level, 8e-9, 9.5e-9, 10e-9)
+    after = measure.line_at(time, level, 10.5e-9, 11e-9, 10e-9)
+    assert before == pytest.approx(1.02, abs=1e-9)
+    assert after - before == pytest.approx(0.5, abs=1e-9)
+    with pytest.raises(ValueError, match="not inside the run"):
+        measure.line_at(time, level, 19e-9, 21e-9, 10e-9)
+
+
+def test_weight_errors_catch_crossed_bits():
+    lsb = 6e-3
+    spans = [1, 2, 4, 8, 16]
+    ideal = [lsb * span for span in spans]
+    assert measure.weight_errors(ideal, spans, 255 * lsb) == pytest.approx([0] * 5, abs=1e-12)
+    crossed = [lsb, 4 * lsb, 2 * lsb, 8 * lsb, 16 * lsb]
+    assert measure.weight_errors(crossed, spans, 255 * lsb) == pytest.approx([0, 2, -2, 0, 0])
+    assert measure.weight_errors([1.3 * lsb], [1], 255 * lsb) == pytest.approx([0.3])
+
+
+def test_weight_errors_refuse_bad_steps():
+    with pytest.raises(ValueError, match="missing"):
+        measure.weight_errors([1e-3, float("nan")], [1, 2], 0.255)
+    with pytest.raises(ValueError, match="code spans"):
+        measure.weight_errors([1e-3, 2e-3], [1], 0.255)
+    with pytest.raises(ValueError, match="not a rise"):
+        measure.weight_errors([-1e-3], [1], -0.255)
+
+
 # Worst values
 
 @pytest.mark.parametrize("values", [[3.0, 5.0], [5.0, 3.0]])

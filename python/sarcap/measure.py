@@ -1,4 +1,4 @@
-"""Figures from ngspice raw files: fundamental by single-bin DFT, envelope, wake-up, worst values."""
+"""Figures from ngspice raw files: fundamental by single-bin DFT, envelope, wake-up, static steps, worst values."""
 
 import math
 from dataclasses import dataclass
@@ -197,6 +197,49 @@ def mean_between(time, signal, start, stop):
     grid = np.linspace(start, stop, 20001)
     values = np.interp(grid, time, signal)
     return float(np.trapezoid(values, grid) / (stop - start))
+
+
+# Static steps
+
+def _check_window(time, start, stop):
+    if start < time[0] or stop > time[-1] * (1 + 1e-9) or stop <= start:
+        raise ValueError(f"the window {start * 1e9:.3f} to {stop * 1e9:.3f} ns is not inside the run "
+                         f"({time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns)")
+
+
+def crossings(time, signal, level, start, stop):
+    """Instants between start and stop at which the waveform crosses `level`, either way, interpolated."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    _check_window(time, start, stop)
+    above = signal >= level
+    index = np.nonzero(above[:-1] != above[1:])[0]
+    slope = (signal[index + 1] - signal[index]) / (time[index + 1] - time[index])
+    instants = time[index] + (level - signal[index]) / slope
+    return instants[(instants >= start) & (instants < stop)]
+
+
+def line_at(time, signal, start, stop, instant, points=16):
+    """Value at `instant` of the straight line fitted through the waveform between start and stop.
+
+    Used to carry a slowly drifting level to the moment of a step from either side of it.
+    """
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    _check_window(time, start, stop)
+    grid = np.linspace(start, stop, points)
+    slope, offset = np.polyfit(grid - instant, np.interp(grid, time, signal), 1)
+    return float(offset)
+
+
+def weight_errors(steps, spans, full_step, full_span=255):
+    """Each step over the mean step (full_step / full_span), less the number of codes it spans, in LSB."""
+    steps, spans = np.asarray(steps, float), np.asarray(spans, float)
+    if steps.size == 0 or steps.shape != spans.shape:
+        raise ValueError(f"{steps.size} steps for {spans.size} code spans")
+    if not (np.all(np.isfinite(steps)) and math.isfinite(full_step)):
+        raise ValueError("a step is missing (nan)")
+    if full_step <= 0:
+        raise ValueError(f"the full-scale step is {full_step:g} V, not a rise")
+    return steps / (full_step / full_span) - spans
 
 
 # Figures
