@@ -43,8 +43,9 @@ next work (corners and mismatch), and the table says so.
        singular, ngspice falls back to a transient operating point and the
        wake-up counter can start anywhere.
      - serious
-     - A res_high_po of about 300 kohm from each series node to vss; every
-       bench that holds the control block keeps rst_n low for its first 5 ns.
+     - A res_high_po from each series node to vss (304 kohm in the first
+       cut, 100 kohm since the segment was trimmed); every bench that holds
+       the control block keeps rst_n low for its first 5 ns.
      - tx at all four corners in the sign-off run, which noted no
        transient operating-point fallback. The runs with the series nodes
        started at +0.5 V and -0.5 V are not done yet (pending).
@@ -88,9 +89,12 @@ next work (corners and mismatch), and the table says so.
      - minor
      - Every array capacitor is built from one Cu/2 unit, instanced
        separately.
-     - dnl at ss_cold (cap high) with 10 mismatch samples, worst 0.292 LSB
-       in the sign-off run; the ladder equations give 0.25 LSB at cap high
-       and 0.32 LSB at cap low. The tt run with cap low is not done.
+     - First cut: dnl at ss_cold (cap high) with 10 mismatch samples, worst
+       0.292 LSB in the sign-off run. With the trimmed segment: worst
+       0.061 LSB of 10 samples at ss_cold, 0.047 LSB of 10 samples at ss,
+       -40 C with res and cap low, and 0.021 LSB at tt with res and cap low
+       (scratch runs); the ladder equations give -0.038 LSB at cap high and
+       +0.018 LSB at cap low.
    * - 9
      - Long stepped transients and fault reruns push CI far past its aim.
      - minor

@@ -84,7 +84,7 @@ The project needs the `signoff` command, which is the project's sign-off. Its la
 | div | Static divide-by-4; the first stage is a transmission-gate latch pair clocked only by the tree's taps, held in reset while the receiver is off | First stage 1/1.5 um, second half size, sclk buffer 4/8 um |
 | cell | NAND2 (clock, data) and a two-inverter pre-driver | NAND 3 um, inverters 4/12 and 16/48 um |
 | driver | Final class-D inverters; the half final of the LSB and dummy cells carries a gate-only copy of the missing half | nfet_01v8 48 um, pfet_01v8 240 um at L = 0.18 um (15 mA saturated at the slow corners) |
-| array | 41 unit capacitors of Cu/2 = 125 fF (cap_mim_m3_1, 7.75 um square): 15 unary cells of two units, a 4-bit C-2C segment with estimated bottom-plate parasitics and 304 kohm res_high_po from each series node to vss | 4.0 pF at the top plate; series inductor 7.56 nH |
+| array | 41 unit capacitors of Cu/2 = 125 fF (cap_mim_m3_1, 7.75 um square): 15 unary cells of two units, a 4-bit C-2C segment with estimated bottom-plate parasitics, trim MIMs of 2.0, 2.2 and 2.45 um across its series capacitors, and 100 kohm res_high_po from each series node to vss | 4.0 pF at the top plate; series inductor 7.56 nH |
 | core | 20 finals and the array, the block to be drawn | |
 | ctrl | Code register, 4-to-15 thermometer decoder, LSB pass-through and wake-up sequencer, synthesised to 66 sky130_fd_sc_hd cells | |
 
@@ -109,13 +109,13 @@ After en rises, the receiver starts at once and the divider begins to produce sc
 
 ## Benches and run times
 
-Every bench is a plain ngspice deck in `benches/`. Signals and clocks come through a real source impedance with real edges: the LO from 50 ohms a side (a 250 mV sine, the least the port allows), and control and data lines through sky130_fd_sc_hd__buf_2. The output network (`benches/network.spice`) has a Q of 15 on every element. Benches that hold the control block keep rst_n low for their first 5 ns, and idle currents come from a transient. tx and ampm write a raw file with only the nodes that their figures need, and a post script reads it through `python/sarcap/measure.py`, which takes the fundamental by a single-bin DFT over whole carrier periods after settling. The other benches measure in ngspice itself.
+Every bench is a plain ngspice deck in `benches/`. Signals and clocks come through a real source impedance with real edges: the LO from 50 ohms a side (a 250 mV sine, the least the port allows), and control and data lines through sky130_fd_sc_hd__buf_2. The output network (`benches/network.spice`) has a Q of 15 on every element. Benches that hold the control block keep rst_n low for their first 5 ns, and idle currents come from a transient. tx, ampm and dnl write a raw file with only the nodes that their figures need, and a post script reads it through `python/sarcap/measure.py`, which takes the fundamental by a single-bin DFT over whole carrier periods after settling, and static steps from line fits on either side of the plate edges. The other benches measure in ngspice itself.
 
 | Bench | Holds | Figures |
 |---|---|---|
 | tx | Whole circuit with the control block and the network; rst_n released at 5 ns, en at 10 ns, code 255 | wakeup_ns, pout_dbm, supply_mw, efficiency_pct |
 | ampm | rx, tree, cells, core and network; 16 codes from 16 to 255, 12 carrier periods each (4 settling, 8 measured) | spread_deg |
-| dnl | Cells and core, top plate floating after a reset switch opens, clock held high | dnl_max_lsb |
+| dnl | Cells and core, top plate floating after a reset switch opens, clock held high; steps from code 0 to 1, 2, 4, 8, 16 and 255, then across every unary boundary | dnl_max_lsb, bit_error_lsb |
 | standby | Two copies of the whole circuit: reset with the LO running, and en low with the LO stopped 5 ns later; mean over 20 ns, 100 ns after entry | idd_ua |
 | rxstart | rx loaded by the tree, bias node started at vss and at vdd | startup_ns |
 | rxloop | rx at its balanced operating point, self-bias loop opened with a Tian probe | phase_margin_deg |

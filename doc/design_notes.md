@@ -18,6 +18,44 @@ Failures met while building the first cut, each with its cause and the fix.
 
 **Ladder test blind to a misplaced parasitic.** Swapping the n1 and n2 parasitics went undetected because their estimates are equal. The test now swaps n0 and n2 and also flips the series capacitors, and both must disagree with ngspice.
 
+## C-2C segment and dnl testbench
+
+The bottom plates and resistor ends on the series nodes make the segment weigh less than one unary cell, so we put a small MIM across each series capacitor. `ladder.size_trims` picks them from the LSB end, because the ratio of bit k to bit k+1 depends only on the nodes below. With the estimated parasitics the trims are 2.0, 2.2 and 2.45 um squares (9.25, 11.05 and 13.52 fF at the nominal corner), and `PYTHONPATH=python python3 -m sarcap.ladder spice/array.spice` prints the weights for the netlist as it stands:
+
+| Capacitor corner | b0 (LSB) | b1 | b2 | b3 | Full scale + 1 LSB (unary cells) | Boundary DNL (LSB) |
+|---|---|---|---|---|---|---|
+| nominal | 1.012 | 2.000 | 4.000 | 8.000 | 1.0015 | -0.012 |
+| high | 1.018 | 2.010 | 4.010 | 8.000 | 1.0035 | -0.038 |
+| low | 1.005 | 1.989 | 3.989 | 8.000 | 0.9992 | +0.018 |
+
+Without the trims the same netlist gives +0.17 to +0.20 LSB at every boundary. Once the array is drawn, the sizing is rerun with `netlist_segment` on the extracted netlist.
+
+The dnl testbench on the schematic agrees with these figures. The crossed corners were run from a scratch configuration outside sign-off.
+
+| Corner | dnl_max_lsb | bit_error_lsb |
+|---|---|---|
+| tt | 0.013 | 0.012 |
+| ss_cold | 0.035 | 0.017 |
+| ss_cold, 10 mismatch samples | 0.038 to 0.061 | 0.015 to 0.017 |
+| ss_hot | 0.035 | 0.016 |
+| ff_hot | 0.022 | 0.011 |
+| tt, res and cap low | 0.021 | 0.012 |
+| ss, 1.62 V, -40 C, res and cap low | 0.026 | 0.014 |
+| the same, 10 mismatch samples | 0.028 to 0.047 | 0.012 to 0.016 |
+| ss, 1.62 V, 85 C, res and cap low | 0.025 | 0.014 |
+
+With b1 and b2 crossed (the p16 and p17 plates swapped in a scratch copy of the array) the ss_cold run gives a bit error of 2.01 LSB while dnl_max_lsb stays at 0.035, which is why the testbench switches every LSB bit alone.
+
+**Trim below the kit's minimum MIM.** xtrim0 only has to match the parasitic on n0, which is 3.3 fF with the 100 kohm resistors (6.8 fF with the first cut's 305 um ones). The kit's MIM generator draws nothing under 2 by 2 um (9.25 fF), so xtrim0 stays at that size and b0 comes out 1.2% heavy (0.012 LSB). Leaving it out would make b0 0.6% light, which is better on paper. We keep it because the drawn n0 will carry more wiring than the estimate, and the resize on the extracted netlist can then grow it.
+
+**Series-node resistors shortened to 100 kohm.** The first cut used 305 um of res_high_po (304 kohm), which puts 5.3 fF on each series node, more than a unit's bottom plate. At 915 MHz a series node has about 350 ohm of reactance, so anything above a few tens of kohm fixes its DC level without loading it. The lower limit comes from the dnl testbench, which reads static steps while the nodes drain through the resistors. At 100 um (100 kohm, 1.8 fF an end) the time constant is still about 50 ns, so the drift is a straight line over the 2 ns around a step. Shorter resistors would also shrink xtrim1 and xtrim2, but xtrim0 is already at the minimum.
+
+**Boundary steps read low after the resistor change.** With the drift three times faster, carrying both levels of a step to the middle of all its plate edges put the boundary DNL at ss_cold 0.018 LSB below what the single-bit steps of the same run add up to. At a boundary the unary plate rises about 0.18 ns before the segment's plates fall, and the drift rate changes when the segment's plates move, not the unary one. The post script now carries both levels to the segment's plate edges, and the boundary DNL then agrees with the bit steps within 0.001 LSB. The first cut's deck had the same bias, three times smaller at 304 kohm (0.006 LSB). As a check we ran a scratch copy of the array at ss_cold in which each resistor was replaced by its end capacitance (2.17 fF, from an AC run of the kit's model at that corner) and 1 Tohm, so nothing drifts. It gave a boundary DNL of -0.037 LSB against -0.035 LSB with the resistors, and bit errors within 0.001 LSB of theirs, so the drift leaves less than 0.002 LSB in the reads. The ladder equations give -0.038 LSB at cap high.
+
+**Old and new testbench on one circuit.** We ran both on the first-cut array at ss_cold with the first two mismatch samples of the default seed. The old deck gave 0.2782 and 0.2785 LSB, the new one 0.2786 and 0.2789 LSB when it reads at the middle of the plate edges as the old one did, and 0.2843 and 0.2845 LSB with the reads at the segment's edges.
+
+The other lessons of the first cut still hold in the new testbench. The level before a step is read up to its source edge, because the gate kick reaches rf before the first plate edge. The level after it is read from 0.5 to 0.8 ns past the last plate edge, clear of the settling tail, and the post script stops if that window reaches the next source edge. The codes are ordered so that every measured step starts from code 0 or follows a change of at most 17 codes, and the single large swing (0 to 255) comes before the boundaries.
+
 ## Clock path
 
 **Receiver tails with no headroom at ss, -40 C.** Regular-threshold tails on the shared bias node need about 1.74 V of threshold sum, more than the 1.62 V supply, so the branch current collapsed. The tails are now lvt devices on the bias node, with regular-threshold series switches that cut them off the rails in power-down.
