@@ -66,7 +66,7 @@ xtrim2 n2 rf sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 * The model puts half of its own capacitance on each end, 1.8 fF here against 5.3 fF at 305 um.
 * At 915 MHz the nodes' reactance is about 350 ohm, so any resistor above a few tens of kohm will do.
 * The lower bound comes from the dnl testbench, which reads static steps while the nodes drain
-* through these resistors. With about 50 ns of time constant the drift stays linear over the
+* through these resistors. The nodes decay with 25 to 40 ns at ss_cold, so the drift stays linear over the
 * 2 ns around a step that the testbench fits.
 xr2 n2 vss vss sky130_fd_pr__res_high_po_0p35 l=100
 xr1 n1 vss vss sky130_fd_pr__res_high_po_0p35 l=100

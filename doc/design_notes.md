@@ -48,7 +48,7 @@ With b1 and b2 crossed (the p16 and p17 plates swapped in a scratch copy of the 
 
 **Trim below the kit's minimum MIM.** xtrim0 only has to match the parasitic on n0, which is 3.3 fF with the 100 kohm resistors (6.8 fF with the first cut's 305 um ones). The kit's MIM generator draws nothing under 2 by 2 um (9.25 fF), so xtrim0 stays at that size and b0 comes out 1.2% heavy (0.012 LSB). Leaving it out would make b0 0.6% light, which is better on paper. We keep it because the drawn n0 will carry more wiring than the estimate, and the resize on the extracted netlist can then grow it.
 
-**Series-node resistors shortened to 100 kohm.** The first cut used 305 um of res_high_po (304 kohm), which puts 5.3 fF on each series node, more than a unit's bottom plate. At 915 MHz a series node has about 350 ohm of reactance, so anything above a few tens of kohm fixes its DC level without loading it. The lower limit comes from the dnl testbench, which reads static steps while the nodes drain through the resistors. At 100 um (100 kohm, 1.8 fF an end) the time constant is still about 50 ns, so the drift is a straight line over the 2 ns around a step. Shorter resistors would also shrink xtrim1 and xtrim2, but xtrim0 is already at the minimum.
+**Series-node resistors shortened to 100 kohm.** The first cut used 305 um of res_high_po (304 kohm), which puts 5.3 fF on each series node, more than a unit's bottom plate. At 915 MHz a series node has about 350 ohm of reactance, so anything above a few tens of kohm fixes its DC level without loading it. The lower limit comes from the dnl testbench, which reads static steps while the nodes drain through the resistors. At 100 um (100 kohm, 1.8 fF an end) the series nodes still decay with 25 to 40 ns at ss_cold, so the drift is close to a straight line over the 2 ns around a step. Shorter resistors would also shrink xtrim1 and xtrim2, but xtrim0 is already at the minimum.
 
 **Boundary steps read low after the resistor change.** With the drift three times faster, carrying both levels of a step to the middle of all its plate edges put the boundary DNL at ss_cold 0.018 LSB below what the single-bit steps of the same run add up to. At a boundary the unary plate rises about 0.18 ns before the segment's plates fall, and the drift rate changes when the segment's plates move, not the unary one. The post script now carries both levels to the segment's plate edges, and the boundary DNL then agrees with the bit steps within 0.001 LSB. The first cut's deck had the same bias, three times smaller at 304 kohm (0.006 LSB). As a check we ran a scratch copy of the array at ss_cold in which each resistor was replaced by its end capacitance (2.17 fF, from an AC run of the kit's model at that corner) and 1 Tohm, so nothing drifts. It gave a boundary DNL of -0.037 LSB against -0.035 LSB with the resistors, and bit errors within 0.001 LSB of theirs, so the drift leaves less than 0.002 LSB in the reads. The ladder equations give -0.038 LSB at cap high.
 
