@@ -76,6 +76,47 @@ def test_settling_time_of_a_rising_envelope():
         measure.settling_time(starts, amplitudes, 2 * amplitudes[-1])
 
 
+# Edges and duty cycle
+
+def pulse_train(duty, delay=0.0, cycles=12, rise=40e-12):
+    """Trapezoidal pulses at FC between 0 and 1.8 V, high for `duty` of the period at mid-swing, on an uneven grid."""
+    period = 1 / measure.FC
+    time = np.sort(np.concatenate([np.linspace(0, cycles * period, 20001),
+                                   np.random.default_rng(3).uniform(0, cycles * period, 4000)]))
+    phase = np.mod(time - delay, period)
+    high = duty * period
+    ramp_up = np.clip((phase + rise / 2) / rise, 0, 1)
+    ramp_down = np.clip((high + rise / 2 - phase) / rise, 0, 1)
+    return time, 1.8 * np.minimum(ramp_up, ramp_down) + 1.8 * np.clip((phase - (period - rise / 2)) / rise, 0, 1)
+
+
+def test_duty_cycle_of_known_pulses():
+    time, signal = pulse_train(0.3)
+    assert measure.duty_cycle(time, signal, 0.9, 2 / measure.FC, 8) == pytest.approx(0.3, abs=1e-3)
+    assert measure.duty_cycle(time, 1.8 - signal, 0.9, 2 / measure.FC, 8) == pytest.approx(0.7, abs=1e-3)
+
+
+@pytest.mark.parametrize("shift", [25e-12, -25e-12])
+def test_edge_offsets_keep_their_sign(shift):
+    time, reference = pulse_train(0.5)
+    _, late = pulse_train(0.5, delay=shift)
+    rise, fall = measure.edge_offsets(time, late, reference, 0.9, 2 / measure.FC, 8)
+    assert rise == pytest.approx(shift, abs=0.5e-12)
+    assert fall == pytest.approx(shift, abs=0.5e-12)
+    rise, fall = measure.edge_offsets(time, reference, late, 0.9, 2 / measure.FC, 8)
+    assert rise == pytest.approx(-shift, abs=0.5e-12)
+
+
+def test_stopped_clock_has_no_duty_cycle():
+    time = np.linspace(0, 10 / measure.FC, 5000)
+    with pytest.raises(ValueError, match="fewer than two"):
+        measure.duty_cycle(time, np.full_like(time, 1.8), 0.9, 1 / measure.FC, 8)
+    with pytest.raises(ValueError, match="no crossings"):
+        measure.edge_offsets(time, np.zeros_like(time), np.zeros_like(time), 0.9, 1 / measure.FC, 8)
+    with pytest.raises(ValueError, match="not inside the run"):
+        measure.duty_cycle(time, np.zeros_like(time), 0.9, 5 / measure.FC, 8)
+
+
 # Worst values
 
 @pytest.mark.parametrize("values", [[3.0, 5.0], [5.0, 3.0]])

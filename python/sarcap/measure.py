@@ -199,6 +199,57 @@ def mean_between(time, signal, start, stop):
     return float(np.trapezoid(values, grid) / (stop - start))
 
 
+# Edges
+
+def crossings(time, signal, level, start, stop):
+    """Rising and falling crossings of `level` between two instants, by linear interpolation: (rises, falls)."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    if start < time[0] or stop > time[-1] * (1 + 1e-9) or stop <= start:
+        raise ValueError(f"the window {start * 1e9:.3f} to {stop * 1e9:.3f} ns is not inside the run")
+    above = signal >= level
+    edges = np.nonzero(above[1:] != above[:-1])[0]
+    before, after = signal[edges], signal[edges + 1]
+    instants = time[edges] + (level - before) / (after - before) * (time[edges + 1] - time[edges])
+    inside = (instants >= start) & (instants < stop)
+    rising = after > before
+    return instants[inside & rising], instants[inside & ~rising]
+
+
+def duty_cycle(time, signal, level, start, cycles, frequency=FC):
+    """Mean share of the period spent above `level`, over whole periods from `start`.
+
+    Each period runs from one rising crossing to the next, so the window must hold at least one.
+    """
+    rises, falls = crossings(time, signal, level, start, start + cycles / frequency)
+    if rises.size < 2:
+        raise ValueError(f"fewer than two rising crossings of {level:.3f} V in the window")
+    shares = []
+    for begin, end in zip(rises[:-1], rises[1:]):
+        fall = falls[(falls > begin) & (falls < end)]
+        if fall.size != 1:
+            raise ValueError(f"{fall.size} falling crossings between the rising ones at {begin * 1e9:.3f} ns")
+        shares.append((fall[0] - begin) / (end - begin))
+    return float(np.mean(shares))
+
+
+def edge_offsets(time, signal, reference, level, start, cycles, frequency=FC):
+    """Mean delay of the rising and of the falling crossings of `signal` after the nearest ones of `reference`.
+
+    Returns (rise, fall) in seconds. The reference is searched half a period either side of the window.
+    """
+    stop = start + cycles / frequency
+    margin = 0.5 / frequency
+    ours = crossings(time, signal, level, start, stop)
+    theirs = crossings(time, reference, level, max(start - margin, time[0]), min(stop + margin, time[-1]))
+    offsets = []
+    for mine, other in zip(ours, theirs):
+        if mine.size == 0 or other.size == 0:
+            raise ValueError("no crossings to compare in the window")
+        nearest = other[np.abs(mine[:, None] - other[None, :]).argmin(axis=1)]
+        offsets.append(float(np.mean(mine - nearest)))
+    return tuple(offsets)
+
+
 # Figures
 
 def dbm(amplitude, load=50.0):
