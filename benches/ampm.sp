@@ -63,7 +63,7 @@ xbb3 b3_src 0 0 vbuf vbuf b3 sky130_fd_sc_hd__buf_2
 
 * clock path
 xrx lo_p lo_n en ck vdd 0 rx
-xtree ck l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 l16 l17 l18 l19 dt dc vdd 0 clktree
+xtree ck l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 l16 l17 l18 l19 dt dc u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 b2 b3 vdd 0 clktree
 * divider taps loaded as by the divider's first latch pair (estimate)
 cdt dt 0 6f
 cdc dc 0 6f
@@ -117,8 +117,8 @@ rload load 0 50
 
 .tran 2p {tstart+16*tseg} 0 10p
 .control
-save v(load) v(srcp) v(srcn)
+save v(load) v(srcp) v(srcn) v(vddpa) v(xcore.p0) v(xcore.p15) v(xcore.p18)
 run
-write ampm.raw v(load) v(srcp) v(srcn)
+write ampm.raw v(load) v(srcp) v(srcn) v(vddpa) v(xcore.p0) v(xcore.p15) v(xcore.p18)
 .endc
 

@@ -1,4 +1,5 @@
-"""ampm figures from ampm.raw: phase of the load's fundamental against the LO at 16 codes, and its spread."""
+"""ampm figures from ampm.raw: phase of the load's fundamental against the LO at 16 codes and its spread,
+full-code load power, and the bottom-plate duty cycle and LSB edge skew."""
 
 import os
 import sys
@@ -9,6 +10,15 @@ from sarcap import measure  # noqa: E402
 
 # timing of benches/ampm.sp
 START_CYCLES, SEGMENT_CYCLES, SETTLING_CYCLES, MEASURED_CYCLES, CODES = 37, 12, 4, 8, 16
+LOAD = 50.0
+
+# bottom plates: a unary cell, b0 and b3
+PLATES = {"p0": "v(xcore.p0)", "b0": "v(xcore.p15)", "b3": "v(xcore.p18)"}
+
+
+def window_start(segment):
+    """Start of the measured periods of one step."""
+    return (START_CYCLES + segment * SEGMENT_CYCLES + SETTLING_CYCLES) / measure.FC
 
 
 def code_figures(path):
@@ -17,7 +27,7 @@ def code_figures(path):
     time, load, lo = plot["time"], plot["v(load)"], plot["v(srcp)"] - plot["v(srcn)"]
     codes, amplitudes, phases = [], [], []
     for segment in range(CODES):
-        start = (START_CYCLES + segment * SEGMENT_CYCLES + SETTLING_CYCLES) / measure.FC
+        start = window_start(segment)
         value = measure.fundamental(time, load, start, MEASURED_CYCLES)
         codes.append(round(16 + 239 * segment / 15))
         amplitudes.append(abs(value))
@@ -25,8 +35,34 @@ def code_figures(path):
     return codes, amplitudes, phases
 
 
+def plate_figures(path):
+    """Plate duty cycles in % at code 255 and at code 16, and the LSB plates' edge offsets against p0 in ps."""
+    plot = measure.read_plot(path, "transient")
+    time = plot["time"]
+    half = 0.5 * float(plot["v(vddpa)"][-1])
+    first, last = window_start(0), window_start(CODES - 1)
+    duty = {name: 100 * measure.duty_cycle(time, plot[node], half, last, MEASURED_CYCLES)
+            for name, node in PLATES.items()}
+    duty16 = 100 * measure.duty_cycle(time, plot[PLATES["p0"]], half, first, MEASURED_CYCLES)
+    skew = {name: [1e12 * offset for offset in measure.edge_offsets(
+                time, plot[PLATES[name]], plot[PLATES["p0"]], half, last, MEASURED_CYCLES)]
+            for name in ("b0", "b3")}
+    return duty, duty16, skew
+
+
 if __name__ == "__main__":
-    codes, amplitudes, phases = code_figures(Path(os.environ.get("SIGNOFF_DIR", ".")) / "ampm.raw")
+    raw = Path(os.environ.get("SIGNOFF_DIR", ".")) / "ampm.raw"
+    codes, amplitudes, phases = code_figures(raw)
     for code, amplitude, phase in zip(codes, amplitudes, phases):
         print(f"code {code}: {amplitude:.4f} V, {phase:.2f} deg", file=sys.stderr)
+    duty, duty16, skew = plate_figures(raw)
+    for name, value in duty.items():
+        print(f"plate {name} duty at code 255: {value:.2f} %", file=sys.stderr)
+    for name, (rise, fall) in skew.items():
+        print(f"plate {name} against p0 at code 255: rise {rise:+.2f} ps, fall {fall:+.2f} ps", file=sys.stderr)
+
     print(f"spread_deg = {measure.spread_deg(phases):.3f}")
+    print(f"pout_dbm = {measure.dbm(amplitudes[-1], LOAD):.3f}")
+    print(f"duty_error_pct = {measure.worst([abs(value - 50) for value in duty.values()], 'max'):.3f}")
+    print(f"duty16_pct = {duty16:.3f}")
+    print(f"lsb_skew_ps = {measure.worst([abs(offset) for pair in skew.values() for offset in pair], 'max'):.3f}")
