@@ -7,7 +7,7 @@
 
 * clock path
 xrx lo_p lo_n rx_en ck vdd vss rx
-xtree ck l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 l16 l17 l18 l19 dt dc vdd vss clktree
+xtree ck l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 l16 l17 l18 l19 dt dc u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 b2 b3 vdd vss clktree
 xdiv dt dc rx_en sclk vdd vss div
 
 * control
