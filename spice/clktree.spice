@@ -21,7 +21,7 @@ xp node lineb held vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 p
 xc held vss sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
 .ends
 
-.subckt clktree in l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 l16 l17 l18 l19 dt dc u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 b2 b3 vdd vss side=2.6 side3=1.84 side2=1.3
+.subckt clktree in l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 l16 l17 l18 l19 dt dc u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 b2 b3 vdd vss side=2.6 side3=1.4 side2=1
 
 * wire from the receiver, estimate
 cin in vss 5f
@@ -38,6 +38,8 @@ cx3 x3 vss 30f
 * delayed as cells turn on and cancels the finals' edge, which is late while few cells switch. The
 * MIM follows the array's capacitance corner and x3 drives it as the finals drive the array, so the
 * correction tracks process, supply and temperature. Sized at tt for a flat phase from code 16 to 255.
+* The b3 and b2 MIMs are smaller than a half and a quarter of the unary one, because the gate's own
+* capacitance does not shrink with them.
 xc0 x3 u0 vdd vss clktree_load side={side}
 xc1 x3 u1 vdd vss clktree_load side={side}
 xc2 x3 u2 vdd vss clktree_load side={side}

@@ -77,13 +77,13 @@ The project needs the `signoff` command, which is the project's sign-off. Its la
 
 ## Blocks
 
-| Block | Function | First-cut sizes |
+| Block | Function | Sizes |
 |---|---|---|
 | rx | Two self-biased complementary pairs (lvt) with swapped inputs on one bias node, AC-coupled through 0.52 pF MIM capacitors and biased at their own trip point through res_high_po; power-down switches cut every lvt device off the rails and pull the output low | Pairs 4/8 um, tails twice the pair, switches 8/16 um |
-| clktree | Tapered inverter tree to 20 identical leaves, plus true and complement taps for the divider | Trunk 2/4, 8/16, 30/60 um; leaves 3/6 um; PMOS at L = 0.18 um |
+| clktree | Tapered inverter tree to 20 identical leaves, plus true and complement taps for the divider; code-switched loads on the last trunk node cancel the finals' code-dependent edge delay | Trunk 2/4, 8/16, 30/80 um; leaves 3/8 um; PMOS at L = 0.18 um; one 2.6 um square MIM behind a transmission gate a thermometer line, 1.4 and 1.0 um squares on b3 and b2 |
 | div | Static divide-by-4; the first stage is a transmission-gate latch pair clocked only by the tree's taps, held in reset while the receiver is off | First stage 1/1.5 um, second half size, sclk buffer 4/8 um |
-| cell | NAND2 (clock, data) and a two-inverter pre-driver | NAND 3 um, inverters 4/12 and 16/48 um |
-| driver | Final class-D inverters; the half final of the LSB and dummy cells carries a gate-only copy of the missing half | nfet_01v8 48 um, pfet_01v8 240 um at L = 0.18 um (15 mA saturated at the slow corners) |
+| cell | NAND2 (clock, data) and a two-inverter pre-driver, rise and fall balanced to the bottom plate | NAND 5 um stack, 12 um clock PMOS; inverters 2.5/10 and 12/34 um |
+| driver | Final class-D inverters; the half final of the LSB and dummy cells carries a gate-only copy of the missing half | nfet_01v8 48 um, pfet_01v8 120 um at L = 0.18 um |
 | array | 41 unit capacitors of Cu/2 = 125 fF (cap_mim_m3_1, 7.75 um square): 15 unary cells of two units, a 4-bit C-2C segment with estimated bottom-plate parasitics and 304 kohm res_high_po from each series node to vss | 4.0 pF at the top plate; series inductor 7.56 nH |
 | core | 20 finals and the array, the block to be drawn | |
 | ctrl | Code register, 4-to-15 thermometer decoder, LSB pass-through and wake-up sequencer, synthesised to 66 sky130_fd_sc_hd cells | |
@@ -114,7 +114,7 @@ Every bench is a plain ngspice deck in `benches/`. Signals and clocks come throu
 | Bench | Holds | Figures |
 |---|---|---|
 | tx | Whole circuit with the control block and the network; rst_n released at 5 ns, en at 10 ns, code 255 | wakeup_ns, pout_dbm, supply_mw, efficiency_pct |
-| ampm | rx, tree, cells, core and network; 16 codes from 16 to 255, 12 carrier periods each (4 settling, 8 measured) | spread_deg |
+| ampm | rx, tree, cells, core and network; 16 codes from 16 to 255, 12 carrier periods each (4 settling, 8 measured) | spread_deg, pout_dbm (code 255), duty_error_pct, duty16_pct, lsb_skew_ps |
 | dnl | Cells and core, top plate floating after a reset switch opens, clock held high | dnl_max_lsb |
 | standby | Two copies of the whole circuit: reset with the LO running, and en low with the LO stopped 5 ns later; mean over 20 ns, 100 ns after entry | idd_ua |
 | rxstart | rx loaded by the tree, bias node started at vss and at vdd | startup_ns |
