@@ -31,7 +31,7 @@ def code_steps(path):
     steps, previous = {}, 0
     for index, code in enumerate(CODES):
         edge = START + index * PERIOD
-        edges = [measure.crossings(time, plate, half, edge, edge + PERIOD) for plate in plates]
+        edges = [np.concatenate(measure.crossings(time, plate, half, edge, edge + PERIOD)) for plate in plates]
         unary, segment = np.concatenate(edges[:UNARY]), np.concatenate(edges[UNARY:])
         if unary.size + segment.size == 0:
             sys.exit(f"dnl_post: no bottom plate moved after the source edge at {edge * 1e9:.2f} ns")

@@ -82,9 +82,10 @@ def test_crossings_both_ways():
     rng = np.random.default_rng(3)
     time = np.sort(np.concatenate([[0.0, 4e-9], rng.uniform(0, 4e-9, 400)]))
     triangle = np.interp(time, [0, 1e-9, 2e-9, 3e-9, 4e-9], [0, 1.8, 1.8, 0, 0])
-    found = measure.crossings(time, triangle, 0.9, 0, 4e-9)
-    assert found == pytest.approx([0.5e-9, 2.5e-9], abs=1e-15)
-    assert measure.crossings(time, triangle, 0.9, 1e-9, 2e-9).size == 0
+    rises, falls = measure.crossings(time, triangle, 0.9, 0, 4e-9)
+    assert rises == pytest.approx([0.5e-9], abs=1e-15)
+    assert falls == pytest.approx([2.5e-9], abs=1e-15)
+    assert sum(found.size for found in measure.crossings(time, triangle, 0.9, 1e-9, 2e-9)) == 0
     with pytest.raises(ValueError, match="not inside the run"):
         measure.crossings(time, triangle, 0.9, 2e-9, 1e-9)
 
@@ -117,6 +118,47 @@ def test_weight_errors_refuse_bad_steps():
         measure.weight_errors([1e-3, 2e-3], [1], 0.255)
     with pytest.raises(ValueError, match="not a rise"):
         measure.weight_errors([-1e-3], [1], -0.255)
+
+
+# Edges and duty cycle
+
+def pulse_train(duty, delay=0.0, cycles=12, rise=40e-12):
+    """Trapezoidal pulses at FC between 0 and 1.8 V, high for `duty` of the period at mid-swing, on an uneven grid."""
+    period = 1 / measure.FC
+    time = np.sort(np.concatenate([np.linspace(0, cycles * period, 20001),
+                                   np.random.default_rng(3).uniform(0, cycles * period, 4000)]))
+    phase = np.mod(time - delay, period)
+    high = duty * period
+    ramp_up = np.clip((phase + rise / 2) / rise, 0, 1)
+    ramp_down = np.clip((high + rise / 2 - phase) / rise, 0, 1)
+    return time, 1.8 * np.minimum(ramp_up, ramp_down) + 1.8 * np.clip((phase - (period - rise / 2)) / rise, 0, 1)
+
+
+def test_duty_cycle_of_known_pulses():
+    time, signal = pulse_train(0.3)
+    assert measure.duty_cycle(time, signal, 0.9, 2 / measure.FC, 8) == pytest.approx(0.3, abs=1e-3)
+    assert measure.duty_cycle(time, 1.8 - signal, 0.9, 2 / measure.FC, 8) == pytest.approx(0.7, abs=1e-3)
+
+
+@pytest.mark.parametrize("shift", [25e-12, -25e-12])
+def test_edge_offsets_keep_their_sign(shift):
+    time, reference = pulse_train(0.5)
+    _, late = pulse_train(0.5, delay=shift)
+    rise, fall = measure.edge_offsets(time, late, reference, 0.9, 2 / measure.FC, 8)
+    assert rise == pytest.approx(shift, abs=0.5e-12)
+    assert fall == pytest.approx(shift, abs=0.5e-12)
+    rise, fall = measure.edge_offsets(time, reference, late, 0.9, 2 / measure.FC, 8)
+    assert rise == pytest.approx(-shift, abs=0.5e-12)
+
+
+def test_stopped_clock_has_no_duty_cycle():
+    time = np.linspace(0, 10 / measure.FC, 5000)
+    with pytest.raises(ValueError, match="fewer than two"):
+        measure.duty_cycle(time, np.full_like(time, 1.8), 0.9, 1 / measure.FC, 8)
+    with pytest.raises(ValueError, match="no crossings"):
+        measure.edge_offsets(time, np.zeros_like(time), np.zeros_like(time), 0.9, 1 / measure.FC, 8)
+    with pytest.raises(ValueError, match="not inside the run"):
+        measure.duty_cycle(time, np.zeros_like(time), 0.9, 5 / measure.FC, 8)
 
 
 # Worst values

@@ -192,14 +192,13 @@ def settling_time(starts, amplitudes, final, tolerance=0.05):
 def mean_between(time, signal, start, stop):
     """Time average of a waveform between two instants, by the trapezoid rule."""
     time, signal = np.asarray(time, float), np.asarray(signal, float)
-    if start < time[0] or stop > time[-1] * (1 + 1e-9) or stop <= start:
-        raise ValueError(f"the window {start * 1e9:.3f} to {stop * 1e9:.3f} ns is not inside the run")
+    _check_window(time, start, stop)
     grid = np.linspace(start, stop, 20001)
     values = np.interp(grid, time, signal)
     return float(np.trapezoid(values, grid) / (stop - start))
 
 
-# Static steps
+# Windows and edges
 
 def _check_window(time, start, stop):
     if start < time[0] or stop > time[-1] * (1 + 1e-9) or stop <= start:
@@ -208,15 +207,54 @@ def _check_window(time, start, stop):
 
 
 def crossings(time, signal, level, start, stop):
-    """Instants between start and stop at which the waveform crosses `level`, either way, interpolated."""
+    """Rising and falling crossings of `level` between two instants, by linear interpolation: (rises, falls)."""
     time, signal = np.asarray(time, float), np.asarray(signal, float)
     _check_window(time, start, stop)
     above = signal >= level
-    index = np.nonzero(above[:-1] != above[1:])[0]
-    slope = (signal[index + 1] - signal[index]) / (time[index + 1] - time[index])
-    instants = time[index] + (level - signal[index]) / slope
-    return instants[(instants >= start) & (instants < stop)]
+    edges = np.nonzero(above[1:] != above[:-1])[0]
+    before, after = signal[edges], signal[edges + 1]
+    instants = time[edges] + (level - before) / (after - before) * (time[edges + 1] - time[edges])
+    inside = (instants >= start) & (instants < stop)
+    rising = after > before
+    return instants[inside & rising], instants[inside & ~rising]
 
+
+def duty_cycle(time, signal, level, start, cycles, frequency=FC):
+    """Mean share of the period spent above `level`, over whole periods from `start`.
+
+    Each period runs from one rising crossing to the next, so the window must hold at least one.
+    """
+    rises, falls = crossings(time, signal, level, start, start + cycles / frequency)
+    if rises.size < 2:
+        raise ValueError(f"fewer than two rising crossings of {level:.3f} V in the window")
+    shares = []
+    for begin, end in zip(rises[:-1], rises[1:]):
+        fall = falls[(falls > begin) & (falls < end)]
+        if fall.size != 1:
+            raise ValueError(f"{fall.size} falling crossings between the rising ones at {begin * 1e9:.3f} ns")
+        shares.append((fall[0] - begin) / (end - begin))
+    return float(np.mean(shares))
+
+
+def edge_offsets(time, signal, reference, level, start, cycles, frequency=FC):
+    """Mean delay of the rising and of the falling crossings of `signal` after the nearest ones of `reference`.
+
+    Returns (rise, fall) in seconds. The reference is searched half a period either side of the window.
+    """
+    stop = start + cycles / frequency
+    margin = 0.5 / frequency
+    ours = crossings(time, signal, level, start, stop)
+    theirs = crossings(time, reference, level, max(start - margin, time[0]), min(stop + margin, time[-1]))
+    offsets = []
+    for mine, other in zip(ours, theirs):
+        if mine.size == 0 or other.size == 0:
+            raise ValueError("no crossings to compare in the window")
+        nearest = other[np.abs(mine[:, None] - other[None, :]).argmin(axis=1)]
+        offsets.append(float(np.mean(mine - nearest)))
+    return tuple(offsets)
+
+
+# Static steps
 
 def line_at(time, signal, start, stop, instant, points=16):
     """Value at `instant` of the straight line fitted through the waveform between start and stop.
