@@ -37,7 +37,8 @@ cx3 x3 vss 30f
 * One load a thermometer line and a half and a quarter of one on b3 and b2, so the shared edge is
 * delayed as cells turn on and cancels the finals' edge, which is late while few cells switch. The
 * MIM follows the array's capacitance corner and x3 drives it as the finals drive the array, so the
-* correction tracks process, supply and temperature. Sized at tt for a flat phase from code 16 to 255.
+* correction tracks process, supply and temperature. At tt a 2 um square gives a flat phase, and 2.6 um
+* splits the error left at ss cold and ff hot about evenly.
 * The b3 and b2 MIMs are smaller than a half and a quarter of the unary one, because the gate's own
 * capacitance does not shrink with them.
 xc0 x3 u0 vdd vss clktree_load side={side}
