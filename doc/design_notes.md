@@ -18,6 +18,60 @@ Failures met while building the first cut, each with its cause and the fix.
 
 **Ladder test blind to a misplaced parasitic.** Swapping the n1 and n2 parasitics went undetected because their estimates are equal. The test now swaps n0 and n2 and also flips the series capacitors, and both must disagree with ngspice.
 
+## Unit cell, finals and trunk loads
+
+The second pass sized these blocks for three things at once: a bottom-plate duty cycle of 50% at full code, a load phase that does not move with the code, and efficiency.
+
+### Finals
+
+The vdd rail drew more than half of the first cut's power (34.9 of 61.8 mW at tt), mostly to charge the pre-drivers and the finals' gates, and the final PMOS is about three quarters of that gate capacitance. We halved it to 120 um (L = 0.18 um), which puts its on-resistance at about twice the NMOS's at tt, and scaled the pre-drivers with it. The trade below comes from a scratch bench with the receiver, tree, cells, core and network at codes 16, 143 and 255. Efficiency there is the load power over the vdd and vddpa power at code 255, without the divider and control block. These runs had no trunk loads and an 8 um NAND PMOS in the three new rows, and the phase column is the uncompensated change from code 16 to 255.
+
+| Final NMOS/PMOS (um) | Last pre-driver (um) | Efficiency, tt | Efficiency, ff_hot | pout, ss_cold (1.62 V) | Plate duty, ss_cold | Phase change, ss_cold |
+|---|---|---|---|---|---|---|
+| 48/240 (first cut) | 16/48 | 24.8% | 22.7% | 10.22 dBm | 62.0% | 8.4 deg |
+| 48/160 | 14/40 | 29.0% | 26.4% | 10.80 dBm | 49.9% | 10.0 deg |
+| 48/120 (chosen) | 12/34 | 31.2% | 28.7% | 10.67 dBm | 47.7% | 11.6 deg |
+| 40/100 | 10/28 | 33.7% | 31.1% | 10.59 dBm | 50.2% | 13.7 deg |
+
+We took 48/120. The 40/100 sizing misses the 10.6 dBm we want at ss_cold before the drawn core takes its share, and 48/160 gives up 2 to 2.5 points of efficiency for 0.13 dB. The larger phase change of the smaller finals is cancelled in the clock path.
+
+### Duty cycle
+
+Four stages set each plate edge. A rising plate follows the NAND's NMOS stack, p1, n2 and the final's PMOS. A falling plate follows the NAND's clock PMOS, n1, p2 and the final's NMOS. Each path therefore holds two PMOS stages, and we sized them so that a slow PMOS corner delays both plate edges by about the same time. The NMOS sizes then set the centre, and n1 is the one we trimmed. The receiver, the tree and the trunk loads are part of the same path, so every figure below was taken at the plate with the loads switched on.
+
+### Trunk loads
+
+Each thermometer line closes a transmission gate onto a 2.6 um square MIM on x3, the node that drives the leaves. b3 and b2 switch 1.4 and 1.0 um squares. As cells turn on, x3 carries more load and the shared edge comes later, which cancels the finals' edge that runs late while few cells switch. At tt a 2 um square gave a flat phase from code 16 to 255 (0.07 degrees in a scratch run). We then took 2.6 um, so that the phase error left at ss_cold and at ff_hot is about equal and opposite. The loads cost about 1 mW at tt.
+
+The b3 and b2 MIMs are smaller than a half and a quarter of the unary one, because the gate's own capacitance does not shrink with the MIM. With 1.84 and 1.3 um squares the phase moved by 0.18 degrees from code 128 to 143 at tt, against 0.05 degrees for one more unary cell (code 128 to 144, scratch run). With 1.4 and 1.0 um squares it moves by 0.07 degrees. The larger loads had hidden part of the slope at ss_cold (spread 1.84 against 2.01 degrees now), but they overshot at the other corners.
+
+### Results
+
+From ampm runs of the schematic at commit 799f06c. pout_dbm is the load power at code 255. The slow corners already sit at 1.62 V.
+
+| Corner | spread_deg | pout_dbm | pout_dbm at 1.62 V | duty_error_pct | duty16_pct | lsb_skew_ps |
+|---|---|---|---|---|---|---|
+| tt | 0.70 | 11.91 | 10.93 | 0.26 | 50.31 | 8.5 |
+| ss_cold | 2.01 | 10.70 | 10.70 | 0.60 | 49.83 | 15.4 |
+| ss_hot | 1.37 | 10.63 | 10.63 | 0.51 | 49.32 | 15.0 |
+| ff_hot | 1.54 | 12.68 | 10.85 | 0.09 | 50.31 | 5.5 |
+
+The loads track the supply as well. spread_deg at 1.62 and 1.98 V is 0.50 and 0.78 at tt, 2.01 and 0.17 at ss_cold, 1.37 and 0.14 at ss_hot, and 1.65 and 1.54 at ff_hot. The phase still rises with the code at the slow corners and falls at ff_hot, so the loads scale between corners a little less than the finals' edge does.
+
+The tx bench ran at tt and ff_hot at commit d3fda4a, whose b3 and b2 loads were the larger ones. It gave an efficiency of 30.1% at tt and 27.6% at ff_hot, and 51.5 mW of supply power at tt.
+
+The b0 plate lags the unary plate by far more than the 3 ps we aimed for (lsb_skew_ps). Its Cu/2 sits on n0, which follows the top plate less than rf does, so the half final moves more than half a unary cell's charge, and the narrower PMOS made that worse. b0 weighs 1/256 of full scale, so this barely moves the phase.
+
+### Failures met
+
+**Plate duty of 62% at ss cold.** The NAND's single 3 um PMOS was far slower than its stack (gated_n high for 41% of the period), and p2 at three times n2 was slow at ss cold (g high for 38%). Both set the falling plate edge, so nothing cancelled them. Pairing the PMOS stages as above fixed it.
+
+**Trunk loads on x2 overcompensated.** The first loads went on x2, which drives only the x3 gate and the taps. A 2 um square MIM behind its gate turned a phase change of +6.5 degrees at tt into -16 degrees, and larger loads pulled the leaf duty down to 35%. By our estimate the gate's own capacitance alone came close to the load needed there. On x3 the loads are larger than the gate's capacitance, and the MIM sets them.
+
+**Duty spread between the slow corners.** After the first balance the plates ran at 50.4% at ss_cold and 47.0% at ss_hot, beyond the 1-point window. The receiver runs 0.9 points lower at ss hot, the tree's PMOS stages added 1.9 points at ss cold, and the NAND's stacked NMOS slows more at 85 C than its PMOS does. A NAND of twice the size, wider PMOS in x3 and the leaves (80 and 8 um), and a narrower n1 brought the spread down to about 1.1 points.
+
+**Trunk loads move the duty.** The loads delay the rising edge of x3 (PMOS) more than its falling edge, which raised the full-code plate duty at ss_cold by 0.36 points when we took them from 2 to 2.4 um squares. We centred the duty with the loads on, by trimming n2.
+
 ## Clock path
 
 **Receiver tails with no headroom at ss, -40 C.** Regular-threshold tails on the shared bias node need about 1.74 V of threshold sum, more than the 1.62 V supply, so the branch current collapsed. The tails are now lvt devices on the bias node, with regular-threshold series switches that cut them off the rails in power-down.
