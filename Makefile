@@ -4,9 +4,9 @@ PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/python
 export TMPDIR := /tmp
 
-.PHONY: all ctrl tables test tx signoff check plots clean
+.PHONY: all ctrl tables layout extracted test tx signoff check plots clean
 
-all: ctrl tables
+all: ctrl tables layout extracted
 
 ctrl: build/ctrl/sarcap_ctrl.spice
 
@@ -14,6 +14,18 @@ build/ctrl/sarcap_ctrl.spice: rtl/sarcap_ctrl.sv scripts/synth_ctrl.tcl scripts/
 	mkdir -p build/ctrl
 	yosys -q -l build/ctrl/synth.log -c scripts/synth_ctrl.tcl
 	$(PYTHON) scripts/verilog_to_spice.py build/ctrl/sarcap_ctrl.v $@
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.py spice/core.spice spice/driver.spice spice/array.spice
+	$(PYTHON) layout/core.py --out $@
+
+# Magic's netlist of the core, then one device a final instead of one a finger
+extracted: build/extracted/core_merged.spice
+
+build/extracted/core_merged.spice: build/layout/core.gds layout/merge_fingers.py
+	signoff extract signoff/core.toml core -D netlist= --to build/extracted --out build/signoff/extract
+	$(PYTHON) layout/merge_fingers.py build/extracted/core.spice $@
 
 tables: build/tables/summary.txt
 

@@ -53,6 +53,12 @@ xsn1b n1 n2 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 xsn0a n0 n1 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 xsn0b n0 n1 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 
+* trims across the series capacitors, top plate on the node farther from rf
+* Placeholders until they are sized on the extracted parasitics.
+xtrim0 n0 n1 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
+xtrim1 n1 n2 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7
+xtrim2 n2 rf sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
+
 * DC path for the series nodes, about 304 kohm at tt
 * Poly on field oxide, because the series nodes swing below vss and a junction there would clamp them.
 * The model puts half of its own capacitance (about 5 fF) on each end.
@@ -60,56 +66,4 @@ xr2 n2 vss vss sky130_fd_pr__res_high_po_0p35 l=305
 xr1 n1 vss vss sky130_fd_pr__res_high_po_0p35 l=305
 xr0 n0 vss vss sky130_fd_pr__res_high_po_0p35 l=305
 
-* estimated bottom plates, 2.12 fF a unit
-* The kit's MIM model has none. Each met3 plate (8.03 um square with its enclosure) is taken over field
-* with the kit's Magic extraction terms for met3 to substrate (12.37 aF/um2, 40.99 aF/um of edge).
-cbp0 p0 vss 4.24f
-cbp1 p1 vss 4.24f
-cbp2 p2 vss 4.24f
-cbp3 p3 vss 4.24f
-cbp4 p4 vss 4.24f
-cbp5 p5 vss 4.24f
-cbp6 p6 vss 4.24f
-cbp7 p7 vss 4.24f
-cbp8 p8 vss 4.24f
-cbp9 p9 vss 4.24f
-cbp10 p10 vss 4.24f
-cbp11 p11 vss 4.24f
-cbp12 p12 vss 4.24f
-cbp13 p13 vss 4.24f
-cbp14 p14 vss 4.24f
-cbp15 p15 vss 2.12f
-cbp16 p16 vss 2.12f
-cbp17 p17 vss 2.12f
-cbp18 p18 vss 2.12f
-cbp19 p19 vss 2.12f
-cbp_rf rf vss 4.24f
-cbp_n2 n2 vss 4.24f
-cbp_n1 n1 vss 4.24f
-
-* estimated wire loads
-cw0 p0 vss 5f
-cw1 p1 vss 5f
-cw2 p2 vss 5f
-cw3 p3 vss 5f
-cw4 p4 vss 5f
-cw5 p5 vss 5f
-cw6 p6 vss 5f
-cw7 p7 vss 5f
-cw8 p8 vss 5f
-cw9 p9 vss 5f
-cw10 p10 vss 5f
-cw11 p11 vss 5f
-cw12 p12 vss 5f
-cw13 p13 vss 5f
-cw14 p14 vss 5f
-cw15 p15 vss 3f
-cw16 p16 vss 3f
-cw17 p17 vss 3f
-cw18 p18 vss 3f
-cw19 p19 vss 3f
-cw_rf rf vss 15f
-cw_n2 n2 vss 1.5f
-cw_n1 n1 vss 1.5f
-cw_n0 n0 vss 1.5f
 .ends array
