@@ -245,7 +245,13 @@ def draw_driver(library, devices, kind, rows, x, y, regions, name):
 
 # capacitor array
 
-def mim_unit(library, generated, name, strip):
+def in_cross(b, half):
+    (x0, y0), (x1, y1) = b
+    inside = x0 > -half[0] and x1 < half[0] and y0 > -half[1] and y1 < half[1]
+    return inside and (max(abs(y0), abs(y1)) < STRAP / 2 - 0.065 or max(abs(x0), abs(x1)) < STRAP / 2 - 0.065)
+
+
+def mim_unit(library, generated, name, strip, cross=False):
     """A unit from Magic's MIM, centred on its capm. The plain unit loses the bottom-plate contact strip."""
     source = generated
     cell = gdstk.Cell(name)
@@ -263,6 +269,19 @@ def mim_unit(library, generated, name, strip):
     half = ((cx1 - cx0) / 2, (cy1 - cy0) / 2)
     if not strip:
         box(cell, M3, -half[0] - 0.2, -half[1] - 0.2, half[0] + 0.2, half[1] + 0.2)
+    if cross:
+        # Magic counts met4 over the capm as overlap with the bottom plate, about 6 fF a unit on top of the
+        # model's capacitance, so the top plate is contacted by a cross of met4 rather than a full sheet.
+        plate = max(boxes(cell, M4), key=lambda b: (b[1][0] - b[0][0]) * (b[1][1] - b[0][1]))
+        kept = [polygon for polygon in cell.polygons if not (
+            (polygon.layer, polygon.datatype) == M4 and polygon.bounding_box() == plate
+            or (polygon.layer, polygon.datatype) == VIA3 and polygon.bounding_box()[1][0] < half[0]
+            and not in_cross(polygon.bounding_box(), half))]
+        cell.remove(*cell.polygons)
+        cell.add(*kept)
+        (px0, py0), (px1, py1) = plate
+        box(cell, M4, px0, -STRAP / 2, px1, STRAP / 2)
+        box(cell, M4, -STRAP / 2, py0, STRAP / 2, py1)
     top = boxes(cell, M4)
     return cell, half, max(top, key=lambda b: (b[1][0] - b[0][0]) * (b[1][1] - b[0][1])), [b for b in top if b[0][0] > half[0]]
 
@@ -321,8 +340,8 @@ def draw(args):
     top = gdstk.Cell("core")
     library.add(top)
 
-    plate_unit, half, unit_top, _ = mim_unit(library, generated[f"mim_w{tag(unit['w'])}_l{tag(unit['l'])}"], "unit", False)
-    dummy, _, dummy_top, dummy_strip = mim_unit(library, generated[f"mim_w{tag(unit['w'])}_l{tag(unit['l'])}"], "unit_dummy", True)
+    plate_unit, half, unit_top, _ = mim_unit(library, generated[f"mim_w{tag(unit['w'])}_l{tag(unit['l'])}"], "unit", False, cross=True)
+    dummy, _, dummy_top, dummy_strip = mim_unit(library, generated[f"mim_w{tag(unit['w'])}_l{tag(unit['l'])}"], "unit_dummy", True, cross=True)
     box(dummy, M4, dummy_top[1][0] - 0.5, -STRAP / 2, dummy_strip[0][1][0], STRAP / 2)
     trim_cells = {node: mim_unit(library, generated[f"mim_w{tag(cap['w'])}_l{tag(cap['l'])}"], f"trim_{node}", True)
                   for node, cap in trims.items()}
