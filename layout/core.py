@@ -456,39 +456,35 @@ def draw(args):
     for c in (-1, columns):
         box(top, M3, X(c) - 1.0, rows_y[2], X(c) + 1.0, vss_y + 0.6)
         via(top, M1, M3, X(c) - 0.5, vss_y - 0.1, X(c) + 0.5, vss_y + 0.3)
-    tabs = {"n0": ladder.index("xsn0a"), "n1": ladder.index("xsn1a"), "n2": ladder.index("xsn2a")}
+    # Each snake runs left from under its node's last series unit, so the node end needs only a short riser.
+    tabs = {"n0": ladder.index("xsn0b"), "n1": ladder.index("xsn1b"), "n2": ladder.index("xsn2b")}
+    stack_y = band_top - 1.6
     for name, r in resistors.items():
         node = r["nodes"][0] if r["nodes"][0] in tabs else r["nodes"][1]
         count, length = segments[name]
         cell = generated[f"res_l{tag(length)}_nx{count}"]
-        (rx0, ry0), (rx1, ry1) = cell.bounding_box()
         c = tabs[node]
-        # turned a quarter, the snake lies along the band, its terminals at one end or both
-        centre_x = X(c)
         ref = gdstk.Reference(cell, (0, 0), rotation=math.pi / 2)
         (qx0, qy0), (qx1, qy1) = ref.bounding_box()
-        ref.origin = (snap(centre_x - (qx0 + qx1) / 2), snap(res_y - qy1))
-        top.add(ref)
-        ends = [((b[0][0], b[0][1]), (b[1][0], b[1][1])) for b in boxes(cell, LI)]
         terminals = []
-        for (ax, ay), (bx, by) in ends:
-            corners = [(ax, ay), (bx, by)]
-            turned = [(-py + ref.origin[0], px + ref.origin[1]) for px, py in corners]
+        for (ax, ay), (bx, by) in boxes(cell, LI):
+            turned = [(-ay, ax), (-by, bx)]
             terminals.append(((min(p[0] for p in turned), min(p[1] for p in turned)), (max(p[0] for p in turned), max(p[1] for p in turned))))
-        terminals.sort(key=lambda t: -t[1][1])
+        terminals.sort(key=lambda t: (-round(t[1][0], 2), -t[1][1]))
+        origin = (snap(X(c) - (terminals[0][0][0] + terminals[0][1][0]) / 2), snap(res_y - qy1))
+        ref.origin = origin
+        top.add(ref)
         for n, ((tx0, ty0), (tx1, ty1)) in enumerate(terminals[:2]):
+            tx0, tx1, ty0, ty1 = tx0 + origin[0], tx1 + origin[0], ty0 + origin[1], ty1 + origin[1]
             cuts(top, MCON, tx0 + 0.2, ty0, tx1 - 0.2, ty1)
             box(top, M1, tx0 + 0.1, ty0 - 0.06, tx1 - 0.1, ty1 + 0.06)
             mid = (tx0 + tx1) / 2
             if n == 0:
-                # node end: up to the node's top plate on met4
-                stack_y = band_top - 1.6
-                box(top, M1, mid - 0.3, ty1, mid + 0.3, stack_y + 0.3)
-                box(top, M1, min(mid, X(c)) - 0.3, stack_y - 0.3, max(mid, X(c)) + 0.3, stack_y + 0.3)
+                box(top, M1, mid - 0.3, ty0, mid + 0.3, stack_y + 0.3)
                 via(top, M1, M4, X(c) - 0.3, stack_y - 0.3, X(c) + 0.3, stack_y + 0.3)
                 box(top, M4, X(c) - 0.6, stack_y - 0.4, X(c) + 0.6, rows_y[1] - half[1] + 1.0)
             else:
-                box(top, M1, mid - 0.3, vss_y, mid + 0.3, ty0)
+                box(top, M1, mid - 0.3, vss_y, mid + 0.3, ty1)
 
     # finals in a row under the array, ordered by where their lines come down
     final_rows = {kind: rows[kind] for kind in drivers}
