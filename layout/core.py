@@ -532,6 +532,7 @@ def draw(args):
         else:
             lanes.append(spans[net][1])
             lane_of[net] = len(lanes) - 1
+    straps = {}
     for net in nets:
         y_track = track_base - lane_of[net] * (TRACK + TRACK_SPACE)
         lo, hi, riser = spans[net]
@@ -540,6 +541,9 @@ def draw(args):
             box(top, M2, lx, y_track - TRACK, lx + LINE, ly + 0.9)
             via(top, M2, M3, lx + 0.1, y_track - TRACK + 0.1, lx + LINE - 0.1, y_track - 0.1)
         regions["riser_top"] = y_track - finals_y
+        # longest path from the final's output to a plate: riser, track, line
+        far = max(abs(lx - riser) + (ly - y_track) for lx, ly in lines[net])
+        straps[net] = regions["riser_top"] - regions["nmos"] + far
         kind = finals[net]["model"]
         k = int(finals[net]["nodes"][0][1:])
         cell, _ = draw_driver(library, generated, kind, final_rows[kind], 0, 0, regions, f"final{k}")
@@ -560,7 +564,9 @@ def draw(args):
     label(top, M4, "rf", X(0), rows_y[0])
 
     library.write_gds(args.out)
-    print(f"wrote {args.out}: {len(nets)} finals, {len(place) + len(ring)} capacitors")
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"wrote {args.out}: {len(nets)} finals, {len(place) + len(ring)} capacitors, {x1 - x0:.1f} by {y1 - y0:.1f} um")
+    print("strap from final to farthest plate (um): " + " ".join(f"{net} {length:.0f}" for net, length in sorted(straps.items(), key=lambda item: int(item[0][1:]))))
 
 
 if __name__ == "__main__":
