@@ -68,11 +68,12 @@ The project needs the `signoff` command, which is the project's sign-off. Its la
 |---|---|
 | `spice/` | One hand-written subcircuit a block: `rx`, `clktree`, `div`, `cell`, `driver`, `array`, `core`, and the hierarchy `sarcap` |
 | `rtl/sarcap_ctrl.sv` | Control block |
-| `scripts/` | Synthesis of the control block and its conversion to a SPICE netlist of kit cells |
+| `layout/` | gdstk script that draws the core (`make layout`), and the merge of the extracted finals' fingers into one device each (`make extracted`) |
+| `scripts/` | Synthesis of the control block and its conversion to a SPICE netlist of kit cells, and the layout picture |
 | `benches/` | ngspice benches, their post scripts, and the output network fixture |
 | `python/sarcap/` | Device and inverter tables (`tables.py`), C-2C ladder equations (`ladder.py`), raw-file measurement (`measure.py`) |
 | `tests/` | pytest tests of the measurement code and the ladder equations |
-| `signoff/` | Sign-off configuration, the specification's limits, and the pending list |
+| `signoff/` | Sign-off configurations (`sarcap.toml` for the circuit, `core.toml` for the drawn core), the specification's limits, and the pending list |
 | `doc/` | Design review table and design notes |
 
 ## Blocks

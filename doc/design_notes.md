@@ -18,6 +18,24 @@ Failures met while building the first cut, each with its cause and the fix.
 
 **Ladder test blind to a misplaced parasitic.** Swapping the n1 and n2 parasitics went undetected because their estimates are equal. The test now swaps n0 and n2 and also flips the series capacitors, and both must disagree with ngspice.
 
+## Core layout
+
+`layout/core.py` draws the core from the sizes in `spice/`. The unary units sit in the top and bottom rows of a 3 by 15 array, cell k at column k on top and column 14 - k below, so each pair is point-symmetric about the array centre. The C-2C segment with its trims fills the middle row, its three resistors lie in the band under it, and a ring of dummy units tied to vss surrounds the array. The finals stand in one row under the array, each bottom plate reaching its final through a met2 line in the channel beside its column, a met3 track and a met4 riser.
+
+**Tracks shorted three pairs of finals.** The first LVS found 43 nets against 46, each extra net holding two finals and two plates. Tracks were packed into lanes by the left edge of each line, while the via pads on a track covered the whole 1.6 um line, so neighbouring tracks in one lane touched. Lanes now reserve the full line width and 1 um between tracks.
+
+**Snake resistors read short.** Magic's extraction takes about 0.565 um off a res_high_po_0p35 snake at each bend, so a seven-segment 305 um resistor came out at 301.61 um, 1.1% short, and LVS failed on the 1% size tolerance. Each segment is now lengthened by its share of the bends (305.04 um as extracted). The odd segment length then put vertices off the 5 nm grid (KLayout x.1b, Magic mcon.2), so every coordinate is now snapped to the grid.
+
+**Via enclosures in the finals.** The first DRC run had 345 m2.4 and 3,300 m3.4_a errors in KLayout. The source bar ended at the guard ring's edge, leaving 0.01 um of met2 around the ring's via1, and the 2.2 um PMOS source bar was taller than the 1.6 um met3 strap over it, so the outer via2 rows had no met3. The bar now runs 0.2 um past the ring and the straps follow the bar's height.
+
+**Top plates counted twice.** Magic takes met4 over a capm as overlap with the met3 bottom plate (84 aF/um2), although the capm itself sits between them at the top plate's potential. With the generator's full met4 sheet this put 12 to 13 fF between rf and each unary cell's bottom plate, about 6 fF a unit on top of the model's 125 fF, and raised the top-plate capacitance from 4.00 pF (schematic) to 4.25 pF at tt. The unit's top plate is now contacted by a met4 cross of two 2 um bars, which brought the coupling to 9 to 10 fF a cell and the top plate to 4.19 pF. Most of what is left should be the same count under the cross, so the extraction probably overstates the top plate by up to 0.15 pF. We have not checked this against a field solver or silicon.
+
+**Dummy ring cut open.** Trimming the via3 array to the cross also removed the vias of the dummy units' bottom-plate contact, so one ring unit's bottom plate, with the resistors' vss ends, became a net of its own (LVS: a net with one bottom plate and three resistor ends). Only the vias over the capm are trimmed now.
+
+**Extraction does not merge fingers.** Magic writes one device a finger, so the 20 finals came out as 1,440 MOSFETs (480 nfet_01v8, 960 pfet_01v8) against 50 in the schematic. `layout/merge_fingers.py` joins fingers with the same gate, body, model, length, finger width and pair of source and drain nets into one device with nf fingers and summed junction areas, which gives back exactly the 50 devices. Both configurations simulate that netlist (`extracted`), and `signoff run` checks that it matches the schematic.
+
+**Resistor end on a series node.** With each snake centred under its node, a met1 run of about 22 um joined the resistor end to the node's via stack, and n0 carried 8.0 fF to vss. Each snake now ends under its node's last series unit, which took n0 to 6.5 fF and n1 and n2 from 12.8 and 13.0 to 11.3 and 11.5 fF.
+
 ## Clock path
 
 **Receiver tails with no headroom at ss, -40 C.** Regular-threshold tails on the shared bias node need about 1.74 V of threshold sum, more than the 1.62 V supply, so the branch current collapsed. The tails are now lvt devices on the bias node, with regular-threshold series switches that cut them off the rails in power-down.
