@@ -89,6 +89,10 @@ The project needs the `signoff` command, which is the project's sign-off. Its la
 | core | 20 finals and the array, the block to be drawn | |
 | ctrl | Code register, 4-to-15 thermometer decoder, LSB pass-through and wake-up sequencer, synthesised to 66 sky130_fd_sc_hd cells | |
 
+![Core layout](doc/core_layout.png)
+
+The drawn core (`make layout`, 376 by 156 um): 41 unit capacitors in a 3 by 15 array with a ring of dummies, unary pairs point-symmetric about the centre, the C-2C segment and its resistors in the middle, and the 20 finals in a row underneath with met5 supply straps. `signoff/core.toml` judges its DRC, LVS and top-plate capacitance, and every bench simulates its extracted netlist.
+
 ## Ports
 
 | Port | Direction | Description |
