@@ -14,6 +14,8 @@ SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1
 
 def number(text):
     found = re.fullmatch(r"([-+0-9.eE]+)(meg|[tgkmunpf])?", text.lower())
+    if not found:
+        raise ValueError(f"cannot read the value {text!r}")
     return float(found[1]) * SCALE.get(found[2], 1.0)
 
 
