@@ -25,10 +25,12 @@ CUTS = {
 STACK = [(M1, VIA1, M2), (M2, VIA2, M3), (M3, VIA3, M4), (M4, VIA4, M5)]
 
 FINGERS_PER_ROW = 24
-LINE = 1.6          # bottom-plate line width in a channel
+LINE = 3.0          # bottom-plate line width in a channel
 CHANNEL = 0.3 + 3 * (LINE + 0.3)
 ROW_GAP = 1.2       # keeps separate bottom plates 1.2 um apart (capm.2b)
-TRACK = 2.0
+TRACK = 4.0
+RISER = 2.5
+SHEET = {(69, 20): 0.125, (70, 20): 0.047, (71, 20): 0.047}  # typical ohm a square
 TRACK_SPACE = 0.5
 STRAP = 2.0         # plate-to-plate bridges
 GRID = 0.005
@@ -189,8 +191,8 @@ def draw_row(top, cell, x, y, drain_to_out, riser_x):
         cuts(top, VIA1, centre - 0.075, low + 0.085, centre + 0.075, high - 0.085)
     box(top, M2, left - 0.1, source[0], right + 0.2, source[1])
     if drain_to_out:
-        box(top, M2, left - 0.1, drain[0], riser_x + 1.0, drain[1])
-        via(top, M2, M4, riser_x + 0.1, drain[0] + 0.1, riser_x + 0.9, drain[1] - 0.1)
+        box(top, M2, left - 0.1, drain[0], riser_x + RISER, drain[1])
+        via(top, M2, M4, riser_x + 0.1, drain[0] + 0.1, riser_x + RISER - 0.1, drain[1] - 0.1)
 
     # guard ring to the source bar
     (gx0, gy0), (gx1, gy1) = device.ring
@@ -237,10 +239,10 @@ def draw_driver(library, devices, kind, rows, x, y, regions, name):
     # gate line, output riser, met5 rails
     top_gate = levels["nfet"]
     box(cell, M2, -1.25, -4.0, -0.85, top_gate)
-    box(cell, M4, riser_x, 0.2, riser_x + 1.0, regions["riser_top"])
+    box(cell, M4, riser_x, 0.2, riser_x + RISER, regions["riser_top"])
     box(cell, M5, -0.2, -0.5, riser_x - 0.3, regions["pmos_top"] + 0.2)
     box(cell, M5, -0.2, regions["nmos"] - 0.3, riser_x - 0.3, regions["nmos_top"] + 0.3)
-    return cell, width + 4.5
+    return cell, width + 3.5 + RISER
 
 
 # capacitor array
@@ -496,11 +498,9 @@ def draw(args):
     pmos_h = max(h[0] for h in heights.values())
     nmos_h = max(h[1] for h in heights.values())
     regions = {"nmos": pmos_h + 2.0, "pmos_top": pmos_h - 0.6, "nmos_top": pmos_h + 2.0 + nmos_h - 0.6}
-    lane_count = 20
     finals_top = regions["nmos_top"] + 0.5
     ring_bottom = rows_y[3] - half[1] - 0.2
     track_base = ring_bottom - 3.0
-    finals_y = track_base - lane_count * (TRACK + TRACK_SPACE) - 3.0 - finals_top
     regions["riser_top"] = 0.0
 
     nets = sorted(finals, key=lambda net: sum(x for x, _ in lines[net]) / len(lines[net]))
@@ -510,7 +510,7 @@ def draw(args):
     for net in nets:
         kind = finals[net]["model"]
         placed[net] = x
-        template_width = max(generated[n].bounding_box()[1][0] - generated[n].bounding_box()[0][0] for n, _ in final_rows[kind]) + 4.5
+        template_width = max(generated[n].bounding_box()[1][0] - generated[n].bounding_box()[0][0] for n, _ in final_rows[kind]) + 3.5 + RISER
         x += template_width + 1.0
     shift = (X(columns - 1) / 2) - x / 2
 
@@ -521,7 +521,7 @@ def draw(args):
         kind = finals[net]["model"]
         width = max(generated[n].bounding_box()[1][0] - generated[n].bounding_box()[0][0] for n, _ in final_rows[kind])
         riser = placed[net] + shift + width + 0.8
-        spans[net] = (min(xs + [riser]) - 0.5, max([x + LINE for x in xs] + [riser + 1.0]) + 0.5, riser)
+        spans[net] = (min(xs + [riser]) - 0.5, max([x + LINE for x in xs] + [riser + RISER]) + 0.5, riser)
     lanes, lane_of = [], {}
     for net in sorted(nets, key=lambda n: spans[n][0]):
         for n, end in enumerate(lanes):
@@ -532,6 +532,7 @@ def draw(args):
         else:
             lanes.append(spans[net][1])
             lane_of[net] = len(lanes) - 1
+    finals_y = track_base - len(lanes) * (TRACK + TRACK_SPACE) - 3.0 - finals_top
     straps = {}
     for net in nets:
         y_track = track_base - lane_of[net] * (TRACK + TRACK_SPACE)
@@ -542,13 +543,15 @@ def draw(args):
             via(top, M2, M3, lx + 0.1, y_track - TRACK + 0.1, lx + LINE - 0.1, y_track - 0.1)
         regions["riser_top"] = y_track - finals_y
         # longest path from the final's output to a plate: riser, track, line
-        far = max(abs(lx - riser) + (ly - y_track) for lx, ly in lines[net])
-        straps[net] = regions["riser_top"] - regions["nmos"] + far
+        far = max(lines[net], key=lambda line: abs(line[0] - riser) + line[1])
+        riser_length = regions["riser_top"] - regions["nmos"]
+        straps[net] = (riser_length + abs(far[0] - riser) + far[1] - y_track,
+                       SHEET[M4] * riser_length / RISER + SHEET[M3] * abs(far[0] - riser) / TRACK + SHEET[M2] * (far[1] - y_track) / LINE)
         kind = finals[net]["model"]
         k = int(finals[net]["nodes"][0][1:])
         cell, _ = draw_driver(library, generated, kind, final_rows[kind], 0, 0, regions, f"final{k}")
         top.add(gdstk.Reference(cell, (placed[net] + shift, finals_y)))
-        via(top, M3, M4, riser + 0.1, y_track - TRACK + 0.1, riser + 0.9, y_track - 0.1)
+        via(top, M3, M4, riser + 0.1, y_track - TRACK + 0.1, riser + RISER - 0.1, y_track - 0.1)
         label(top, M2, finals[net]["nodes"][0], placed[net] + shift - 1.05, finals_y - 3.8)
 
     # supply straps across the row of finals, vss up to the dummy ring
@@ -566,7 +569,8 @@ def draw(args):
     library.write_gds(args.out)
     (x0, y0), (x1, y1) = top.bounding_box()
     print(f"wrote {args.out}: {len(nets)} finals, {len(place) + len(ring)} capacitors, {x1 - x0:.1f} by {y1 - y0:.1f} um")
-    print("strap from final to farthest plate (um): " + " ".join(f"{net} {length:.0f}" for net, length in sorted(straps.items(), key=lambda item: int(item[0][1:]))))
+    print("strap from final to farthest plate (um, ohm): " + ", ".join(
+        f"{net} {length:.0f} {ohms:.1f}" for net, (length, ohms) in sorted(straps.items(), key=lambda item: int(item[0][1:]))))
 
 
 if __name__ == "__main__":
