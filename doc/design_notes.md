@@ -20,7 +20,7 @@ Failures met while building the first cut, each with its cause and the fix.
 
 ## Core layout
 
-`layout/core.py` draws the core from the sizes in `spice/`. The unary units sit in the top and bottom rows of a 3 by 15 array, cell k at column k on top and column 14 - k below, so each pair is point-symmetric about the array centre. The C-2C segment with its trims fills the middle row, its three resistors lie in the band under it, and a ring of dummy units tied to vss surrounds the array. The finals stand in one row under the array, each bottom plate reaching its final through a met2 line in the channel beside its column, a met3 track and a met4 riser.
+`layout/core.py` draws the core from the sizes in `spice/`. The unary units sit in the top and bottom rows of a 3 by 15 array, cell k at column k on top and column 14 - k below, so each pair is point-symmetric about the array centre. The C-2C segment with its trims fills the middle row, its three resistors lie in the band under it, and a ring of dummy units tied to vss surrounds the array. The finals stand in one row under the array, each bottom plate reaching its final through a met2 line in the channel beside its column, a met3 track and a met4 riser. The straps are not of equal length (169 to 392 um from a final to its farthest plate), because the two units of a pair lie up to 13 columns apart and we have not drawn a length-matched route.
 
 **Tracks shorted three pairs of finals.** The first LVS found 43 nets against 46, each extra net holding two finals and two plates. Tracks were packed into lanes by the left edge of each line, while the via pads on a track covered the whole 1.6 um line, so neighbouring tracks in one lane touched. Lanes now reserve the full line width and 1 um between tracks.
 
@@ -34,7 +34,9 @@ Failures met while building the first cut, each with its cause and the fix.
 
 **Extraction does not merge fingers.** Magic writes one device a finger, so the 20 finals came out as 1,440 MOSFETs (480 nfet_01v8, 960 pfet_01v8) against 50 in the schematic. `layout/merge_fingers.py` joins fingers with the same gate, body, model, length, finger width and pair of source and drain nets into one device with nf fingers and summed junction areas, which gives back exactly the 50 devices. Both configurations simulate that netlist (`extracted`), and `signoff run` checks that it matches the schematic.
 
-**Resistor end on a series node.** With each snake centred under its node, a met1 run of about 22 um joined the resistor end to the node's via stack, and n0 carried 8.0 fF to vss. Each snake now ends under its node's last series unit, which took n0 to 6.5 fF and n1 and n2 from 12.8 and 13.0 to 11.3 and 11.5 fF.
+**Strap resistance.** The extraction holds capacitance only, so no bench sees the straps' resistance. From typical sheet resistances (met2 0.125, met3 and met4 0.047 ohm a square) the first cut's 1.6 um lines, 2 um tracks and 1 um risers put 7 to 12 ohm between a final and its farthest plate, half again the final's own 17 ohm. Lines of 3 um, tracks of 4 um and risers of 2.5 um bring that to 3.7 to 6.5 ohm. The wider channels cost the series nodes about 1.5 fF each (bridges across them) and grew the core from 376 by 156 um to 406 by 178 um.
+
+**Resistor end on a series node.** With each snake centred under its node, a met1 run of about 22 um joined the resistor end to the node's via stack, and n0 carried 8.0 fF to vss. Each snake now ends under its node's last series unit, which took n0 to 6.5 fF and n1 and n2 from 12.8 and 13.0 to 11.3 and 11.5 fF (before the wider lines above).
 
 ## Clock path
 
