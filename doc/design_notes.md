@@ -32,7 +32,7 @@ Failures met while building the first cut, each with its cause and the fix.
 
 **Dummy ring cut open.** Trimming the via3 array to the cross also removed the vias of the dummy units' bottom-plate contact, so one ring unit's bottom plate, with the resistors' vss ends, became a net of its own (LVS: a net with one bottom plate and three resistor ends). Only the vias over the capm are trimmed now.
 
-**Extraction does not merge fingers.** Magic writes one device a finger, so the 20 finals came out as 1,440 MOSFETs (480 nfet_01v8, 960 pfet_01v8) against 50 in the schematic. `layout/merge_fingers.py` joins fingers with the same gate, body, model, length, finger width and pair of source and drain nets into one device with nf fingers and summed junction areas, which gives back exactly the 50 devices. Both configurations simulate that netlist (`extracted`), and `signoff run` checks that it matches the schematic.
+**Extraction does not merge fingers.** Magic writes one device a finger, so the 20 finals came out as 1,440 MOSFETs (480 nfet_01v8, 960 pfet_01v8) against 50 in the schematic. `layout/merge_fingers.py` joins fingers with the same gate, body, model, length, finger width and pair of source and drain nets into one device with nf fingers and summed junction areas, which gives back exactly the 50 devices. Both configurations simulate that netlist (`extracted`), and `signoff run` checks that it matches the schematic. On one ampm run at tt (two runs side by side on a shared machine) ngspice took 1,023 s with the unmerged netlist, against 224 s merged and 210 s for the schematic, and the merged netlist moved spread_deg by 0.04 degree (5.07 against 5.04).
 
 **Strap resistance.** The extraction holds capacitance only, so no bench sees the straps' resistance. From typical sheet resistances (met2 0.125, met3 and met4 0.047 ohm a square) the first cut's 1.6 um lines, 2 um tracks and 1 um risers put 7 to 12 ohm between a final and its farthest plate, half again the final's own 17 ohm. Lines of 3 um, tracks of 4 um and risers of 2.5 um bring that to 3.7 to 6.5 ohm. The wider channels cost the series nodes about 1.5 fF each (bridges across them) and grew the core from 376 by 156 um to 406 by 178 um.
 
