@@ -85,7 +85,7 @@ The project needs the `signoff` command, which is the project's sign-off. Its la
 | div | Static divide-by-4; the first stage is a transmission-gate latch pair clocked only by the tree's taps, held in reset while the receiver is off | First stage 1/1.5 um, second half size, sclk buffer 4/8 um |
 | cell | NAND2 (clock, data) and a two-inverter pre-driver | NAND 3 um, inverters 4/12 and 16/48 um |
 | driver | Final class-D inverters; the half final of the LSB and dummy cells carries a gate-only copy of the missing half | nfet_01v8 48 um, pfet_01v8 240 um at L = 0.18 um (15 mA saturated at the slow corners) |
-| array | 41 unit capacitors of Cu/2 = 125 fF (cap_mim_m3_1, 7.75 um square): 15 unary cells of two units, a 4-bit C-2C segment with estimated bottom-plate parasitics and 304 kohm res_high_po from each series node to vss | 4.0 pF at the top plate; series inductor 7.56 nH |
+| array | 41 unit capacitors of Cu/2 = 125 fF (cap_mim_m3_1, 7.75 um square): 15 unary cells of two units, a 4-bit C-2C segment with a trim MIM across each series capacitor and 304 kohm res_high_po from each series node to vss; its parasitics come from the drawn core | 4.0 pF at the top plate; series inductor 7.56 nH |
 | core | 20 finals and the array, the block to be drawn | |
 | ctrl | Code register, 4-to-15 thermometer decoder, LSB pass-through and wake-up sequencer, synthesised to 66 sky130_fd_sc_hd cells | |
 
