@@ -220,8 +220,8 @@ def draw_row(top, cell, x, y, drain_to_out, riser_x):
     return device
 
 
-def draw_driver(library, devices, kind, rows, x, y, regions, name):
-    """One final: PMOS rows from y, then NMOS rows from regions['nmos']; returns its gate line and riser x."""
+def draw_driver(library, devices, rows, regions, name):
+    """One final as its own cell: PMOS rows from the bottom, NMOS rows from regions['nmos'], gate line on the left, riser on the right."""
     cell = gdstk.Cell(name)
     library.add(cell)
     width = max(devices[row[0]].bounding_box()[1][0] - devices[row[0]].bounding_box()[0][0] for row in rows)
@@ -323,7 +323,7 @@ def draw(args):
                     raise SystemExit(f"{kind} {mos['name']}: expected gate g and source on its body rail")
                 rows[kind].append((name, d == "out"))
     sizes = {("unit", unit["w"], unit["l"])} | {("trim", cap["w"], cap["l"]) for cap in trims.values()}
-    for kind, w, l in sizes:
+    for _, w, l in sizes:
         wanted[f"mim_w{tag(w)}_l{tag(l)}"] = ("sky130_fd_pr__cap_mim_m3_1", {"w": w, "l": l})
     resistor_length = {name: r["l"] for name, r in resistors.items()}
     segments, widest = {}, 3 * (unit["w"] + 0.4 + CHANNEL) + 4
@@ -504,7 +504,6 @@ def draw(args):
     regions["riser_top"] = 0.0
 
     nets = sorted(finals, key=lambda net: sum(x for x, _ in lines[net]) / len(lines[net]))
-    templates, widths = {}, {}
     x = 0.0
     placed = {}
     for net in nets:
@@ -549,7 +548,7 @@ def draw(args):
                        SHEET[M4] * riser_length / RISER + SHEET[M3] * abs(far[0] - riser) / TRACK + SHEET[M2] * (far[1] - y_track) / LINE)
         kind = finals[net]["model"]
         k = int(finals[net]["nodes"][0][1:])
-        cell, _ = draw_driver(library, generated, kind, final_rows[kind], 0, 0, regions, f"final{k}")
+        cell, _ = draw_driver(library, generated, final_rows[kind], regions, f"final{k}")
         top.add(gdstk.Reference(cell, (placed[net] + shift, finals_y)))
         via(top, M3, M4, riser + 0.1, y_track - TRACK + 0.1, riser + RISER - 0.1, y_track - 0.1)
         label(top, M2, finals[net]["nodes"][0], placed[net] + shift - 1.05, finals_y - 3.8)
