@@ -53,17 +53,23 @@ xsn1b n1 n2 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 xsn0a n0 n1 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 xsn0b n0 n1 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 
-* trims across the series capacitors, top plate on the node farther from rf
-* Placeholders until they are sized on the extracted parasitics.
-xtrim0 n0 n1 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
-xtrim1 n1 n2 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7
-xtrim2 n2 rf sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
+* trims across the series capacitors, bottom plate on the node nearer rf
+* Sized with python/sarcap/ladder.py (size_trims) so that each bit weighs half the next with the
+* estimated parasitics below; rerun it on the extracted ones. xtrim0 would be 3.3 fF but stays at
+* the kit's 2 um minimum, which leaves b0 1.2% heavy (0.01 LSB).
+xtrim0 n0 n1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xtrim1 n1 n2 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xtrim2 n2 rf sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 
-* DC path for the series nodes, about 304 kohm at tt
+* DC path for the series nodes, about 100 kohm at tt
 * Poly on field oxide, because the series nodes swing below vss and a junction there would clamp them.
-* The model puts half of its own capacitance (about 5 fF) on each end.
-xr2 n2 vss vss sky130_fd_pr__res_high_po_0p35 l=305
-xr1 n1 vss vss sky130_fd_pr__res_high_po_0p35 l=305
-xr0 n0 vss vss sky130_fd_pr__res_high_po_0p35 l=305
+* The model puts half of its own capacitance on each end, 1.8 fF here against 5.3 fF at 305 um.
+* At 915 MHz the nodes' reactance is about 350 ohm, so any resistor above a few tens of kohm will do.
+* The lower bound comes from the dnl testbench, which reads static steps while the nodes drain
+* through these resistors. The nodes decay with 25 to 40 ns at ss_cold, so the drift stays linear over the
+* 2 ns around a step that the testbench fits.
+xr2 n2 vss vss sky130_fd_pr__res_high_po_0p35 l=100
+xr1 n1 vss vss sky130_fd_pr__res_high_po_0p35 l=100
+xr0 n0 vss vss sky130_fd_pr__res_high_po_0p35 l=100
 
 .ends array
