@@ -4,6 +4,8 @@ PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/python
 export TMPDIR := /tmp
 
+.DELETE_ON_ERROR:
+
 .PHONY: all ctrl tables layout extracted test tx signoff check crossed plots clean
 
 all: ctrl tables layout extracted
@@ -23,7 +25,9 @@ build/layout/core.gds: layout/core.py spice/core.spice spice/driver.spice spice/
 # Magic's netlist of the core, then one device a final instead of one a finger
 extracted: build/extracted/core_merged.spice
 
+# An extraction that fails must not leave the last netlist behind for signoff run to pick up.
 build/extracted/core_merged.spice: build/layout/core.gds layout/merge_fingers.py
+	rm -f $@ build/extracted/core.spice
 	signoff extract signoff/core.toml core -D netlist= --to build/extracted --out build/signoff/extract
 	$(PYTHON) layout/merge_fingers.py build/extracted/core.spice $@
 

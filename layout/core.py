@@ -34,7 +34,9 @@ SHEET = {(69, 20): 0.125, (70, 20): 0.047, (71, 20): 0.047}  # typical ohm a squ
 TRACK_SPACE = 0.5
 STRAP = 2.0         # plate-to-plate bridges
 GRID = 0.005
-BEND = 0.565        # length that Magic's extraction takes off a res_high_po_0p35 snake at each bend
+# Magic extracts a res_high_po_0p35 snake of n segments 4.16 - 0.13 (n - 1) um short (fitted on n = 2
+# to 7), so the segments are drawn that much longer in total.
+SNAKE_SHORT, SNAKE_SHORT_PER_BEND = 4.16, 0.13
 
 
 # netlists
@@ -329,7 +331,8 @@ def draw(args):
     segments, widest = {}, 3 * (unit["w"] + 0.4 + CHANNEL) + 4
     for name, length in resistor_length.items():
         count = max(1, math.ceil(length / widest))
-        each = round((length + (count - 1) * BEND) / count / 0.01) * 0.01
+        short = SNAKE_SHORT - SNAKE_SHORT_PER_BEND * (count - 1) if count > 1 else 0.0
+        each = round((length + short) / count / 0.01) * 0.01
         segments[name] = (count, each)
         wanted[f"res_l{tag(each)}_nx{count}"] = ("sky130_fd_pr__res_high_po_0p35", {"l": f"{each:.2f}", "nx": count, "snake": 1, "guard": 0})
 
