@@ -7,6 +7,7 @@ resistors fit in.
 
 from dataclasses import dataclass, replace
 import math
+import re
 
 import numpy as np
 
@@ -267,6 +268,7 @@ def netlist_segment(text, corner="nominal", frequency=915e6):
     Every MIM between two of n0, n1, n2 and rf is a series capacitor or a trim, every
     capacitor from those nodes to vss is a parasitic, and each series-node resistor adds
     the end capacitance of its model. The unit is the MIM on n0's b0 plate (p15).
+    Coupling from a series node to anything but vss is not read.
     """
     parameters, mims, parasitic, resistors = {}, [], {}, {}
     for line in text.splitlines():
@@ -286,15 +288,18 @@ def netlist_segment(text, corner="nominal", frequency=915e6):
                 values[name] = parameters[value] if value in parameters else float(value)
         kind = words[0][0].lower()
         model = [word for word in words if "=" not in word][-1]
+        # the extracted core names the array's nets xarray_n0 and so on
+        words = [re.sub(r"^x\w*?[_/]", "", word) if n in (1, 2) else word for n, word in enumerate(words)]
         if kind == "x" and model.endswith("cap_mim_m3_1"):
             mims.append((words[1], words[2], mim(values["w"], values["l"], corner)))
         elif kind == "x" and model.endswith("res_high_po_0p35"):
             resistors[words[1]] = values["l"]
-        elif kind == "c" and words[2] == "vss":
+        elif kind == "c" and "vss" in words[1:3]:
+            node = words[2] if words[1] == "vss" else words[1]
             value = words[3].lower()
             scale = {"f": 1e-15, "a": 1e-18, "p": 1e-12}.get(value[-1], 1.0)
             number = float(value.rstrip("fap"))
-            parasitic[words[1]] = parasitic.get(words[1], 0.0) + number * scale
+            parasitic[node] = parasitic.get(node, 0.0) + number * scale
 
     nodes = ["n0", "n1", "n2", "rf"]
     units = [c for a, b, c in mims if {a, b} == {"n0", "p15"}]
