@@ -20,11 +20,13 @@ Failures met while building the first cut, each with its cause and the fix.
 
 ## Core layout
 
-`layout/core.py` draws the core from the sizes in `spice/`. The unary units sit in the top and bottom rows of a 3 by 15 array, cell k at column k on top and column 14 - k below, so each pair is point-symmetric about the array centre. The C-2C segment with its trims fills the middle row, its three resistors lie in the band under it, and a ring of dummy units tied to vss surrounds the array. The finals stand in one row under the array, each bottom plate reaching its final through a met2 line in the channel beside its column, a met3 track and a met4 riser. The straps are not of equal length (169 to 392 um from a final to its farthest plate), because the two units of a pair lie up to 13 columns apart and we have not drawn a length-matched route.
+`layout/core.py` draws the core from the sizes in `spice/`. The unary units sit in the top and bottom rows of a 3 by 15 array, cell k at column k on top and column 14 - k below, so each pair is point-symmetric about the array centre. The C-2C segment with its trims fills the middle row, its three resistors lie in the band under it, and a ring of dummy units tied to vss surrounds the array. The finals stand in one row under the array, each bottom plate reaching its final through a met2 line in the channel beside its column, a met3 track and a met4 riser. The straps are not of equal length (162 to 389 um from a final to its farthest plate), because the two units of a pair lie up to 13 columns apart and we have not drawn a length-matched route.
 
 **Tracks shorted three pairs of finals.** The first LVS found 43 nets against 46, each extra net holding two finals and two plates. Tracks were packed into lanes by the left edge of each line, while the via pads on a track covered the whole 1.6 um line, so neighbouring tracks in one lane touched. Lanes now reserve the full line width and 1 um between tracks.
 
-**Snake resistors read short.** Magic's extraction takes about 0.565 um off a res_high_po_0p35 snake at each bend, so a seven-segment 305 um resistor came out at 301.61 um, 1.1% short, and LVS failed on the 1% size tolerance. Each segment is now lengthened by its share of the bends (305.04 um as extracted). The odd segment length then put vertices off the 5 nm grid (KLayout x.1b, Magic mcon.2), so every coordinate is now snapped to the grid.
+**Snake resistors read short.** Magic's extraction gives a res_high_po_0p35 snake less length than its segments add up to, and LVS allows 1%. On the first cut's seven-segment 305 um resistor the loss was 3.39 um, which we first took as 0.565 um a bend. The 100 um resistors are two segments, so that rule lengthened them by only 0.57 um, they extracted at 96.53 um, and LVS failed. Snakes of two to seven segments, generated and extracted alone in Magic, lose 4.16 - 0.13 (n - 1) um for n segments, almost independent of the bends. The script now adds that loss to the segments (two of 52.02 um, 100.01 um as extracted). Segment lengths are kept on a 10 nm step, and every coordinate is snapped to the 5 nm grid, because an odd length once put vertices off it (KLayout x.1b, Magic mcon.2).
+
+**Stale netlist after a failed extraction.** When the resistors failed LVS, `make extracted` stopped but left the merged netlist of the previous run in build/extracted, and `signoff run` simulated that, with the old 240 um PMOS. The rule now deletes both netlists before it extracts, and make deletes a target whose recipe failed. With the netlist missing, `signoff run signoff/core.toml` fails on pex and on the cap row.
 
 **Via enclosures in the finals.** The first DRC run had 345 m2.4 and 3,300 m3.4_a errors in KLayout. The source bar ended at the guard ring's edge, leaving 0.01 um of met2 around the ring's via1, and the 2.2 um PMOS source bar was taller than the 1.6 um met3 strap over it, so the outer via2 rows had no met3. The bar now runs 0.2 um past the ring and the straps follow the bar's height.
 
@@ -39,6 +41,33 @@ Failures met while building the first cut, each with its cause and the fix.
 **Output power at the slow corner.** A scratch copy of the ampm bench with the plates saved, at ss_cold on the first-cut cells, gave 10.27 dBm at code 255 on the schematic and 10.00 dBm on the extracted core, with spread_deg 8.64 and 9.09. The extracted plates rise about 20 ps later (6.6 degrees), because each unary plate now carries 165 to 235 fF of wiring. About 58 fF of it couples to vddpa and 45 to 69 fF to vss, which we take to be mostly the finals' own finger-to-finger coupling (not checked apart). Retuning Ls to 7.19 nH for the extracted 4.21 pF gave back 0.18 dB (10.18 dBm, spread 8.86 degrees). The straps' resistance, about 4 to 6 ohm a cell, is not in these runs.
 
 **Resistor end on a series node.** With each snake centred under its node, a met1 run of about 22 um joined the resistor end to the node's via stack, and n0 carried 8.0 fF to vss. Each snake now ends under its node's last series unit, which took n0 to 6.5 fF and n1 and n2 from 12.8 and 13.0 to 11.3 and 11.5 fF (before the wider lines above).
+### Extracted core after the merge with the resized finals
+
+These figures come from the drawing at commit 245c7bc, with the 120 um PMOS and 48 um NMOS finals, the 100 um resistors and the 2.0, 2.2 and 2.45 um trims. The top-plate capacitance is the cap bench of `signoff run signoff/core.toml` on that drawing, and the rest is read from its merged netlist.
+
+| Corner | Top-plate capacitance (pF) |
+|---|---|
+| tt | 4.195 |
+| ss_cold | 4.741 |
+| ss_hot | 4.741 |
+| ff_hot | 3.677 |
+
+| Net | To vss (fF) | To the next node up (fF) | To other plates (fF) |
+|---|---|---|---|
+| n0 | 7.21 | 11.41 (n1) | 5.19 (p15), 3.90 (p19), 1.57 (p0 to p3) |
+| n1 | 12.91 | 11.47 (n2) | 5.20 (p16), 4.06 (p1 to p7) |
+| n2 | 12.96 | 11.56 (rf) | 5.22 (p17), 4.09 (p5 to p11) |
+
+The coupling to the next node and to the node's own bit plate is mostly Magic's count of the met4 cross over each capm (see above), 5 to 6 fF a unit. The resistor model adds 1.77 fF on each node end. Each unary bottom plate carries 135 to 206 fF of wiring, and the LSB plates (p15 to p19) 65 to 122 fF, against 165 to 235 fF a unary plate with the 240 um PMOS. Magic writes 960 MOSFET fingers, which `merge_fingers.py` joins into the schematic's 50 devices. LVS matches 97 devices, and the core measures 377.0 by 178.2 um (67,185 um2).
+
+With these parasitics the drawn trims leave the segment light. `netlist_segment` reads only the capacitance to vss, and from it `size_trims` picks larger xtrim1 and xtrim2 (the drawn trims' estimated bottom plates were taken off the nodes first, since the sizing puts them back). Counting also the coupling to the other plates as load, and the own-plate coupling as part of every unit, gives a boundary DNL of +0.17 to +0.29 LSB with the drawn trims and asks for larger trims still. Neither variant has been drawn or simulated.
+
+| Capacitor corner | Bits b0 to b3 (LSB), drawn trims | Boundary DNL (LSB) | size_trims, capacitance to vss only (um) | size_trims, every coupling counted (um) |
+|---|---|---|---|---|
+| nominal | 0.969, 1.937, 3.935, 8 | +0.160 | 2.00, 2.95, 3.35 | 2.00, 3.26, 3.75 |
+| high | 0.980, 1.954, 3.953, 8 | +0.114 | 2.00, 2.76, 3.12 | 2.00, 3.05, 3.50 |
+| low | 0.956, 1.917, 3.914, 8 | +0.214 | 2.15, 3.19, 3.62 | 2.16, 3.52, 4.04 |
+
 ## C-2C segment and dnl testbench
 
 The bottom plates and resistor ends on the series nodes make the segment weigh less than one unary cell, so we put a small MIM across each series capacitor. `ladder.size_trims` picks them from the LSB end, because the ratio of bit k to bit k+1 depends only on the nodes below. With the estimated parasitics the trims are 2.0, 2.2 and 2.45 um squares (9.25, 11.05 and 13.52 fF at the nominal corner), and `PYTHONPATH=python python3 -m sarcap.ladder spice/array.spice` prints the weights for the netlist as it stands:
