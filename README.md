@@ -94,7 +94,7 @@ The project needs the `signoff` command, which is the project's sign-off. Its la
 
 ![Core layout](doc/core_layout.png)
 
-The drawn core (`make layout`, 406 by 178 um): 41 unit capacitors in a 3 by 15 array with a ring of dummies, unary pairs point-symmetric about the centre, the C-2C segment and its resistors in the middle, and the 20 finals in a row underneath with met5 supply straps. `signoff/core.toml` judges its DRC, LVS and top-plate capacitance, and every bench simulates its extracted netlist.
+The drawn core (`make layout`, 377 by 178 um): 41 unit capacitors in a 3 by 15 array with a ring of dummies, unary pairs point-symmetric about the centre, the C-2C segment and its resistors in the middle, and the 20 finals in a row underneath with met5 supply straps. `signoff/core.toml` judges its DRC, LVS and top-plate capacitance, and every bench simulates its extracted netlist.
 
 ## Ports
 

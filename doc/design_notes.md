@@ -68,6 +68,20 @@ With these parasitics the drawn trims leave the segment light. `netlist_segment`
 | high | 0.980, 1.954, 3.953, 8 | +0.114 | 2.00, 2.76, 3.12 | 2.00, 3.05, 3.50 |
 | low | 0.956, 1.917, 3.914, 8 | +0.214 | 2.15, 3.19, 3.62 | 2.16, 3.52, 4.04 |
 
+**Shorter straps cost the common centroid.** We drew a variant of the floorplan in which both units of a unary cell stand in one column, on the top and bottom rows, with the columns taken from the centre outwards in code order. The pair shares one met2 line in the channel beside its column, and the feed from the final joins that line halfway between the two units, so both units see the same length. It passed DRC and LVS and gave these figures against the drawing above:
+
+| Figure | Point-symmetric pairs | Pairs in one column |
+|---|---|---|
+| Final to farthest unary plate (um) | 162 to 389 | 94 to 136 |
+| Wiring on a unary plate (fF) | 135 to 206 | 89 to 107 |
+| Wiring on an LSB plate (fF) | 65 to 122 | 57 to 70 |
+| n0, n1, n2 to vss (fF) | 7.2, 12.9, 13.0 | 6.4, 11.4, 11.4 |
+| n1, n2 to unary plates (fF) | 4.1, 4.1 | 8.2, 8.2 |
+| Top plate at tt, cap bench (pF) | 4.195 | 4.189 |
+| Core (um) | 377.0 by 178.2 | 377.0 by 119.7 |
+
+Most of what is left on a unary plate in the variant is the final's own (31 fF to vddpa, 5 fF to the gate and much of the 40 fF to vss) and Magic's count of about 9 fF to rf, so no floorplan takes it far below 90 fF. The variant gives up the common centroid of the unary cells, since each cell's centroid sits on its own column. The centre-out order only keeps a linear gradient across the array from building up (at most 7 column steps against 28 in plain order). We keep the point-symmetric floorplan. Two half-size finals for each cell, one beside each unit, would keep the centroid and shorten every strap, but they change the schematic.
+
 ## C-2C segment and dnl testbench
 
 The bottom plates and resistor ends on the series nodes make the segment weigh less than one unary cell, so we put a small MIM across each series capacitor. `ladder.size_trims` picks them from the LSB end, because the ratio of bit k to bit k+1 depends only on the nodes below. With the estimated parasitics the trims are 2.0, 2.2 and 2.45 um squares (9.25, 11.05 and 13.52 fF at the nominal corner), and `PYTHONPATH=python python3 -m sarcap.ladder spice/array.spice` prints the weights for the netlist as it stands:
