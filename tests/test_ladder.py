@@ -198,3 +198,12 @@ def test_netlist_reader_sees_a_moved_parasitic():
     assert moved.parasitic[2] == pytest.approx(segment.parasitic[2] + 1.5e-15)
     with pytest.raises(ValueError, match="no resistor"):
         ladder.netlist_segment(text.replace("xr1 n1", "xr1 n9"))
+
+
+def test_netlist_reader_takes_extracted_names():
+    text = ARRAY.read_text()
+    segment = ladder.netlist_segment(text)
+    extracted = re.sub(r"\b(n[012])\b", r"xarray_\1", text).replace(".ends", "Cw1 vss xarray_n1 2f\nCw2 xarray_n2 vss 3f\n.ends")
+    read = ladder.netlist_segment(extracted)
+    assert read.trim == pytest.approx(segment.trim)
+    assert np.array(read.parasitic) - np.array(segment.parasitic) == pytest.approx([0.0, 2e-15, 3e-15], abs=1e-20)

@@ -68,7 +68,8 @@ The project needs the `signoff` command, which is the project's sign-off. Its la
 |---|---|
 | `spice/` | One hand-written subcircuit a block: `rx`, `clktree`, `div`, `cell`, `driver`, `array`, `core`, and the hierarchy `sarcap` |
 | `rtl/sarcap_ctrl.sv` | Control block |
-| `scripts/` | Synthesis of the control block and its conversion to a SPICE netlist of kit cells |
+| `layout/` | gdstk script that draws the core (`make layout`), the merge of the extracted finals' fingers into one device each (`make extracted`), and the core's own sign-off configuration, which joins `signoff/` with the extracted core |
+| `scripts/` | Synthesis of the control block and its conversion to a SPICE netlist of kit cells, and the layout picture |
 | `benches/` | ngspice benches, their post scripts, and the output network fixture |
 | `python/sarcap/` | Device and inverter tables (`tables.py`), C-2C ladder equations (`ladder.py`), raw-file measurement (`measure.py`) |
 | `tests/` | pytest tests of the measurement code and the ladder equations |
@@ -87,6 +88,10 @@ The project needs the `signoff` command, which is the project's sign-off. Its la
 | array | 41 unit capacitors of Cu/2 = 125 fF (cap_mim_m3_1, 7.75 um square): 15 unary cells of two units, a 4-bit C-2C segment with estimated bottom-plate parasitics, trim MIMs of 2.0, 2.2 and 2.45 um across its series capacitors, and 100 kohm res_high_po from each series node to vss | 4.0 pF at the top plate; series inductor 7.56 nH |
 | core | 20 finals and the array, the block to be drawn | |
 | ctrl | Code register, 4-to-15 thermometer decoder, LSB pass-through and wake-up sequencer, synthesised to 66 sky130_fd_sc_hd cells | |
+
+![Core layout](doc/core_layout.png)
+
+The drawn core (`make layout`, 377 by 178 um): 41 unit capacitors in a 3 by 15 array with a ring of dummies, unary pairs point-symmetric about the centre, the C-2C segment and its resistors in the middle, and the 20 finals in a row underneath with met5 supply straps. The drawing passes DRC and LVS against the array without its estimated loads (`layout/core.toml`), but it is not in sign-off yet, so every bench still simulates the schematic.
 
 ## Ports
 
