@@ -58,12 +58,18 @@ def times(folder):
     """Each run's wall time, from its deck's creation to the last write of its log (post script included)."""
     print("| Bench | Run | Minutes |")
     print("|---|---|---|")
+    total, runs = 0.0, 0
     for deck in sorted(folder.glob("*/*/run.sp")):
         logs = [path for path in deck.parent.glob("*.log") if path.is_file()]
         if not logs:
             sys.exit(f"{deck.parent}: no log")
         minutes = (max(path.stat().st_mtime for path in logs) - deck.stat().st_mtime) / 60
+        total, runs = total + minutes, runs + 1
         print(f"| {deck.parent.parent.name} | {deck.parent.name} | {minutes:.1f} |")
+    if not runs:
+        sys.exit(f"{folder}: no runs")
+    # each run is one ngspice thread, so the sum of the runs' wall times is close to their CPU time
+    print(f"| all | {runs} runs | {total:.1f} |")
 
 
 if __name__ == "__main__":

@@ -184,6 +184,30 @@ The b0 plate lags the unary plate by far more than the 3 ps we aimed for (lsb_sk
 
 **Trunk loads move the duty.** The loads delay the rising edge of x3 (PMOS) more than its falling edge, which raised the full-code plate duty at ss_cold by 0.36 points when we took them from 2 to 2.4 um squares. We centred the duty with the loads on, by trimming n2.
 
+## Corners, mismatch and crossed corners
+
+These runs are on the schematic at commit 6d2ac85, whose circuit is the one in the sign-off run. They were made with `signoff sim` outside CI.
+
+**Crossed corners.** `make crossed` runs each block's shortest bench (rxstart, rxloop, div, dnl, ampm and tx) at seven corners that the specification's ranges allow but sign-off does not hold, with every row judged there. Nothing failed, so no crossed case became a row. The table gives the worst or most telling figures, with pout at 1.62 V from ampm's last step.
+
+| Corner | pout at 1.62 V (dBm) | Efficiency (%) | AM-PM (deg) | Plate duty error (points) | Wake-up (ns) | rx start-up (ns) | rx phase margin (deg) | dnl / bit error (LSB) |
+|---|---|---|---|---|---|---|---|---|
+| ss, -40 C, 1.98 V | 10.70 | 30.1 | 0.15 | 0.47 | 86.3 | 4.7 | 86.7 | 0.037 / 0.016 |
+| ff, -40 C, 1.62 V | 10.93 | 30.5 | 1.49 | 0.19 | 86.3 | 3.6 | 88.2 | 0.022 / 0.012 |
+| ff, 85 C, 1.62 V | 10.85 | 28.7 | 1.63 | 0.25 | 86.3 | 3.6 | 95.3 | 0.020 / 0.012 |
+| tt, -40 C | 10.97 | 31.1 | 0.79 | 0.44 | 86.3 | 3.6 | 87.1 | 0.013 / 0.010 |
+| tt, 85 C | 10.89 | 29.2 | 0.67 | 0.08 | 86.3 | 3.6 | 92.5 | 0.009 / 0.010 |
+| ss, -40 C, 1.62 V, res and cap low | 10.84 | 30.7 | 1.31 | 0.12 | 89.6 | 4.7 | 103.0 | 0.029 / 0.014 |
+| ff, 85 C, 1.98 V, res and cap high | 10.74 | 27.5 | 0.78 | 0.15 | 86.3 | 3.6 | 89.3 | 0.039 / 0.017 |
+
+The divider divided by exactly 4 at fc and 1.3 fc at all seven. The standby bench was not run at the crossings, because its own corner (ff, 1.98 V, 85 C) is already where the transistors leak most.
+
+**AM-PM with mismatch.** The ampm bench with the tree leaves saved ran at ss_cold with 3 mismatch samples of the default seed. spread_deg was 2.04, 3.16 and 2.19 degrees (2.02 without mismatch) and pout 10.69 to 10.70 dBm. Between the 19 leaves that drive active cells the rising edges spread by 4.7, 4.0 and 6.8 ps and the falling ones by 3.5, 5.0 and 3.7 ps, against under 0.02 ps without mismatch, so the leaves miss the 3 ps target under mismatch (pending). The plate duty at code 255 moved too. Its worst error was 0.20, 1.37 and 2.17 points, so one sample is outside the 2-point row that holds the nominal corners (pending). The narrow n1 of the first pre-driver inverter, which sets the duty's centre, is the likely cause, and we have not yet checked it apart from the rest. The dummy cell's leaf (l19) leads by about 4 ps even without mismatch, because its NAND's data input is held low, but its plate never switches.
+
+**Series nodes started away from vss.** tx at tt with the three series nodes started at +0.5 V and at -0.5 V (`.ic`, the operating point still converged by gmin stepping) gave 86.339 ns and 11.905 dBm, the same as the run from the operating point. The nodes decay with about 25 ns, well before the wake-up ends.
+
+**Cycles a code.** ampm at tt with 40 carrier periods a code, the last 8 measured, gave spread_deg 0.685 degrees against 0.694 with 12 periods, so 12 periods are enough.
+
 ## Clock path
 
 **Receiver tails with no headroom at ss, -40 C.** Regular-threshold tails on the shared bias node need about 1.74 V of threshold sum, more than the 1.62 V supply, so the branch current collapsed. The tails are now lvt devices on the bias node, with regular-threshold series switches that cut them off the rails in power-down.
