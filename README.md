@@ -14,19 +14,19 @@ A differential LO at the carrier is squared up by a self-biased receiver and spr
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/sarcap.toml`, made by `.ci/run` on a clean clone of commit 4c30c57 (2026-12-19, 8 cores), with every block simulated from its schematic (no layout is drawn yet). The verdict of that run was SIGNOFF OPEN: every row is met except those on the pending list. `scripts/results_table.py` wrote this table from the run's `spec/values.csv`. A column such as `tt vdd=1.62` is the corner with the supply that a row sets, and `ss_cold mismatch` holds 10 fixed-seed mismatch samples.
+Every figure below comes from one `signoff run signoff/sarcap.toml`, made by `.ci/run` on a clean clone of commit b6706b0 (2026-12-20, 8 cores, an empty HOME). Every block was simulated from its schematic with estimated loads. The core is drawn, but the benches do not simulate its extraction yet. The verdict was SIGNOFF OPEN: every row is met except those on the pending list, and the planted fault was caught. `scripts/results_table.py` wrote this table from the run's `spec/values.csv`. A column such as `tt vdd=1.62` is the corner with the supply that a row sets, and `ss_cold mismatch` holds 10 fixed-seed mismatch samples.
 
 | Row | Limit | tt | tt vdd=1.62 | ss_cold | ss_cold mismatch | ss_cold vdd=1.62 | ss_hot | ss_hot vdd=1.62 | ff_hot | ff_hot vdd=1.62 | From |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| pout_full | at least 10 dBm |  | 10.8 |  |  | 10.2 |  | 10.5 |  | 10.8 | schematic |
-| efficiency_full | at least 20 % | 24.7 |  | 24.2 |  |  | 23.8 |  | 22.6 |  | schematic |
-| dnl_unary | at most 0.5 LSB |  |  |  | 0.292 (worst of 10) |  |  |  |  |  | schematic |
-| ampm_spread | at most 6 deg | 4.81 |  | 8.43 |  |  | 7.98 |  | 3.07 |  | schematic |
-| wakeup | at most 200 ns | 86.3 |  | 90.7 |  |  | 88.5 |  | 85.2 |  | schematic |
-| pd_current | at most 25 uA |  |  |  |  |  |  |  | 0.643 |  | schematic |
-| supply_power_typ | at most 120 mW | 61.8 |  |  |  |  |  |  |  |  | schematic |
-| function_tt | at least 10 dBm | 11.8 |  |  |  |  |  |  |  |  | schematic |
-| function | at least 10 dBm | 11.8 |  | 10.2 |  |  | 10.5 |  | 12.7 |  | schematic |
+| pout_full | at least 10 dBm |  | 10.9 |  |  | 10.7 |  | 10.6 |  | 10.9 | schematic |
+| efficiency_full | at least 20 % | 30.1 |  | 31.2 |  |  | 29.3 |  | 27.6 |  | schematic |
+| dnl_unary | at most 0.5 LSB |  |  |  | 0.0592 (worst of 10) |  |  |  |  |  | schematic |
+| ampm_spread | at most 6 deg | 0.694 |  | 2.02 |  |  | 1.38 |  | 1.53 |  | schematic |
+| wakeup | at most 200 ns | 86.3 |  | 90.7 |  |  | 89.6 |  | 85.2 |  | schematic |
+| pd_current | at most 25 uA |  |  |  |  |  |  |  | 0.458 |  | schematic |
+| supply_power_typ | at most 120 mW | 51.5 |  |  |  |  |  |  |  |  | schematic |
+| function_tt | at least 10 dBm | 11.9 |  |  |  |  |  |  |  |  | schematic |
+| function | at least 10 dBm | 11.9 |  | 10.7 |  |  | 10.6 |  | 12.7 |  | schematic |
 | rx_startup | at most 100 ns | 3.62 |  | 6.92 |  |  | 4.73 |  | 2.48 |  | schematic |
 | rx_stability | at least 45 deg | 90.3 |  | 95.9 |  |  | 97.6 |  | 92.5 |  | schematic |
 | model_agreement | at most 0.3 dB |  |  |  |  |  |  |  |  |  | not run |
@@ -36,10 +36,12 @@ Every figure below comes from one `signoff run signoff/sarcap.toml`, made by `.c
 | flow_setup_slack | at least 0 ns |  |  |  |  |  |  |  |  |  | not run |
 | flow_hold_slack | at least 0 ns |  |  |  |  |  |  |  |  |  | not run |
 | evm_16qam (stretch) | at most 4 % |  |  |  |  |  |  |  |  |  | not run |
-| efficiency_typ (stretch) | at least 30 % | 24.7 |  |  |  |  |  |  |  |  | schematic |
+| efficiency_typ (stretch) | at least 30 % | 30.1 |  |  |  |  |  |  |  |  | schematic |
 | div_ratio | at most 0 | 0 |  | 0 |  |  | 0 |  | 0 |  | schematic |
+| plate_duty | at most 2 % | 0.263 |  | 0.614 |  |  | 0.499 |  | 0.087 |  | schematic |
+| lsb_bit_weight | at most 0.25 LSB | 0.0113 |  | 0.0163 |  |  | 0.0162 |  | 0.0131 |  | schematic |
 
-AM-PM misses its limit at the slow corners (8.4 degrees at ss_cold), because the finals' edge delay still depends on the code; the design notes give the numbers and the next candidate sizing. Efficiency at typical (24.7%) misses the 30% stretch goal, which gates nothing. The model, the logic bench and the OpenROAD flow are not built yet, so their rows are open.
+Every transistor row is met at all four corners on the schematic, and so is the 30% efficiency stretch goal at typical (30.1%). pout_full has its least margin at ss_hot (10.63 dBm). The model, the logic bench and the OpenROAD flow are not built yet, so their rows are open. The seven crossed corners (`make crossed`) met every row too, and the design notes give their figures.
 
 ![Wake-up at typical](doc/tx_wakeup.png)
 
@@ -72,7 +74,7 @@ The project needs the `signoff` command, which is the project's sign-off. Its la
 | `scripts/` | Synthesis of the control block and its conversion to a SPICE netlist of kit cells, and the layout picture |
 | `benches/` | ngspice benches, their post scripts, and the output network fixture |
 | `python/sarcap/` | Device and inverter tables (`tables.py`), C-2C ladder equations (`ladder.py`), raw-file measurement (`measure.py`) |
-| `tests/` | pytest tests of the measurement code and the ladder equations |
+| `tests/` | pytest tests of the measurement code, the ladder equations and the finger merge, and the planted fault (`tests/faults/`) |
 | `signoff/` | Sign-off configuration, the specification's limits, and the pending list |
 | `doc/` | Design review table and design notes |
 
@@ -86,7 +88,7 @@ The project needs the `signoff` command, which is the project's sign-off. Its la
 | cell | NAND2 (clock, data) and a two-inverter pre-driver, rise and fall balanced to the bottom plate | NAND 5 um stack, 12 um clock PMOS; inverters 2.5/10 and 12/34 um |
 | driver | Final class-D inverters; the half final of the LSB and dummy cells carries a gate-only copy of the missing half | nfet_01v8 48 um, pfet_01v8 120 um at L = 0.18 um |
 | array | 41 unit capacitors of Cu/2 = 125 fF (cap_mim_m3_1, 7.75 um square): 15 unary cells of two units, a 4-bit C-2C segment with estimated bottom-plate parasitics, trim MIMs of 2.0, 2.2 and 2.45 um across its series capacitors, and 100 kohm res_high_po from each series node to vss | 4.0 pF at the top plate; series inductor 7.56 nH |
-| core | 20 finals and the array, the block to be drawn | |
+| core | 20 finals and the array, the block that is drawn (`layout/core.py`) | 377 by 178 um as drawn |
 | ctrl | Code register, 4-to-15 thermometer decoder, LSB pass-through and wake-up sequencer, synthesised to 66 sky130_fd_sc_hd cells | |
 
 ![Core layout](doc/core_layout.png)
@@ -118,7 +120,7 @@ Every bench is a plain ngspice deck in `benches/`. Signals and clocks come throu
 
 | Bench | Holds | Figures |
 |---|---|---|
-| tx | Whole circuit with the control block and the network; rst_n released at 5 ns, en at 10 ns, code 255 | wakeup_ns, pout_dbm, supply_mw, efficiency_pct |
+| tx | Whole circuit with the control block and the network; rst_n released at 5 ns, en at 10 ns, code 255, run to 140 ns after en | wakeup_ns, pout_dbm, supply_mw, efficiency_pct |
 | ampm | rx, tree, cells, core and network; 16 codes from 16 to 255, 12 carrier periods each (4 settling, 8 measured) | spread_deg, pout_dbm (code 255), duty_error_pct, duty16_pct, lsb_skew_ps |
 | dnl | Cells and core, top plate floating after a reset switch opens, clock held high; steps from code 0 to 1, 2, 4, 8, 16 and 255, then across every unary boundary | dnl_max_lsb, bit_error_lsb |
 | standby | Two copies of the whole circuit: reset with the LO running, and en low with the LO stopped 5 ns later; mean over 20 ns, 100 ns after entry | idd_ua |
@@ -126,16 +128,18 @@ Every bench is a plain ngspice deck in `benches/`. Signals and clocks come throu
 | rxloop | rx at its balanced operating point, self-bias loop opened with a Tian probe | phase_margin_deg |
 | div | rx, tree and divider, 64 carrier periods at fc and at 1.3 fc | ratio_error |
 
-Wall time of each run in that sign-off, with up to 8 runs side by side on 8 cores (from the run folders' file times, `scripts/results_table.py --times`). The whole of `.ci/run` took 36 minutes.
+Wall time of each run in that sign-off, with up to 8 runs side by side on 8 cores (from the run folders' file times, `scripts/results_table.py --times`). Each run is one ngspice thread, so these minutes are close to CPU minutes. The whole of `.ci/run` took 29.9 minutes and 148.5 CPU-minutes (user and system time of the run and all it started, from `/usr/bin/time`), of which the 39 bench runs took about 144 and the planted fault's four dnl runs about 4.
 
 | Bench | Runs | Minutes a run |
 |---|---|---|
-| tx | 8 (four corners, each also at 1.62 V) | 15.5 to 16.4 |
-| standby | 1 (ff_hot) | 18.0 |
-| ampm | 4 | 4.8 to 5.2 |
-| div | 4 | 3.3 to 3.9 |
-| rxstart | 4 | 1.3 to 1.6 |
-| dnl | 10 mismatch samples at ss_cold | 0.8 to 0.9 |
+| standby | 1 (ff_hot) | 18.1 |
+| tx | 4 | 9.9 to 10.6 |
+| ampm | 8 (four corners, each also at 1.62 V) | 5.0 to 5.4 |
+| div | 4 | 4.2 to 4.5 |
+| rxstart | 4 | 2.9 to 3.0 |
+| dnl | 4 corners and 10 mismatch samples at ss_cold | 0.7 to 1.0 |
 | rxloop | 4 | under 0.1 |
+
+The ss corners already sit at 1.62 V, so their second ampm run repeats the first. tx ends 140 ns after en, which leaves 16 settled periods after the measured wake-up; a wake-up later than about 120 ns fails the run instead of being measured.
 
 The ss corners already sit at 1.62 V, so their second tx run repeats the first; the pout_full row asks for 1.62 V at every corner.
