@@ -8,7 +8,7 @@ export TMPDIR := /tmp
 
 .PHONY: all ctrl tables layout extracted test tx signoff check crossed plots clean
 
-all: ctrl tables
+all: ctrl tables extracted
 
 ctrl: build/ctrl/sarcap_ctrl.spice
 
@@ -28,7 +28,7 @@ extracted: build/extracted/core_merged.spice
 # An extraction that fails must not leave the last netlist behind for signoff run to pick up.
 build/extracted/core_merged.spice: build/layout/core.gds layout/merge_fingers.py
 	rm -f $@ build/extracted/core.spice
-	signoff extract layout/core.toml core -D netlist= --to build/extracted --out build/signoff/extract
+	signoff extract signoff/core.toml core -D netlist= --to build/extracted --out build/signoff/extract
 	$(PYTHON) layout/merge_fingers.py build/extracted/core.spice $@
 
 tables: build/tables/summary.txt

@@ -54,9 +54,7 @@ xsn0a n0 n1 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 xsn0b n0 n1 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 
 * trims across the series capacitors, bottom plate on the node nearer rf
-* Sized with python/sarcap/ladder.py (size_trims) so that each bit weighs half the next with the
-* estimated parasitics below; rerun it on the extracted ones. xtrim0 would be 3.3 fF but stays at
-* the kit's 2 um minimum, which leaves b0 1.2% heavy (0.01 LSB).
+* Sized with python/sarcap/ladder.py (size_trims) on the series-node parasitics of the extracted core.
 xtrim0 n0 n1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 xtrim1 n1 n2 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 xtrim2 n2 rf sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
@@ -72,59 +70,4 @@ xr2 n2 vss vss sky130_fd_pr__res_high_po_0p35 l=100
 xr1 n1 vss vss sky130_fd_pr__res_high_po_0p35 l=100
 xr0 n0 vss vss sky130_fd_pr__res_high_po_0p35 l=100
 
-* estimated bottom plates, 2.12 fF a unit and 0.44 to 0.54 fF a trim
-* The kit's MIM model has none. Each met3 plate (8.03 um square with its enclosure) is taken over field
-* with the kit's Magic extraction terms for met3 to substrate (12.37 aF/um2, 40.99 aF/um of edge).
-cbp0 p0 vss 4.24f
-cbp1 p1 vss 4.24f
-cbp2 p2 vss 4.24f
-cbp3 p3 vss 4.24f
-cbp4 p4 vss 4.24f
-cbp5 p5 vss 4.24f
-cbp6 p6 vss 4.24f
-cbp7 p7 vss 4.24f
-cbp8 p8 vss 4.24f
-cbp9 p9 vss 4.24f
-cbp10 p10 vss 4.24f
-cbp11 p11 vss 4.24f
-cbp12 p12 vss 4.24f
-cbp13 p13 vss 4.24f
-cbp14 p14 vss 4.24f
-cbp15 p15 vss 2.12f
-cbp16 p16 vss 2.12f
-cbp17 p17 vss 2.12f
-cbp18 p18 vss 2.12f
-cbp19 p19 vss 2.12f
-cbp_rf rf vss 4.24f
-cbp_n2 n2 vss 4.24f
-cbp_n1 n1 vss 4.24f
-cbp_trim2 rf vss 0.54f
-cbp_trim1 n2 vss 0.48f
-cbp_trim0 n1 vss 0.44f
-
-* estimated wire loads
-cw0 p0 vss 5f
-cw1 p1 vss 5f
-cw2 p2 vss 5f
-cw3 p3 vss 5f
-cw4 p4 vss 5f
-cw5 p5 vss 5f
-cw6 p6 vss 5f
-cw7 p7 vss 5f
-cw8 p8 vss 5f
-cw9 p9 vss 5f
-cw10 p10 vss 5f
-cw11 p11 vss 5f
-cw12 p12 vss 5f
-cw13 p13 vss 5f
-cw14 p14 vss 5f
-cw15 p15 vss 3f
-cw16 p16 vss 3f
-cw17 p17 vss 3f
-cw18 p18 vss 3f
-cw19 p19 vss 3f
-cw_rf rf vss 15f
-cw_n2 n2 vss 1.5f
-cw_n1 n1 vss 1.5f
-cw_n0 n0 vss 1.5f
 .ends array
