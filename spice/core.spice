@@ -21,9 +21,12 @@ xd13 g13 p13 vddpa vss driver
 xd14 g14 p14 vddpa vss driver
 
 * LSB finals b0 to b3, then the dummy that holds the termination at vss
-xd15 g15 p15 vddpa vss driver_half
-xd16 g16 p16 vddpa vss driver_half
-xd17 g17 p17 vddpa vss driver_half
+* b0 to b2 drive series nodes that follow their plates less than rf does, so a half final left their
+* edges 4 to 16 ps behind the unary plates at code 255, against 2 to 9 ps with full finals. b3 sits on rf like a
+* unary unit and keeps a half final.
+xd15 g15 p15 vddpa vss driver
+xd16 g16 p16 vddpa vss driver
+xd17 g17 p17 vddpa vss driver
 xd18 g18 p18 vddpa vss driver_half
 xd19 g19 p19 vddpa vss driver_half
 
