@@ -30,9 +30,10 @@ CHANNEL = 0.3 + 3 * (LINE + 0.3)
 ROW_GAP = 1.2       # keeps separate bottom plates 1.2 um apart (capm.2b)
 TRACK = 4.0
 RISER = 2.5
-SHEET = {(69, 20): 0.125, (70, 20): 0.047, (71, 20): 0.047}  # typical ohm a square
-TRACK_SPACE = 0.5
+SHEET = {(69, 20): 0.125, (70, 20): 0.047, (71, 20): 0.047, (72, 20): 0.0285}  # typical ohm a square
+TRACK_SPACE = 1.0
 STRAP = 2.0         # plate-to-plate bridges
+JOG = 4.0           # U-turn step between lanes, wide like the tracks (met3.3c)
 GRID = 0.005
 # Magic extracts a res_high_po_0p35 snake of n segments 4.16 - 0.13 (n - 1) um short (fitted on n = 2
 # to 7), so the segments are drawn that much longer in total.
@@ -491,7 +492,7 @@ def draw(args):
             else:
                 box(top, M1, mid - 0.3, vss_y, mid + 0.3, ty1)
 
-    # finals in a row under the array, ordered by where their lines come down
+    # finals in a row under the array
     final_rows = {kind: rows[kind] for kind in drivers}
     heights = {}
     for kind, kind_rows in final_rows.items():
@@ -505,64 +506,205 @@ def draw(args):
     ring_bottom = rows_y[3] - half[1] - 0.2
     track_base = ring_bottom - 3.0
     regions["riser_top"] = 0.0
+    widths = {kind: max(generated[n].bounding_box()[1][0] - generated[n].bounding_box()[0][0] for n, _ in final_rows[kind])
+              for kind in final_rows}
 
-    nets = sorted(finals, key=lambda net: sum(x for x, _ in lines[net]) / len(lines[net]))
-    x = 0.0
-    placed = {}
-    for net in nets:
-        kind = finals[net]["model"]
-        placed[net] = x
-        template_width = max(generated[n].bounding_box()[1][0] - generated[n].bounding_box()[0][0] for n, _ in final_rows[kind]) + 3.5 + RISER
-        x += template_width + 1.0
-    shift = (X(columns - 1) / 2) - x / 2
+    def risers(order, offset=0.0):
+        """Left edge of each final and centre of its riser, for finals placed left to right in this order."""
+        lefts, x = {}, 0.0
+        for net in order:
+            lefts[net] = x
+            x += widths[finals[net]["model"]] + 3.5 + RISER + 1.0
+        shift = X(columns - 1) / 2 - x / 2 + offset
+        return ({net: left + shift for net, left in lefts.items()},
+                {net: left + shift + widths[finals[net]["model"]] + 0.8 + RISER / 2 for net, left in lefts.items()}, x)
 
-    # tracks: greedy lanes by span
-    spans = {}
-    for net in nets:
-        xs = [lx for lx, _ in lines[net]]
-        kind = finals[net]["model"]
-        width = max(generated[n].bounding_box()[1][0] - generated[n].bounding_box()[0][0] for n, _ in final_rows[kind])
-        riser = placed[net] + shift + width + 0.8
-        spans[net] = (min(xs + [riser]) - 0.5, max([x + LINE for x in xs] + [riser + RISER]) + 0.5, riser)
-    lanes, lane_of = [], {}
-    for net in sorted(nets, key=lambda n: spans[n][0]):
-        for n, end in enumerate(lanes):
-            if spans[net][0] > end + 1.0:
-                lanes[n] = spans[net][1]
-                lane_of[net] = n
+    # A unary cell's track joins its two lines in its own lane. The riser reaches it through a met5 bridge
+    # at the tap, the point of the track where both lines are equally far from the final, counting the B
+    # unit's shorter climb. The two central pairs have their lines too close for that, and their B path is
+    # padded.
+    unary = [net for net in finals if len(lines[net]) == 2]
+    segment = [net for net in finals if len(lines[net]) == 1]
+    taps = {}
+    for net in unary:
+        (ax, ay), (bx, by) = sorted(lines[net], key=lambda line: -line[1])
+        a, b = ax + LINE / 2, bx + LINE / 2
+        taps[net] = snap((a + b) / 2 + math.copysign((ay - by) / 2, a - b))
+    for net in segment:
+        taps[net] = lines[net][0][0] + LINE / 2
+
+    def runs(order, offset=0.0):
+        _, centre, _ = risers(order, offset)
+        return {net: [ly + abs(centre[net] - taps[net]) + abs(taps[net] - lx - LINE / 2) for lx, ly in lines[net]] for net in order}
+
+    # a riser, with its hairpin leg on the side of its tap, keeps clear of every tap's via stack
+    def clashes(centre):
+        count = 0
+        for net, c in centre.items():
+            low = c - RISER / 2 - (3.0 if taps[net] < c else 0.0)
+            high = c + RISER / 2 + (3.0 if taps[net] >= c else 0.0)
+            count += sum(1 for tap in {taps[other] for other in unary} if low < tap + 1.1 and high > tap - 1.1)
+        return count
+
+    def cost(order, offset):
+        lengths = runs(order, offset)
+        _, centre, _ = risers(order, offset)
+        return (1e6 * clashes(centre) + 2 * len(unary) * max(max(lengths[net]) for net in unary)
+                + len(segment) * max(max(lengths[net]) for net in segment))
+
+    # Every path is padded to the longest of its group (unary or segment), so the finals are assigned to
+    # minimise that: the outer pairs start on the central finals, then pairs are swapped while it helps.
+    spread = {net: abs(lines[net][0][0] - lines[net][-1][0]) for net in unary}
+    by_spread = sorted(unary, key=lambda net: (-spread[net], int(net[1:])))
+    slots = sorted(range(len(finals)), key=lambda n: (abs(n - (len(finals) - 1) / 2), n))
+    start = [None] * len(finals)
+    for net, n in zip(by_spread, slots):
+        start[n] = net
+    free = [n for n in range(len(finals)) if start[n] is None]
+    for net, n in zip(sorted(segment, key=lambda net: sum(x for x, _ in lines[net])), free):
+        start[n] = net
+    found = []
+    for offset in (0.0, 2.0, -2.0, 4.0, -4.0, 6.0, -6.0, 8.0, -8.0):
+        order, best = list(start), cost(start, offset)
+        for _ in range(100):
+            improved = False
+            for i in range(len(order)):
+                for j in range(i + 1, len(order)):
+                    trial = list(order)
+                    trial[i], trial[j] = trial[j], trial[i]
+                    value = cost(trial, offset)
+                    if value < best - 1e-6:
+                        order, best, improved = trial, value, True
+            if not improved:
                 break
-        else:
-            lanes.append(spans[net][1])
-            lane_of[net] = len(lanes) - 1
-    finals_y = track_base - len(lanes) * (TRACK + TRACK_SPACE) - 3.0 - finals_top
+        found.append((best, offset, order))
+    best, offset, order = min(found, key=lambda item: item[:2])
+    if best >= 1e6:
+        raise SystemExit("a riser runs into a tap in every arrangement tried")
+    lefts, centre, row_width = risers(order, offset)
+    lengths = runs(order, offset)
+    target = {net: max(max(lengths[other]) for other in (unary if net in unary else segment)) for net in order}
+
+    # Padding: what both paths of a cell lack goes into a hairpin of the riser (up past its lane, across
+    # towards the tap and back down, 2 h), which needs no lane. What one path lacks beyond that goes into
+    # a U-turn of its track: the track runs on past the line by e, steps up into the lane above and comes
+    # back, adding 2 e. The line then starts in the lane above, clear of the track.
+    def lane_y(n):
+        return track_base - n * (TRACK + TRACK_SPACE)
+
+    deficit = {net: [target[net] - length for length in lengths[net]] for net in order}
+    common = {net: min(deficit[net]) if min(deficit[net]) >= 1.0 else 0.0 for net in order}
+    toward = {net: 1.0 if taps[net] >= centre[net] else -1.0 for net in order}
+
+    def foot(net):
+        """Where the riser meets its lane, under the hairpin's second leg if it has one."""
+        return centre[net] + (3.0 * toward[net] if common[net] else 0.0)
+
+    branches = {}
+    for net in order:
+        branches[net] = []
+        for (lx, ly), short in zip(lines[net], deficit[net]):
+            reach = snap((short - common[net]) / 2)
+            middle = lx + LINE / 2
+            side = 1.0 if middle >= taps[net] else -1.0
+            branches[net].append((lx, ly, reach, snap(middle + side * reach)))
+
+    def extent(net):
+        ends = [taps[net] - 1.0, taps[net] + 1.0]
+        if net in segment:
+            ends += [foot(net) - RISER / 2, foot(net) + RISER / 2]
+        for lx, _, reach, far in branches[net]:
+            ends += [lx, lx + LINE] if reach == 0 else [far - JOG / 2, far + JOG / 2]
+        return (min(ends) - 0.5, max(ends) + 0.5)
+
+    def turns(net):
+        return [(min(lx, far - JOG / 2) - 0.5, max(lx + LINE, far + JOG / 2) + 0.5) for lx, _, reach, far in branches[net] if reach > 0]
+
+    def fits(taken, span):
+        return all(span[0] > end + 1.0 or span[1] < start - 1.0 for start, end in taken)
+
+    # A hairpin of height h needs h above its track, up to 1.5 um short of the dummy ring, so the
+    # longer hairpins go to the deeper lanes.
+    def room(n):
+        return 2 * (track_base + 1.5 - RISER / 2 - lane_y(n))
+
+    # Neighbouring tracks couple along their common length, so long and short unary tracks alternate
+    # to spread that coupling evenly over the cells.
+    by_width = sorted(unary, key=lambda net: (extent(net)[1] - extent(net)[0], int(net[1:])))
+    stacking = [by_width[n // 2] if n % 2 else by_width[-1 - n // 2] for n in range(len(by_width))]
+    lanes, lane_of = [], {}
+    for net in stacking + sorted(segment, key=lambda net: (common[net], int(net[1:]))):
+        n = 0
+        while True:
+            while len(lanes) <= n:
+                lanes.append([])
+            if (room(n) >= common[net] and fits(lanes[n], extent(net))
+                    and (not turns(net) or n > 0 and all(fits(lanes[n - 1], span) for span in turns(net)))):
+                break
+            n += 1
+        lanes[n].append(extent(net))
+        if turns(net):
+            lanes[n - 1].extend(turns(net))
+        lane_of[net] = n
+
+    finals_y = lane_y(len(lanes) - 1) - TRACK - 3.0 - finals_top
     straps = {}
-    for net in nets:
-        y_track = track_base - lane_of[net] * (TRACK + TRACK_SPACE)
-        lo, hi, riser = spans[net]
-        box(top, M3, lo, y_track - TRACK, hi, y_track)
-        for lx, ly in lines[net]:
-            box(top, M2, lx, y_track - TRACK, lx + LINE, ly + 0.9)
-            via(top, M2, M3, lx + 0.1, y_track - TRACK + 0.1, lx + LINE - 0.1, y_track - 0.1)
-        regions["riser_top"] = y_track - finals_y
-        # longest path from the final's output to a plate: riser, track, line
-        far = max(lines[net], key=lambda line: abs(line[0] - riser) + line[1])
-        riser_length = regions["riser_top"] - regions["nmos"]
-        straps[net] = (riser_length + abs(far[0] - riser) + far[1] - y_track,
-                       SHEET[M4] * riser_length / RISER + SHEET[M3] * abs(far[0] - riser) / TRACK + SHEET[M2] * (far[1] - y_track) / LINE)
+    for net in order:
+        n = lane_of[net]
+        y_track = lane_y(n)
+        lo, hi = extent(net)
+        box(top, M3, lo + 0.5, y_track - TRACK, hi - 0.5, y_track)
+        riser = centre[net] - RISER / 2
+        rise = y_track - finals_y - regions["nmos"]
+        if common[net]:
+            bend = y_track + snap(common[net] / 2)
+            regions["riser_top"] = bend + RISER / 2 - finals_y
+            box(top, M4, min(riser, riser + 3.0 * toward[net]), bend - RISER / 2, max(riser, riser + 3.0 * toward[net]) + RISER, bend + RISER / 2)
+            riser += 3.0 * toward[net]
+            box(top, M4, riser, y_track - TRACK, riser + RISER, bend + RISER / 2)
+            rise += 2 * snap(common[net] / 2) + 3.0
+        else:
+            regions["riser_top"] = y_track - finals_y
         kind = finals[net]["model"]
         k = int(finals[net]["nodes"][0][1:])
         cell, _ = draw_driver(library, generated, final_rows[kind], regions, f"final{k}")
-        top.add(gdstk.Reference(cell, (placed[net] + shift, finals_y)))
-        via(top, M3, M4, riser + 0.1, y_track - TRACK + 0.1, riser + RISER - 0.1, y_track - 0.1)
-        label(top, M2, finals[net]["nodes"][0], placed[net] + shift - 1.05, finals_y - 3.8)
+        top.add(gdstk.Reference(cell, (lefts[net], finals_y)))
+        middle = y_track - TRACK / 2
+        bridge = 0.0
+        if net in unary:
+            # met5 bridge from the riser to the tap, with no via onto the track under the riser
+            bridge = abs(riser + RISER / 2 - taps[net])
+            box(top, M5, min(riser + RISER / 2, taps[net]) - 1.0, middle - 1.0, max(riser + RISER / 2, taps[net]) + 1.0, middle + 1.0)
+            via(top, M4, M5, riser + RISER / 2 - 0.6, middle - 0.6, riser + RISER / 2 + 0.6, middle + 0.6)
+            via(top, M3, M5, taps[net] - 0.6, middle - 0.6, taps[net] + 0.6, middle + 0.6)
+        else:
+            via(top, M3, M4, riser + 0.1, y_track - TRACK + 0.1, riser + RISER - 0.1, y_track - 0.1)
+        straps[net] = []
+        for lx, ly, reach, far in branches[net]:
+            start = y_track if reach == 0 else lane_y(n - 1)
+            if reach > 0:
+                box(top, M3, far - JOG / 2, y_track - TRACK, far + JOG / 2, start)
+                box(top, M3, min(lx, far - JOG / 2), start - TRACK, max(lx + LINE, far + JOG / 2), start)
+            box(top, M2, lx, start - TRACK, lx + LINE, ly + 0.9)
+            via(top, M2, M3, lx + 0.1, start - TRACK + 0.1, lx + LINE - 0.1, start - 0.1)
+            run = abs(taps[net] - lx - LINE / 2) + (0.0 if net in unary else abs(riser + RISER / 2 - taps[net]))
+            straps[net].append((rise + bridge + run + 2 * reach + ly - y_track,
+                                SHEET[M4] * rise / RISER + SHEET[M5] * bridge / 2.0 + SHEET[M3] * (run + 2 * reach) / TRACK
+                                + (SHEET[M3] * (TRACK + TRACK_SPACE) / 2.0 if reach > 0 else 0.0)
+                                + SHEET[M2] * (ly - start) / LINE))
+        label(top, M2, finals[net]["nodes"][0], lefts[net] - 1.05, finals_y - 3.8)
 
-    # supply straps across the row of finals, vss up to the dummy ring
-    left, right = shift - 2.0, x + shift
+    # supply straps across the row of finals, vss up both ends of the row and over the lanes to the dummy ring
+    left = min(lefts.values()) - 2.0
+    right = left + 2.0 + row_width
     box(top, M5, left, finals_y - 0.5, right, finals_y + regions["pmos_top"] + 0.2)
     box(top, M5, left, finals_y + regions["nmos"] - 0.3, right, finals_y + regions["nmos_top"] + 0.3)
-    for c in (-1, columns - 1):
+    over_lanes = track_base + 0.7
+    for edge, c in ((left, -1), (right - 2.0, columns - 1)):
         xm = (X(c) + X(c + 1)) / 2
-        box(top, M5, xm - 1.0, finals_y + regions["nmos"], xm + 1.0, rows_y[3] + 1.0)
+        box(top, M5, edge, finals_y + regions["nmos"], edge + 2.0, over_lanes + 1.6)
+        box(top, M5, min(edge, xm - 1.0), over_lanes, max(edge + 2.0, xm + 1.0), over_lanes + 1.6)
+        box(top, M5, xm - 1.0, over_lanes, xm + 1.0, rows_y[3] + 1.0)
         cuts(top, VIA4, xm - 0.6, rows_y[3] - 0.6, xm + 0.6, rows_y[3] + 0.6)
     label(top, M5, "vddpa", left + 2.0, finals_y + regions["pmos_top"] / 2)
     label(top, M5, "vss", left + 2.0, finals_y + (regions["nmos"] + regions["nmos_top"]) / 2)
@@ -570,9 +712,13 @@ def draw(args):
 
     library.write_gds(args.out)
     (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"wrote {args.out}: {len(nets)} finals, {len(place) + len(ring)} capacitors, {x1 - x0:.1f} by {y1 - y0:.1f} um")
-    print("strap from final to farthest plate (um, ohm): " + ", ".join(
-        f"{net} {length:.0f} {ohms:.1f}" for net, (length, ohms) in sorted(straps.items(), key=lambda item: int(item[0][1:]))))
+    print(f"wrote {args.out}: {len(order)} finals, {len(place) + len(ring)} capacitors, {x1 - x0:.1f} by {y1 - y0:.1f} um")
+    print("strap from final to each plate (um, ohm): " + ", ".join(
+        f"{net} " + " ".join(f"{length:.1f}" for length, _ in straps[net]) + " " + "/".join(f"{ohms:.1f}" for _, ohms in straps[net])
+        for net in sorted(straps, key=lambda net: int(net[1:]))))
+    for name, group in (("unary", unary), ("segment", segment)):
+        lengths = [length for net in group for length, _ in straps[net]]
+        print(f"{name} straps {min(lengths):.1f} to {max(lengths):.1f} um, {len(lanes)} lanes")
 
 
 if __name__ == "__main__":
