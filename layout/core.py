@@ -628,8 +628,7 @@ def draw(args):
     def room(n):
         return 2 * (track_base + 1.5 - RISER / 2 - lane_y(n))
 
-    # Neighbouring tracks couple along their common length, so long and short unary tracks alternate
-    # to spread that coupling evenly over the cells.
+    # long and short unary tracks alternate in the stack
     by_width = sorted(unary, key=lambda net: (extent(net)[1] - extent(net)[0], int(net[1:])))
     stacking = [by_width[n // 2] if n % 2 else by_width[-1 - n // 2] for n in range(len(by_width))]
     lanes, lane_of = [], {}

@@ -20,7 +20,9 @@ Failures met while building the first cut, each with its cause and the fix.
 
 ## Core layout
 
-`layout/core.py` draws the core from the sizes in `spice/`. The unary units sit in the top and bottom rows of a 3 by 15 array, cell k at column k on top and column 14 - k below, so each pair is point-symmetric about the array centre. The C-2C segment with its trims fills the middle row, its three resistors lie in the band under it, and a ring of dummy units tied to vss surrounds the array. The finals stand in one row under the array, each bottom plate reaching its final through a met2 line in the channel beside its column, a met3 track and a met4 riser. The straps are not of equal length (162 to 389 um from a final to its farthest plate), because the two units of a pair lie up to 13 columns apart and we have not drawn a length-matched route.
+`layout/core.py` draws the core from the sizes in `spice/`. The unary units sit in the top and bottom rows of a 3 by 15 array, cell k at column k on top and column 14 - k below, so each pair is point-symmetric about the array centre. The C-2C segment with its trims fills the middle row, its three resistors lie in the band under it, and a ring of dummy units tied to vss surrounds the array. The finals stand in one row under the array. Each bottom plate comes down a met2 line in the channel beside its column to a met3 track in a lane under the array, and each final climbs to its track on a met4 riser. Every path from a final to one of its plates has the same length, 286.4 um to a unary plate and 270.4 um to a segment plate, and `make layout` prints them.
+
+A unary cell's track joins the lines of its two units, and the riser lands on it through a met5 bridge at the tap. The tap is the point where both lines are equally far from the final once we count the B unit's shorter climb (two rows, 42.7 um), so it sits 21.35 um from the array centre on the A unit's side for every cell. The finals are assigned to the cells so that the longest path is as short as we could make it (the outer pairs take the central finals), and every shorter path is padded to that length. A hairpin in the riser, up past its lane and back down, pads both paths of a cell and needs no lane of its own. Where one path alone is short, its track runs on past the line, steps into the lane above and comes back (a U-turn). Only the two central pairs (p6 and p7) need a U-turn, because their lines are closer together than the 42.7 um to be made up.
 
 The drawing is not in sign-off yet. The benches still simulate the schematic with its estimated loads, and the core's own configuration waits in `layout/core.toml`. Its DRC and LVS were run (SIGNOFF PASS, with lock not applicable) in a working copy whose array netlist had the estimated bottom plates and wire loads taken out, as they will be when the extracted netlist replaces them. The figures below come from those runs.
 
@@ -38,11 +40,19 @@ The drawing is not in sign-off yet. The benches still simulate the schematic wit
 
 **Extraction does not merge fingers.** Magic writes one device a finger, so the 20 finals came out as 1,440 MOSFETs (480 nfet_01v8, 960 pfet_01v8) against 50 in the schematic. `layout/merge_fingers.py` joins fingers with the same gate, body, model, length, finger width and pair of source and drain nets into one device with nf fingers and summed junction areas, which gives back exactly the 50 devices. Once the core is in sign-off, both configurations simulate that netlist (`extracted`), and `signoff run` checks that it matches the schematic. On one ampm run at tt (two runs side by side on a shared machine) ngspice took 1,023 s with the unmerged netlist, against 224 s merged and 210 s for the schematic, and the merged netlist moved spread_deg by 0.04 degree (5.07 against 5.04).
 
-**Strap resistance.** The extraction holds capacitance only, so no bench sees the straps' resistance. From typical sheet resistances (met2 0.125, met3 and met4 0.047 ohm a square) the first drawing's 1.6 um lines, 2 um tracks and 1 um risers put 7 to 12 ohm between a final and its farthest plate, half again the final's own 17 ohm. Lines of 3 um, tracks of 4 um and risers of 2.5 um bring that to 3.7 to 6.5 ohm. The wider channels cost the series nodes 0.6 fF (n0) and 1.5 fF (n1, n2) to vss, through the longer bridges across them, and grew the core from 376 by 156 um to 406 by 178 um.
+**Strap resistance.** The extraction holds capacitance only, so no bench sees the straps' resistance. From typical sheet resistances (met2 0.125, met3 and met4 0.047 ohm a square) the first drawing's 1.6 um lines, 2 um tracks and 1 um risers put 7 to 12 ohm between a final and its farthest plate, half again the final's own 17 ohm. Lines of 3 um, tracks of 4 um and risers of 2.5 um bring that to 3.7 to 6.5 ohm. With the equal-length straps (met5 bridges at 0.0285 ohm a square) a unary path has 6.1 to 8.0 ohm to its A unit and 4.9 to 6.7 ohm to its B unit, and a segment path 5.0 to 7.3 ohm. The A path carries 42.7 um more of the met2 line, so equal lengths do not give equal resistance, and we have not matched the resistance. The wider channels cost the series nodes 0.6 fF (n0) and 1.5 fF (n1, n2) to vss, through the longer bridges across them, and grew the core from 376 by 156 um to 406 by 178 um.
 
 **Output power at the slow corner.** A scratch copy of the ampm bench with the plates saved, at ss_cold on the first-cut cells, gave 10.27 dBm at code 255 on the schematic and 10.00 dBm on the extracted core, with spread_deg 8.64 and 9.09. The extracted plates rise about 20 ps later (6.6 degrees), because each unary plate now carries 165 to 235 fF of wiring. About 58 fF of it couples to vddpa and 45 to 69 fF to vss, which we take to be mostly the finals' own finger-to-finger coupling (not checked apart). Retuning Ls to 7.19 nH for the extracted 4.21 pF gave back 0.18 dB (10.18 dBm, spread 8.86 degrees). The straps' resistance, about 4 to 6 ohm a cell, is not in these runs.
 
 **Resistor end on a series node.** With each snake centred under its node, a met1 run of about 22 um joined the resistor end to the node's via stack, and n0 carried 8.0 fF to vss. Each snake now ends under its node's last series unit, which took n0 to 6.5 fF and n1 and n2 from 12.8 and 13.0 to 11.3 and 11.5 fF (before the wider lines above).
+
+**A U-turn for every short path.** The first equal-length routing fed each unary track straight from its riser and padded every short path with a U-turn into the lane above its track. Most cells needed one on both paths, each U-turn needed room in the lane above, and the lanes grew from 16 to 33 (a core 254 um tall). A met5 bridge from the riser to the balanced tap, with a hairpin in the riser for what both paths lack, left U-turns on two cells and 17 lanes.
+
+**Risers under the taps.** Every tap on one side of the centre lies at the same x, so a riser or its hairpin leg under that column would short to the met4 pad of another lane's tap. While the two central cells had their taps on their own lines there were four tap columns, and no arrangement of the finals that we tried kept every riser clear of them. Those two cells now tap at 21.35 um like the rest (their U-turn makes up the difference either way), and the assignment of finals counts a clash as a cost and may shift the row by up to 8 um.
+
+**Narrow U-turn step.** The 2 um met3 step between a track and the lane above gave four met3.3c errors in Magic (metal within 0.4 um of wide metal), at the U-turns of p6 and p7. The step is now 4 um wide, like the tracks.
+
+**Tracks coupling across a narrow lane gap.** With 0.5 um between lanes, neighbouring tracks coupled up to 29 fF (p0 and p14) and the unary plates carried 128 to 224 fF. A 1 um gap brought that to 130 to 214 fF for 8 um more height, and 1.5 um gained little more (129 to 206 fF) for another 8 um.
 
 ### Extracted core after the merge with the resized finals
 
@@ -63,7 +73,7 @@ These figures come from the drawing at commit 245c7bc, with the 120 um PMOS and 
 
 The coupling to the next node and to the node's own bit plate is mostly Magic's count of the met4 cross over each capm (see above), 5 to 6 fF a unit. The resistor model adds 1.77 fF on each node end. Each unary bottom plate carries 135 to 206 fF of wiring, and the LSB plates (p15 to p19) 65 to 122 fF, against 165 to 235 fF a unary plate with the 240 um PMOS. Magic writes 960 MOSFET fingers, which `merge_fingers.py` joins into the schematic's 50 devices. LVS matches 97 devices, and the core measures 377.0 by 178.2 um (67,185 um2).
 
-With these parasitics the drawn trims leave the segment light. `netlist_segment` reads only the capacitance to vss, and from it `size_trims` picks larger xtrim1 and xtrim2 (the drawn trims' estimated bottom plates were taken off the nodes first, since the sizing puts them back). Counting also the coupling to the other plates as load, and the own-plate coupling as part of every unit, gives a boundary DNL of +0.17 to +0.29 LSB with the drawn trims and asks for larger trims still. Neither variant has been drawn or simulated.
+With these parasitics the drawn trims leave the segment light. `netlist_segment` reads only the capacitance to vss, and from it `size_trims` picks larger xtrim1 and xtrim2 (the drawn trims' estimated bottom plates were taken off the nodes first, since the sizing puts them back). Counting also the coupling to the other plates as load, and the own-plate coupling as part of every unit, gives a boundary DNL of +0.17 to +0.29 LSB with the drawn trims and asks for larger trims still. Both variants were later drawn and simulated on the drawing with equal straps (below).
 
 | Capacitor corner | Bits b0 to b3 (LSB), drawn trims | Boundary DNL (LSB) | size_trims, capacitance to vss only (um) | size_trims, every coupling counted (um) |
 |---|---|---|---|---|
@@ -71,19 +81,65 @@ With these parasitics the drawn trims leave the segment light. `netlist_segment`
 | high | 0.980, 1.954, 3.953, 8 | +0.114 | 2.00, 2.76, 3.12 | 2.00, 3.05, 3.50 |
 | low | 0.956, 1.917, 3.914, 8 | +0.214 | 2.15, 3.19, 3.62 | 2.16, 3.52, 4.04 |
 
-**Shorter straps cost the common centroid.** We drew a variant of the floorplan in which both units of a unary cell stand in one column, on the top and bottom rows, with the columns taken from the centre outwards in code order. The pair shares one met2 line in the channel beside its column, and the feed from the final joins that line halfway between the two units, so both units see the same length. It passed DRC and LVS and gave these figures against the drawing above:
+**Trims from the ladder equations made the simulated DNL worse.** The equal-strap routing left the series nodes as they were, so the ladder figures above still held. We drew each variant's nominal sizes and ran the dnl testbench at tt on the extracted core (`signoff sim signoff/sarcap.toml dnl --corner tt --samples 0`, scratch runs on the layout of commit 73c156e with only the trims changed). Our reading of the second variant adds the own-plate coupling to the unit, the coupling to the next node to the series capacitor and every other coupling to the node's load. It gives 2.15, 3.32 and 3.79 um, a little above the sizes in the table, which we could not reproduce exactly.
 
-| Figure | Point-symmetric pairs | Pairs in one column |
+| Trims (um) | From | Ladder boundary DNL, nominal (LSB) | dnl_max_lsb | Boundary DNL in the run (LSB) | bit_error_lsb |
+|---|---|---|---|---|---|
+| 2.00, 2.20, 2.45 | estimated parasitics | +0.160 | 0.164 | -0.039 to +0.164 | 0.064 |
+| 2.00, 2.95, 3.35 | size_trims, capacitance to vss only | 0.000 | 0.228 | -0.228 to -0.026 | 0.072 |
+| 2.15, 3.32, 3.79 | size_trims, every coupling counted | -0.092 | 0.332 | -0.332 to -0.130 | 0.078 |
+| 2.00, 2.95, 2.88 | xtrim2 from the runs above | +0.080 | 0.137 | -0.137 to +0.065 | 0.064 |
+| 2.00, 2.95, 2.68 | xtrim2 from the runs above (drawn) | +0.110 | 0.101 | -0.101 to +0.101 | 0.060 |
+
+Two things that the equations leave out set the simulated boundaries. xb3 couples 6.0 fF to rf against 4.9 fF for each unary unit, so b3 reads 0.06 to 0.07 LSB heavy in every run (code 0 to 8). The unary cells also differ in their own coupling to rf (7.9 fF for p14, 11.0 fF for p10 and p11, 9.5 to 10.3 fF for the rest, the same in the unequal drawing), which spreads the 15 boundaries over about 0.2 LSB whatever the trims. The boundaries come in pairs that follow that coupling, p14's boundary (239 to 240) lowest and p10's and p11's highest. With the sizes from capacitance to vss, codes 1, 2 and 4 step within 0.012 LSB of their ideal, so we kept xtrim0 and xtrim1 from them and took xtrim2 down to 2.68 um, which centres the boundaries at tt. The spread between the unary cells comes from the array's top-plate wiring, which this pass did not change.
+
+With those trims, `PYTHONPATH=python python3 -m sarcap.ladder build/extracted/core_merged.spice` on the extraction of commit 0e96886 gives these netlist figures:
+
+| Capacitor corner | Bits b0 to b3 (LSB) | Full scale + 1 LSB (unary cells) | Boundary DNL (LSB) |
+|---|---|---|---|
+| nominal | 0.985, 1.968, 3.937, 8 | 0.9922 | +0.110 |
+| high | 0.996, 1.986, 3.955, 8 | 0.9959 | +0.063 |
+| low | 0.972, 1.948, 3.916, 8 | 0.9880 | +0.165 |
+
+**Shorter straps cost the common centroid.** We drew a variant of the floorplan in which both units of a unary cell stand in one column, on the top and bottom rows, with the columns taken from the centre outwards in code order. The pair shares one met2 line in the channel beside its column, and the feed from the final joins that line halfway between the two units, so both units see the same length. It passed DRC and LVS. The table sets it against the point-symmetric drawing with equal straps (layout of commit 73c156e with the trims of commit 0e96886, wiring read from the merged netlist of `make extracted`, top plate from the cap bench of `signoff run signoff/core.toml --out build/h5_core`, SIGNOFF PASS). The point-symmetric drawing with unequal straps had 162 to 389 um from a final to its farthest plate, 135 to 206 fF on a unary plate (mean 180 fF) and 65 to 122 fF on an LSB plate (mean 90 fF), in a core of 377.0 by 178.2 um.
+
+| Figure | Point-symmetric pairs, equal straps | Pairs in one column |
 |---|---|---|
-| Final to farthest unary plate (um) | 162 to 389 | 94 to 136 |
-| Wiring on a unary plate (fF) | 135 to 206 | 89 to 107 |
-| Wiring on an LSB plate (fF) | 65 to 122 | 57 to 70 |
-| n0, n1, n2 to vss (fF) | 7.2, 12.9, 13.0 | 6.4, 11.4, 11.4 |
-| n1, n2 to unary plates (fF) | 4.1, 4.1 | 8.2, 8.2 |
-| Top plate at tt, cap bench (pF) | 4.195 | 4.189 |
-| Core (um) | 377.0 by 178.2 | 377.0 by 119.7 |
+| Final to a unary plate (um) | 286.4 for every plate | 94 to 136 |
+| Final to a segment plate (um) | 270.4 for every plate | |
+| Wiring on a unary plate (fF) | 130 to 214 (mean 182) | 89 to 107 |
+| Wiring on an LSB plate (fF) | 81 to 117 (mean 98) | 57 to 70 |
+| n0, n1, n2 to vss (fF) | 7.2, 13.0, 13.1 | 6.4, 11.4, 11.4 |
+| n1, n2 to unary plates (fF) | 4.1, 4.2 | 8.2, 8.2 |
+| Top plate at tt, cap bench (pF) | 4.196 | 4.189 |
+| Core (um) | 377.0 by 190.2 | 377.0 by 119.7 |
+
+The series nodes are where they were. With the old trims the new routing gave n0, n1 and n2 exactly the 7.21, 12.91 and 12.96 fF to vss of the unequal drawing, and the larger xtrim1 of commit 0e96886 adds its bottom plate to n2. The wiring still differs from plate to plate, although every path has the same length. A cell's track spans at least the distance between its two lines (12 um for p7, 269 um for p14), so the outer cells' tracks are crossed by more lines, and p0, p13 and p14 couple about 103 fF to other plates against 25 fF for p8. The inner cells' padding sits in riser hairpins away from the other wires. Equal wiring would need every cell to carry the same metal, which the point-symmetric pairs with one final a cell do not allow.
 
 Most of what is left on a unary plate in the variant is the final's own (31 fF to vddpa, 5 fF to the gate and much of the 40 fF to vss) and Magic's count of about 9 fF to rf, so no floorplan takes it far below 90 fF. The variant gives up the common centroid of the unary cells, since each cell's centroid sits on its own column. The centre-out order only keeps a linear gradient across the array from building up (at most 7 column steps against 28 in plain order). We keep the point-symmetric floorplan. Two half-size finals for each cell, one beside each unit, would keep the centroid and shorten every strap, but they change the schematic.
+
+### Benches on the extracted core with equal straps
+
+These runs simulate the merged extraction of commit 0e96886 through `signoff sim` outside sign-off. The dnl figures come from `--corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/h5_dnl`, the mismatch row from `--corner ss_cold --samples 10 --out build/h5_dnl_mc`, and the schematic column from the tables of the C-2C section below.
+
+| Corner | dnl_max_lsb | bit_error_lsb | Schematic dnl_max_lsb / bit_error_lsb |
+|---|---|---|---|
+| tt | 0.101 | 0.060 | 0.013 / 0.012 |
+| ss_cold | 0.118 | 0.052 | 0.035 / 0.017 |
+| ff_hot | 0.149 | 0.072 | 0.022 / 0.011 |
+| ss_cold, 10 mismatch samples | 0.109 to 0.131 | 0.045 to 0.057 | 0.038 to 0.061 / 0.015 to 0.017 |
+
+The boundary DNL is set by the unary cells' different coupling to rf (see the trims above), not by the straps. A scratch copy with the unequal straps of commit 972f556 and the same trims gave the same tt figures within 0.0001 LSB. At ff_hot the boundaries run from -0.083 to +0.149 LSB, about 0.04 LSB higher than at tt, and the largest is again p10's and p11's pair. We looked at rf and five plates over the last 24 ns of that run, and every level is flat before the next source edge.
+
+The ampm runs are `--corner tt,ss_hot -j 2 --out build/h5_ampm`. The schematic column is the results table of the unit-cell section (commit 799f06c).
+
+| Corner | spread_deg | pout_dbm | duty_error_pct | duty16_pct | lsb_skew_ps | Schematic spread_deg / pout_dbm / lsb_skew_ps |
+|---|---|---|---|---|---|---|
+| tt | 0.59 | 11.78 | 0.14 | 50.19 | 9.5 | 0.70 / 11.91 / 8.5 |
+| tt at 1.62 V | 1.25 | 10.80 | 0.26 | 49.65 | 12.1 | 0.50 / 10.93 / |
+| ss_hot (1.62 V) | 2.94 | 10.46 | 0.63 | 49.17 | 16.3 | 1.37 / 10.63 / 15.0 |
+
+**Equal straps cost AM-PM in the extraction.** A scratch copy with the unequal straps of commit 972f556 and the same trims gave spread_deg 0.37 at tt (0.99 at 1.62 V) and 2.70 at ss_hot, with pout_dbm 11.79, 10.80 and 10.46 and lsb_skew_ps 8.7, 11.1 and 15.2. The equal straps therefore cost 0.23 to 0.26 degree of spread and about 1 ps of b0 skew, with no change in power. The extraction holds no resistance, so the benches see only what the straps moved in capacitance, and the new routing put more of it on the first cells of the code (p0 from 185 to 212 fF, p1 from 181 to 204 fF) and on the b0 plate (p15 from 76 to 92 fF). The first cells set the phase at low codes, and we think their extra load is what widens the spread, but we have not checked that apart. The straps' resistance, which the equal lengths were drawn for, is not in any of these runs. Against the schematic the extracted core about doubles the spread at ss_hot, because the trunk loads were sized without this wiring.
 
 ## C-2C segment and dnl testbench
 
