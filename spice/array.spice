@@ -55,7 +55,7 @@ xsn0b n0 n1 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 
 * trims across the series capacitors, bottom plate on the node nearer rf
 * xtrim0 and xtrim1 from ladder.size_trims on the extracted core. xtrim2 is below its 3.35 um there,
-* because xb3 couples more to rf than a unary unit; 2.68 um centres the boundary DNL in the tt dnl run.
+* because xb3 couples more to rf than a unary unit. At 2.68 um it centres the boundary DNL at tt.
 xtrim0 n0 n1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 xtrim1 n1 n2 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
 xtrim2 n2 rf sky130_fd_pr__cap_mim_m3_1 w=2.68 l=2.68
