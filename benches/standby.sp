@@ -1,10 +1,10 @@
 * standby: power-down current of the whole circuit after two entries, worse of the two
 * Copy a enters power-down by rst_n falling with the LO running. Copy b runs at code 255, then en falls
-* and its LO stops 5 ns later. Each is measured over 20 ns, 100 ns after its entry at tentry = 150 ns;
+* and its LO stops 5 ns later. Each is measured over 20 ns, 100 ns after its entry at tentry = 120 ns;
 * the windows in .control are written out, since .param values do not reach it.
 .include ../spice/sarcap.spice
 
-.param fc=915meg tentry=150n tstop={tentry+120n}
+.param fc=915meg tentry=120n tstop={tentry+120n}
 * LO of copy b stops at the first zero crossing 5 ns after entry
 .param tlostop={ceil((tentry+5n)*2*fc)/(2*fc)}
 
@@ -72,14 +72,14 @@ rload_b load_b 0 50
 .control
 save i(vvdd_a) i(vvddpa_a) i(vvdd_b) i(vvddpa_b) v(ready_a) v(ready_b)
 run
-* both copies must reach Run before their entry at 150 ns
+* both copies must reach Run before their entry at 120 ns
 meas tran t_ready_a when v(ready_a)=0.9 rise=1
 meas tran t_ready_b when v(ready_b)=0.9 rise=1
 * window 100 ns to 120 ns after entry
-meas tran idd_a avg i(vvdd_a) from=250n to=270n
-meas tran iddpa_a avg i(vvddpa_a) from=250n to=270n
-meas tran idd_b avg i(vvdd_b) from=250n to=270n
-meas tran iddpa_b avg i(vvddpa_b) from=250n to=270n
+meas tran idd_a avg i(vvdd_a) from=220n to=240n
+meas tran iddpa_a avg i(vvddpa_a) from=220n to=240n
+meas tran idd_b avg i(vvdd_b) from=220n to=240n
+meas tran iddpa_b avg i(vvddpa_b) from=220n to=240n
 let idd_a_ua = -1e6*(idd_a + iddpa_a)
 let idd_b_ua = -1e6*(idd_b + iddpa_b)
 let idd_ua = idd_a_ua
@@ -89,10 +89,10 @@ end
 print idd_a_ua idd_b_ua
 * no figure unless both copies reached Run before their entry
 let reached = 1
-if t_ready_a > 150e-9
+if t_ready_a > 120e-9
   let reached = 0
 end
-if t_ready_b > 150e-9
+if t_ready_b > 120e-9
   let reached = 0
 end
 if reached > 0.5

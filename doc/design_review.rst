@@ -27,7 +27,7 @@ names its corner.
      - Inputs AC-coupled through MIM capacitors and biased at the receiver's
        own trip point through res_high_po; lvt input pairs.
      - Sign-off run: rxstart 2.5 to 6.9 ns and rxloop 90 to 98 degrees at
-       all four corners, tx 10.2 dBm at ss_cold. Duty cycle at the leaves
+       all four corners, tx 10.69 dBm at ss_cold on the extracted core. Duty cycle at the leaves
        50 to 52% at all four corners from the div bench's scratch runs.
    * - 2
      - The LSB and dummy pre-drivers drive half a final, so their edges lead
@@ -35,14 +35,17 @@ names its corner.
        codes 128 and 143.
      - serious
      - A gate-only copy of the missing half final sits beside each half final
-       on the same gate net, so every pre-driver sees the unary load.
+       on the same gate net, so every pre-driver sees the unary load. b0 to
+       b2 later got full finals, because their plates drive series nodes
+       that follow them less than rf does.
      - Gate edges of unary, LSB and dummy cells within 1 ps at tt and ss_cold
-       (first cut, scratch run of the core at code 255). ampm prints the
-       plate offsets as lsb_skew_ps: b3 within 0.2 ps of a unary plate, but
-       b0 lags by 8 ps at tt and 15 ps at the slow corners, because its plate
-       drives n0, which follows the top plate less than rf does, through a
-       half final (pending). b0 weighs 1/256 of full scale, and ampm at
-       every corner in the sign-off run includes its effect.
+       (first cut, scratch run of the core at code 255), and within 0.5 ps
+       on the extracted core (scratch, tt and ss_hot). ampm prints the plate
+       offsets as lsb_skew_ps. In the sign-off run b3 is within 1.3 ps of a
+       unary plate, and b0 lags by 4.1 ps at tt, 11.1 ps at ss_cold, 9.8 ps
+       at ss_hot and 1.4 ps at ff_hot (pending, against 15.6 ps at ss_hot
+       with a half final). b0 weighs 1/256 of full scale, and ampm at every
+       corner includes its effect.
    * - 3
      - The C-2C series nodes touch only capacitor plates, so the DC matrix is
        singular, ngspice falls back to a transient operating point and the
@@ -118,7 +121,7 @@ names its corner.
        drivers then cost the efficiency limit.
      - serious
      - Cu reduced to 250 fF (4 pF at the top plate, series inductor
-       7.56 nH). The measured delay difference at ss_hot fell from 11.7 to
+       7.56 nH, retuned to 7.21 nH for the extracted 4.20 pF). The measured delay difference at ss_hot fell from 11.7 to
        8.2 degrees, still over the budget. The rest is cancelled in the
        clock path (case 12).
      - Scratch core transient at codes 16 and 255, ss_hot, both Cu values,
@@ -145,20 +148,24 @@ names its corner.
        the last trunk node, and b3 and b2 smaller ones, so the shared edge
        is delayed as cells turn on. Finals then sized for efficiency
        (PMOS 240 to 120 um), with a trade table in the design notes.
-     - ampm_spread at every corner in the sign-off run; scratch ampm runs
-       at 1.62 and 1.98 V at every corner (0.14 to 2.0 degrees) and at the
-       seven crossed corners.
+     - ampm_spread at every corner in the sign-off run on the extracted
+       core: 0.61 to 1.16 degrees at tt and ff_hot, 2.92 at ss_hot and 4.01
+       at ss_cold, where the phase still rises with the code (the loads were
+       sized at tt on the schematic, where the corners gave 0.14 to 2.0
+       degrees). Scratch ampm runs at the seven crossed corners.
    * - 13
      - The segment weighed 0.979 of a unary cell, +0.28 LSB at every unary
        boundary, and a whole unit moves a bit by 0.3 LSB.
      - serious
-     - Trim MIMs of 2.0, 2.2 and 2.45 um across the series capacitors,
-       sized by ladder.size_trims on the estimated parasitics; series-node
-       resistors shortened to 100 kohm.
-     - dnl_unary with 10 samples at ss_cold in the sign-off run; scratch
-       runs with res and cap low (case 8). On the drawn core's extracted
-       parasitics the ladder equations give +0.16 LSB with these trims and
-       ask for 2.00, 2.95 and 3.35 um (pending, with the layout).
+     - Trim MIMs across the series capacitors, sized on the drawn core's
+       extracted parasitics: 2.0 and 2.95 um from ladder.size_trims, and
+       2.68 um across n2-rf, where the dnl bench centres the unary
+       boundaries because the equations leave out the plates' coupling to
+       rf. Series-node resistors shortened to 100 kohm.
+     - dnl_unary with 10 samples at ss_cold in the sign-off run on the
+       extracted core (0.106 to 0.127 LSB), and dnl_max_lsb 0.10 to 0.15 LSB
+       at the four corners. The ladder test that holds the trims to
+       size_trims is a listed miss (pending).
    * - 14
      - No bench switched an LSB bit alone, so b1 and b2 crossed would pass
        every row.
@@ -166,20 +173,21 @@ names its corner.
      - The dnl bench adds the steps from code 0 to 1, 2, 4, 8 and 16 and
        prints bit_error_lsb.
      - Project row lsb_bit_weight (at most 0.25 LSB) at every corner in the
-       sign-off run. The planted fault that crosses b1 and b2 in the array
-       gives 2.00 to 2.01 LSB at the four corners and is caught.
+       sign-off run, 0.052 to 0.072 LSB on the extracted core. The planted
+       fault crosses b1 and b2 in the array netlist, the layout script
+       draws the same crossing from it, LVS still matches, and the row
+       catches it (2.03 LSB at tt in a scratch run of the patched copy).
    * - 15
      - With 0.22 dB of pout margin at ss_cold, the drawn core's straps and
        routing could take pout_full below its limit.
      - serious
      - The duty fix (case 11) and the resized finals took pout at ss_cold
-       from 10.22 to 10.70 dBm on the schematic. The core is drawn, but Ls
-       is not yet retuned and the benches do not yet simulate the
-       extraction.
-     - pout_full at every corner in the sign-off run (schematic). A scratch
-       ampm run on the first-cut cells lost 0.27 dB at ss_cold to the
-       extracted core, and retuning Ls gave back 0.18 dB (design notes).
-       The extracted core at every corner is pending.
+       from 10.22 to 10.70 dBm on the schematic. Ls is retuned to the
+       extracted top plate (7.21 nH for 4.20 pF at tt).
+     - pout_full at every corner in the sign-off run on the extracted core:
+       10.62 dBm at ss_hot, the least, and 10.69, 10.83 and 10.89 dBm at
+       ss_cold, ff_hot and tt. Retuning Ls was worth 0.16 dB at ss_hot
+       (scratch ampm runs, design notes).
    * - 16
      - 179 CPU-minutes for the schematics alone, with two tx runs repeating
        the ss corners, and an extracted final could multiply its device

@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -15,6 +16,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("values", type=Path, help="spec/values.csv of a sign-off run")
     parser.add_argument("--limits", type=Path, nargs="+", default=[Path("signoff/sarcap.limits.toml"), Path("signoff/sarcap.toml")])
+    parser.add_argument("--extracted", type=Path, default=Path("build/extracted/core_merged.spice"),
+                        help="the core's merged extraction, to tell which benches simulated it")
     parser.add_argument("--times", action="store_true", help="print the run times of the benches in the run folder instead")
     args = parser.parse_args()
     if args.times:
@@ -49,9 +52,28 @@ def main():
             else:
                 worst = max(values) if "max" in row else min(values)
                 cells.append(f"{worst:.3g} (worst of {len(values)})")
-        kinds = sorted({kind for runs in figures.values() for _, kind in runs}) or ["not run"]
+        kinds = [core_source(args.values.parent / row["figure"].split(".")[0], args.extracted)] if figures else ["not run"]
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         print(f"| {name} | {limit(row)} | " + " | ".join(cells) + f" | {', '.join(kinds)} |")
+
+
+def core_block(text):
+    found = re.search(r"^\.subckt core .*?^\.ends", text, re.M | re.S | re.I)
+    return found.group(0) if found else None
+
+
+def core_source(bench, extracted):
+    """Which core a bench's runs simulated, read from the cells they were given."""
+    # signoff labels every figure of this configuration as schematic, so the cells are read instead
+    decks = sorted(bench.glob("*/cells.spice"))
+    if not decks:
+        sys.exit(f"{bench}: no cells.spice")
+    blocks = {core_block(deck.read_text()) for deck in decks}
+    if blocks == {None}:
+        return "schematic, no core"
+    if None not in blocks and len(blocks) == 1 and blocks == {core_block(extracted.read_text())}:
+        return "extracted core"
+    return "schematic core"
 
 
 def times(folder):

@@ -60,7 +60,7 @@ bash .ci/run                # installs the packages, builds everything and runs 
 make tx                     # main job: the whole amplifier at typical, through `signoff sim signoff/sarcap.toml tx --corner tt`
 ```
 
-`.ci/run` installs what the project uses (apt and pip packages) and then calls `make check`, which is the test command. `make check` builds the control block's netlist and the device tables, runs pytest, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`.
+`.ci/run` installs what the project uses (apt and pip packages) and then calls `make check`, which is the test command. `make check` builds the control block's netlist, the device tables and the drawn and extracted core, runs pytest, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`.
 
 The project needs the `signoff` command, which is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list (`signoff/pending`), which CI prints.
 
@@ -70,12 +70,12 @@ The project needs the `signoff` command, which is the project's sign-off. Its la
 |---|---|
 | `spice/` | One hand-written subcircuit a block: `rx`, `clktree`, `div`, `cell`, `driver`, `array`, `core`, and the hierarchy `sarcap` |
 | `rtl/sarcap_ctrl.sv` | Control block |
-| `layout/` | gdstk script that draws the core (`make layout`), the merge of the extracted finals' fingers into one device each (`make extracted`), and the core's own sign-off configuration, which joins `signoff/` with the extracted core |
+| `layout/` | gdstk script that draws the core (`make layout`), and the merge of the extracted finals' fingers into one device each (`make extracted`) |
 | `scripts/` | Synthesis of the control block and its conversion to a SPICE netlist of kit cells, and the layout picture |
 | `benches/` | ngspice benches, their post scripts, and the output network fixture |
 | `python/sarcap/` | Device and inverter tables (`tables.py`), C-2C ladder equations (`ladder.py`), raw-file measurement (`measure.py`) |
-| `tests/` | pytest tests of the measurement code, the ladder equations and the finger merge, and the planted fault (`tests/faults/`) |
-| `signoff/` | Sign-off configuration, the specification's limits, and the pending list |
+| `tests/` | pytest tests of the measurement code, the ladder equations and the finger merge, and the planted faults (`tests/faults/`) |
+| `signoff/` | Sign-off configurations of the whole amplifier and of the drawn core, the specification's limits, and the pending list |
 | `doc/` | Design review table and design notes |
 
 ## Blocks
@@ -86,14 +86,14 @@ The project needs the `signoff` command, which is the project's sign-off. Its la
 | clktree | Tapered inverter tree to 20 identical leaves, plus true and complement taps for the divider; code-switched loads on the last trunk node cancel the finals' code-dependent edge delay | Trunk 2/4, 8/16, 30/80 um; leaves 3/8 um; PMOS at L = 0.18 um; one 2.6 um square MIM behind a transmission gate a thermometer line, 1.4 and 1.0 um squares on b3 and b2 |
 | div | Static divide-by-4; the first stage is a transmission-gate latch pair clocked only by the tree's taps, held in reset while the receiver is off | First stage 1/1.5 um, second half size, sclk buffer 4/8 um |
 | cell | NAND2 (clock, data) and a two-inverter pre-driver, rise and fall balanced to the bottom plate | NAND 5 um stack, 12 um clock PMOS; inverters 2.5/10 and 12/34 um |
-| driver | Final class-D inverters; the half final of the LSB and dummy cells carries a gate-only copy of the missing half | nfet_01v8 48 um, pfet_01v8 120 um at L = 0.18 um |
-| array | 41 unit capacitors of Cu/2 = 125 fF (cap_mim_m3_1, 7.75 um square): 15 unary cells of two units, a 4-bit C-2C segment with estimated bottom-plate parasitics, trim MIMs of 2.0, 2.2 and 2.45 um across its series capacitors, and 100 kohm res_high_po from each series node to vss | 4.0 pF at the top plate; series inductor 7.56 nH |
-| core | 20 finals and the array, the block that is drawn (`layout/core.py`) | 377 by 178 um as drawn |
+| driver | Final class-D inverters; b0 to b2 have full finals, and the half final of b3 and the dummy carries a gate-only copy of the missing half | nfet_01v8 48 um, pfet_01v8 120 um at L = 0.18 um |
+| array | 41 unit capacitors of Cu/2 = 125 fF (cap_mim_m3_1, 7.75 um square): 15 unary cells of two units, a 4-bit C-2C segment, trim MIMs of 2.0, 2.95 and 2.68 um across its series capacitors, and 100 kohm res_high_po from each series node to vss | 4.0 pF at the top plate on the schematic, 4.20 pF extracted at tt; series inductor 7.21 nH |
+| core | 20 finals and the array, the block that is drawn (`layout/core.py`) and simulated from its extraction | 394 by 190 um as drawn |
 | ctrl | Code register, 4-to-15 thermometer decoder, LSB pass-through and wake-up sequencer, synthesised to 66 sky130_fd_sc_hd cells | |
 
 ![Core layout](doc/core_layout.png)
 
-The drawn core (`make layout`, 377 by 178 um): 41 unit capacitors in a 3 by 15 array with a ring of dummies, unary pairs point-symmetric about the centre, the C-2C segment and its resistors in the middle, and the 20 finals in a row underneath with met5 supply straps. The drawing passes DRC and LVS against the array without its estimated loads (`layout/core.toml`), but it is not in sign-off yet, so every bench still simulates the schematic.
+The drawn core (`make layout`, 394 by 190 um): 41 unit capacitors in a 3 by 15 array with a ring of dummies, unary pairs point-symmetric about the centre, the C-2C segment and its resistors in the middle, and the 20 finals in a row underneath with met5 supply straps. Every bottom-plate strap has the same length from its final, 309.5 um to a unary plate and 220.1 um to a segment plate, and the routing lanes between the array and the finals carry the padding. `make extracted` extracts it with Magic (capacitance only) and merges each final's fingers back into one device, and every bench that holds the core simulates that netlist. `signoff/core.toml` judges the core alone: DRC, LVS and its top-plate capacitance.
 
 ## Ports
 

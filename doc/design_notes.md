@@ -20,11 +20,11 @@ Failures met while building the first cut, each with its cause and the fix.
 
 ## Core layout
 
-`layout/core.py` draws the core from the sizes in `spice/`. The unary units sit in the top and bottom rows of a 3 by 15 array, cell k at column k on top and column 14 - k below, so each pair is point-symmetric about the array centre. The C-2C segment with its trims fills the middle row, its three resistors lie in the band under it, and a ring of dummy units tied to vss surrounds the array. The finals stand in one row under the array. Each bottom plate comes down a met2 line in the channel beside its column to a met3 track in a lane under the array, and each final climbs to its track on a met4 riser. Every path from a final to one of its plates has the same length, 286.4 um to a unary plate and 270.4 um to a segment plate, and `make layout` prints them.
+`layout/core.py` draws the core from the sizes in `spice/`. The unary units sit in the top and bottom rows of a 3 by 15 array, cell k at column k on top and column 14 - k below, so each pair is point-symmetric about the array centre. The C-2C segment with its trims fills the middle row, its three resistors lie in the band under it, and a ring of dummy units tied to vss surrounds the array. The finals stand in one row under the array. Each bottom plate comes down a met2 line in the channel beside its column to a met3 track in a lane under the array, and each final climbs to its track on a met4 riser. Every path from a final to one of its plates has the same length, 309.5 um to a unary plate and 220.1 um to a segment plate, and `make layout` prints them. The core measures 394.3 by 190.2 um.
 
 A unary cell's track joins the lines of its two units, and the riser lands on it through a met5 bridge at the tap. The tap is the point where both lines are equally far from the final once we count the B unit's shorter climb (two rows, 42.7 um), so it sits 21.35 um from the array centre on the A unit's side for every cell. The finals are assigned to the cells so that the longest path is as short as we could make it (the outer pairs take the central finals), and every shorter path is padded to that length. A hairpin in the riser, up past its lane and back down, pads both paths of a cell and needs no lane of its own. Where one path alone is short, its track runs on past the line, steps into the lane above and comes back (a U-turn). Only the two central pairs (p6 and p7) need a U-turn, because their lines are closer together than the 42.7 um to be made up.
 
-The drawing is not in sign-off yet. The benches still simulate the schematic with its estimated loads, and the core's own configuration waits in `layout/core.toml`. Its DRC and LVS were run (SIGNOFF PASS, with lock not applicable) in a working copy whose array netlist had the estimated bottom plates and wire loads taken out, as they will be when the extracted netlist replaces them. The figures below come from those runs.
+Every bench simulates Magic's C-only extraction of this drawing, with each final's fingers merged back into one device (the core cell of `signoff/sarcap.toml`), and the schematic's array holds no estimated loads. `signoff/core.toml` judges the core alone: DRC in both decks, LVS, the merged netlist against the schematic, and the top-plate capacitance. Its planted fault leaves the met4 bridge into one unary unit's top plate out, and LVS catches it.
 
 **Tracks shorted three pairs of finals.** The first LVS found 43 nets against 46, each extra net holding two finals and two plates. Tracks were packed into lanes by the left edge of each line, while the via pads on a track covered the whole 1.6 um line, so neighbouring tracks in one lane touched. Lanes now reserve the full line width and 1 um between tracks.
 
@@ -40,7 +40,7 @@ The drawing is not in sign-off yet. The benches still simulate the schematic wit
 
 **Extraction does not merge fingers.** Magic writes one device a finger, so the 20 finals came out as 1,440 MOSFETs (480 nfet_01v8, 960 pfet_01v8) against 50 in the schematic. `layout/merge_fingers.py` joins fingers with the same gate, body, model, length, finger width and pair of source and drain nets into one device with nf fingers and summed junction areas, which gives back exactly the 50 devices. Once the core is in sign-off, both configurations simulate that netlist (`extracted`), and `signoff run` checks that it matches the schematic. On one ampm run at tt (two runs side by side on a shared machine) ngspice took 1,023 s with the unmerged netlist, against 224 s merged and 210 s for the schematic, and the merged netlist moved spread_deg by 0.04 degree (5.07 against 5.04).
 
-**Strap resistance.** The extraction holds capacitance only, so no bench sees the straps' resistance. From typical sheet resistances (met2 0.125, met3 and met4 0.047 ohm a square) the first drawing's 1.6 um lines, 2 um tracks and 1 um risers put 7 to 12 ohm between a final and its farthest plate, half again the final's own 17 ohm. Lines of 3 um, tracks of 4 um and risers of 2.5 um bring that to 3.7 to 6.5 ohm. With the equal-length straps (met5 bridges at 0.0285 ohm a square) a unary path has 6.1 to 8.0 ohm to its A unit and 4.9 to 6.7 ohm to its B unit, and a segment path 5.0 to 7.3 ohm. The A path carries 42.7 um more of the met2 line, so equal lengths do not give equal resistance, and we have not matched the resistance. The wider channels cost the series nodes 0.6 fF (n0) and 1.5 fF (n1, n2) to vss, through the longer bridges across them, and grew the core from 376 by 156 um to 406 by 178 um.
+**Strap resistance.** The extraction holds capacitance only, so no bench sees the straps' resistance. From typical sheet resistances (met2 0.125, met3 and met4 0.047 ohm a square) the first drawing's 1.6 um lines, 2 um tracks and 1 um risers put 7 to 12 ohm between a final and its farthest plate, half again the final's own 17 ohm. Lines of 3 um, tracks of 4 um and risers of 2.5 um bring that to 3.7 to 6.5 ohm. With the equal-length straps (met5 bridges at 0.0285 ohm a square) a unary path has 6.5 to 8.3 ohm to its A unit and 5.2 to 7.0 ohm to its B unit, and a segment path 4.4 to 5.5 ohm (as `make layout` prints them for the drawing with full finals on b0 to b2). The A path carries 42.7 um more of the met2 line, so equal lengths do not give equal resistance, and we have not matched the resistance. The wider channels cost the series nodes 0.6 fF (n0) and 1.5 fF (n1, n2) to vss, through the longer bridges across them, and grew the core from 376 by 156 um to 406 by 178 um.
 
 **Output power at the slow corner.** A scratch copy of the ampm bench with the plates saved, at ss_cold on the first-cut cells, gave 10.27 dBm at code 255 on the schematic and 10.00 dBm on the extracted core, with spread_deg 8.64 and 9.09. The extracted plates rise about 20 ps later (6.6 degrees), because each unary plate now carries 165 to 235 fF of wiring. About 58 fF of it couples to vddpa and 45 to 69 fF to vss, which we take to be mostly the finals' own finger-to-finger coupling (not checked apart). Retuning Ls to 7.19 nH for the extracted 4.21 pF gave back 0.18 dB (10.18 dBm, spread 8.86 degrees). The straps' resistance, about 4 to 6 ohm a cell, is not in these runs.
 
@@ -54,24 +54,30 @@ The drawing is not in sign-off yet. The benches still simulate the schematic wit
 
 **Tracks coupling across a narrow lane gap.** With 0.5 um between lanes, neighbouring tracks coupled up to 29 fF (p0 and p14) and the unary plates carried 128 to 224 fF. A 1 um gap brought that to 130 to 214 fF for 8 um more height, and 1.5 um gained little more (129 to 206 fF) for another 8 um.
 
-### Extracted core after the merge with the resized finals
+### Extracted core
 
-These figures come from the drawing at commit 245c7bc, with the 120 um PMOS and 48 um NMOS finals, the 100 um resistors and the 2.0, 2.2 and 2.45 um trims. The top-plate capacitance is the cap bench of the core configuration's `signoff run` on that drawing, and the rest is read from its merged netlist.
+The top-plate capacitance comes from the cap bench of `signoff run signoff/core.toml` on the drawing that was signed off (see the README), and the rest is read from its merged netlist.
 
 | Corner | Top-plate capacitance (pF) |
 |---|---|
-| tt | 4.195 |
-| ss_cold | 4.741 |
+| tt | 4.196 |
+| ss_cold | 4.742 |
 | ss_hot | 4.741 |
-| ff_hot | 3.677 |
+| ff_hot | 3.679 |
 
-| Net | To vss (fF) | To the next node up (fF) | To other plates (fF) |
-|---|---|---|---|
-| n0 | 7.21 | 11.41 (n1) | 5.19 (p15), 3.90 (p19), 1.57 (p0 to p3) |
-| n1 | 12.91 | 11.47 (n2) | 5.20 (p16), 4.06 (p1 to p7) |
-| n2 | 12.96 | 11.56 (rf) | 5.22 (p17), 4.09 (p5 to p11) |
+| Net | To vss (fF) | All wiring (fF) |
+|---|---|---|
+| n0 | 7.21 | 29.3 |
+| n1 | 12.95 | 45.5 |
+| n2 | 13.10 | 46.4 |
+| rf | 48.0 | 214.7 |
+| unary plates p0 to p14 | | 135 to 220 (mean 185) |
+| b0 to b2 plates (full finals) | | 106, 114, 121 |
+| b3 and dummy plates (half finals) | | 86, 76 |
 
-The coupling to the next node and to the node's own bit plate is mostly Magic's count of the met4 cross over each capm (see above), 5 to 6 fF a unit. The resistor model adds 1.77 fF on each node end. Each unary bottom plate carries 135 to 206 fF of wiring, and the LSB plates (p15 to p19) 65 to 122 fF, against 165 to 235 fF a unary plate with the 240 um PMOS. Magic writes 960 MOSFET fingers, which `merge_fingers.py` joins into the schematic's 50 devices. LVS matches 97 devices, and the core measures 377.0 by 178.2 um (67,185 um2).
+Most of a series node's wiring is its coupling to the next node up and to its own bit plate, which is mostly Magic's count of the met4 cross over each capm (see above), 5 to 6 fF a unit. The resistor model adds 1.77 fF on each node end. About half of a unary plate's wiring is the final's own metal (31 fF to vddpa, 5 fF to the gate and much of the 40 fF to vss). The series inductor in `benches/network.spice` is retuned from 7.56 nH (4.0 pF, the schematic) to 7.21 nH, which resonates the extracted 4.20 pF at tt. On the first extraction this gave pout_dbm at ss_hot and 1.62 V 10.62 dBm against 10.46 dBm with 7.56 nH (scratch ampm runs at commit 972f556).
+
+The trims below were sized on the drawing before the b0 to b2 finals grew to full size. That change moved only the driven plates, and the series nodes kept 7.21, 12.95 and 13.10 fF to vss.
 
 With these parasitics the drawn trims leave the segment light. `netlist_segment` reads only the capacitance to vss, and from it `size_trims` picks larger xtrim1 and xtrim2 (the drawn trims' estimated bottom plates were taken off the nodes first, since the sizing puts them back). Counting also the coupling to the other plates as load, and the own-plate coupling as part of every unit, gives a boundary DNL of +0.17 to +0.29 LSB with the drawn trims and asks for larger trims still. Both variants were later drawn and simulated on the drawing with equal straps (below).
 
@@ -105,14 +111,14 @@ With those trims, `PYTHONPATH=python python3 -m sarcap.ladder build/extracted/co
 
 | Figure | Point-symmetric pairs, equal straps | Pairs in one column |
 |---|---|---|
-| Final to a unary plate (um) | 286.4 for every plate | 94 to 136 |
-| Final to a segment plate (um) | 270.4 for every plate | |
-| Wiring on a unary plate (fF) | 130 to 214 (mean 182) | 89 to 107 |
-| Wiring on an LSB plate (fF) | 81 to 117 (mean 98) | 57 to 70 |
+| Final to a unary plate (um) | 309.5 for every plate | 94 to 136 |
+| Final to a segment plate (um) | 220.1 for every plate | |
+| Wiring on a unary plate (fF) | 135 to 220 (mean 185) | 89 to 107 |
+| Wiring on an LSB plate (fF) | 76 to 121 (full finals on b0 to b2) | 57 to 70 |
 | n0, n1, n2 to vss (fF) | 7.2, 13.0, 13.1 | 6.4, 11.4, 11.4 |
 | n1, n2 to unary plates (fF) | 4.1, 4.2 | 8.2, 8.2 |
 | Top plate at tt, cap bench (pF) | 4.196 | 4.189 |
-| Core (um) | 377.0 by 190.2 | 377.0 by 119.7 |
+| Core (um) | 394.3 by 190.2 | 377.0 by 119.7 |
 
 The series nodes are where they were. With the old trims the new routing gave n0, n1 and n2 exactly the 7.21, 12.91 and 12.96 fF to vss of the unequal drawing, and the larger xtrim1 of commit 0e96886 adds its bottom plate to n2. The wiring still differs from plate to plate, although every path has the same length. A cell's track spans at least the distance between its two lines (12 um for p7, 269 um for p14), so the outer cells' tracks are crossed by more lines, and p0, p13 and p14 couple about 103 fF to other plates against 25 fF for p8. The inner cells' padding sits in riser hairpins away from the other wires. Equal wiring would need every cell to carry the same metal, which the point-symmetric pairs with one final a cell do not allow.
 
@@ -120,7 +126,7 @@ Most of what is left on a unary plate in the variant is the final's own (31 fF t
 
 ### Benches on the extracted core with equal straps
 
-These runs simulate the merged extraction of commit 0e96886 through `signoff sim` outside sign-off. The dnl figures come from `--corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/h5_dnl`, the mismatch row from `--corner ss_cold --samples 10 --out build/h5_dnl_mc`, and the schematic column from the tables of the C-2C section below.
+These runs simulate the merged extraction of commit 0e96886 (half finals on every LSB plate, series inductor still 7.56 nH) through `signoff sim` outside sign-off. The dnl figures come from `--corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/h5_dnl`, the mismatch row from `--corner ss_cold --samples 10 --out build/h5_dnl_mc`, and the schematic column from the tables of the C-2C section below.
 
 | Corner | dnl_max_lsb | bit_error_lsb | Schematic dnl_max_lsb / bit_error_lsb |
 |---|---|---|---|
@@ -140,6 +146,19 @@ The ampm runs are `--corner tt,ss_hot -j 2 --out build/h5_ampm`. The schematic c
 | ss_hot (1.62 V) | 2.94 | 10.46 | 0.63 | 49.17 | 16.3 | 1.37 / 10.63 / 15.0 |
 
 **Equal straps cost AM-PM in the extraction.** A scratch copy with the unequal straps of commit 972f556 and the same trims gave spread_deg 0.37 at tt (0.99 at 1.62 V) and 2.70 at ss_hot, with pout_dbm 11.79, 10.80 and 10.46 and lsb_skew_ps 8.7, 11.1 and 15.2. The equal straps therefore cost 0.23 to 0.26 degree of spread and about 1 ps of b0 skew, with no change in power. The extraction holds no resistance, so the benches see only what the straps moved in capacitance, and the new routing put more of it on the first cells of the code (p0 from 185 to 212 fF, p1 from 181 to 204 fF) and on the b0 plate (p15 from 76 to 92 fF). The first cells set the phase at low codes, and we think their extra load is what widens the spread, but we have not checked that apart. The straps' resistance, which the equal lengths were drawn for, is not in any of these runs. Against the schematic the extracted core about doubles the spread at ss_hot, because the trunk loads were sized without this wiring.
+
+### LSB finals
+
+At code 255 the b0 to b2 plates crossed mid-swing later than a unary plate although their gates switched within 0.5 ps of it. A scratch copy of the ampm bench that holds code 255 from the start and saves the final gates, the five LSB plates and rf showed why. The series nodes follow their plates less than rf does, because the termination unit holds n0 towards vss, so a half final on b0 moves more charge for its width than a unary final. The same plates overshoot both rails (b0 from -0.04 to 1.70 V at ss_hot on a 1.62 V supply), kicked by their series node. The gate-only copy beside each half final already loads the pre-driver like a full final, so a full final on b0 to b2 costs no gate charge. b3 sits on rf like a unary unit and keeps its half final.
+
+| Rising-edge lag against p0 at code 255 (ps) | b0 | b1 | b2 | b3 |
+|---|---|---|---|---|
+| Half finals, tt | 8.5 | 5.3 | 4.3 | 0.9 |
+| Full finals on b0 to b2, tt | 3.4 | 1.8 | 1.7 | 1.1 |
+| Half finals, ss_hot | 15.6 | 9.9 | 7.3 | 1.1 |
+| Full finals on b0 to b2, ss_hot | 8.8 | 6.1 | 5.2 | 1.0 |
+
+These are scratch runs on the extraction of commit 972f556, each plate read at the middle of its own swing. In the sign-off run the worst of b0 and b3 (lsb_skew_ps) is 4.1 ps at tt, 11.1 ps at ss_cold, 9.8 ps at ss_hot and 1.4 ps at ff_hot, still above the 3 ps of design review case 2 at three corners. b0 weighs 1/256 of full scale, so 11 ps (3.7 degrees) turns its phasor by less than 0.02 degree at the output.
 
 ## C-2C segment and dnl testbench
 
@@ -228,7 +247,7 @@ The whole circuit in the tx bench gave the figures below. The ff_hot run is from
 | ss_hot | 799f06c | 29.25 | 10.63 | 39.6 | 89.6 | 10.63 |
 | ff_hot | d3fda4a | 27.63 | 12.68 | 67.1 | 85.2 | 10.85 |
 
-The b0 plate lags the unary plate by far more than the 3 ps we aimed for (lsb_skew_ps). Its Cu/2 sits on n0, which follows the top plate less than rf does, so the half final moves more than half a unary cell's charge, and the narrower PMOS made that worse. b0 weighs 1/256 of full scale, so this barely moves the phase.
+The b0 plate lags the unary plate by far more than the 3 ps we aimed for (lsb_skew_ps). Its Cu/2 sits on n0, which follows the top plate less than rf does, so the half final moves more than half a unary cell's charge, and the narrower PMOS made that worse. b0 weighs 1/256 of full scale, so this barely moves the phase. Full finals on b0 to b2 later took the lag at tt from 8.5 to 3.4 ps (see LSB finals in the core layout section).
 
 ### Failures met
 
