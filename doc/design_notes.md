@@ -261,7 +261,7 @@ The b0 plate lags the unary plate by far more than the 3 ps we aimed for (lsb_sk
 
 ## Corners, mismatch and crossed corners
 
-These runs are on the schematic at commit 6d2ac85, whose circuit is the one in the sign-off run. They were made with `signoff sim` outside CI.
+The first runs below are on the schematic at commit 6d2ac85, before the core was drawn, and the later ones on the extracted core. They were made with `signoff sim` outside CI.
 
 **Crossed corners.** `make crossed` runs each block's shortest bench (rxstart, rxloop, div, dnl, ampm and tx) at seven corners that the specification's ranges allow but sign-off does not hold, with every row judged there. Nothing failed, so no crossed case became a row. The table gives the worst or most telling figures, with pout at 1.62 V from ampm's last step.
 
@@ -275,9 +275,23 @@ These runs are on the schematic at commit 6d2ac85, whose circuit is the one in t
 | ss, -40 C, 1.62 V, res and cap low | 10.84 | 30.7 | 1.31 | 0.12 | 89.6 | 4.7 | 103.0 | 0.029 / 0.014 |
 | ff, 85 C, 1.98 V, res and cap high | 10.74 | 27.5 | 0.78 | 0.15 | 86.3 | 3.6 | 89.3 | 0.039 / 0.017 |
 
+The blocks that hold the core (dnl, ampm and tx) ran again at the seven crossings on the extracted core, on the circuit of commit 2370b13 (`signoff sim benches/crossed.toml dnl ampm tx --corner ... --samples 0`). Nothing failed there either. The receiver, tree and divider benches do not hold the core, so their figures above stand.
+
+| Corner, extracted core | pout at 1.62 V (dBm) | Efficiency (%) | AM-PM (deg) | Plate duty error (points) | Wake-up (ns) | dnl / bit error (LSB) |
+|---|---|---|---|---|---|---|
+| ss, -40 C, 1.98 V | 10.69 | 26.5 | 1.03 | 0.47 | 86.3 | 0.120 / 0.051 |
+| ff, -40 C, 1.62 V | 10.91 | 26.6 | 0.62 | 0.25 | 86.3 | 0.150 / 0.072 |
+| ff, 85 C, 1.62 V | 10.83 | 25.2 | 0.58 | 0.37 | 86.3 | 0.151 / 0.072 |
+| tt, -40 C | 10.93 | 27.2 | 0.75 | 0.46 | 86.3 | 0.101 / 0.060 |
+| tt, 85 C | 10.85 | 25.7 | 0.75 | 0.09 | 86.3 | 0.102 / 0.060 |
+| ss, -40 C, 1.62 V, res and cap low | 10.80 | 26.8 | 1.28 | 0.37 | 89.6 | 0.156 / 0.073 |
+| ff, 85 C, 1.98 V, res and cap high | 10.74 | 24.5 | 0.50 | 0.06 | 86.3 | 0.124 / 0.051 |
+
 The divider divided by exactly 4 at fc and 1.3 fc at all seven. The standby bench was not run at the crossings, because its own corner (ff, 1.98 V, 85 C) is already where the transistors leak most.
 
 **AM-PM with mismatch.** The ampm bench with the tree leaves saved ran at ss_cold with 3 mismatch samples of the default seed. spread_deg was 2.04, 3.16 and 2.19 degrees (2.02 without mismatch) and pout 10.69 to 10.70 dBm. Between the 19 leaves that drive active cells the rising edges spread by 4.7, 4.0 and 6.8 ps and the falling ones by 3.5, 5.0 and 3.7 ps, against under 0.02 ps without mismatch, so the leaves miss the 3 ps target under mismatch (pending). The plate duty at code 255 moved too. Its worst error was 0.20, 1.37 and 2.17 points, so one sample is outside the 2-point row that holds the nominal corners (pending). The narrow n1 of the first pre-driver inverter, which sets the duty's centre, is the likely cause, and we have not yet checked it apart from the rest. The dummy cell's leaf (l19) leads by about 4 ps even without mismatch, because its NAND's data input is held low, but its plate never switches.
+
+**AM-PM with mismatch on the extracted core.** The same three samples on the extracted core (ampm at ss_cold, `--samples 3`, on the circuit of commit 2370b13) gave spread_deg 3.85, 5.11 and 3.85 degrees (4.01 without mismatch), pout 10.68 to 10.69 dBm, a worst plate duty error of 0.39, 1.25 and 2.44 points, and lsb_skew_ps of 9.0, 13.5 and 14.9 ps. The third sample stays outside the 2-point duty row (pending), and the spread stays inside the 6-degree limit in every sample.
 
 **Series nodes started away from vss.** tx at tt with the three series nodes started at +0.5 V and at -0.5 V (`.ic`, the operating point still converged by gmin stepping) gave 86.339 ns and 11.905 dBm, the same as the run from the operating point. The nodes decay with about 25 ns, well before the wake-up ends.
 
