@@ -197,13 +197,15 @@ names its corner.
        corners, and tx ends 140 ns after en (a later wake-up fails).
        The circuit fault aims at the short dnl bench. The extracted
        fingers are merged back into one device a final.
-     - CPU total of the sign-off run in the README. One ampm run at tt took
-       168 s on the merged extracted core against 158 s on the schematic,
-       and 1,023 s with the fingers unmerged (design notes).
+     - CPU total of the sign-off run in the README: 152.5 CPU-minutes and
+       28.0 minutes on 8 cores for the whole of .ci/run on the extracted
+       core, faults included. One ampm run at tt took 168 s on the merged
+       extracted core against 158 s on the schematic, and 1,023 s with the
+       fingers unmerged (design notes).
    * - 17
      - With the PMOS at twice the NMOS's on-resistance, the plate duty moves
        with the code, which the trunk loads cannot remove.
      - minor
      - Duty held at full code, where pout is read; the spread is recorded.
      - ampm prints duty16_pct beside the full-code duty in the sign-off
-       run (49.3 to 50.3% at code 16).
+       run (49.2 to 50.2% at code 16 on the extracted core).

@@ -14,21 +14,21 @@ A differential LO at the carrier is squared up by a self-biased receiver and spr
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/sarcap.toml`, made by `.ci/run` on a clean clone of commit b6706b0 (2026-12-20, 8 cores, an empty HOME). Every block was simulated from its schematic with estimated loads. The core is drawn, but the benches do not simulate its extraction yet. The verdict was SIGNOFF OPEN: every row is met except those on the pending list, and the planted fault was caught. `scripts/results_table.py` wrote this table from the run's `spec/values.csv`. A column such as `tt vdd=1.62` is the corner with the supply that a row sets, and `ss_cold mismatch` holds 10 fixed-seed mismatch samples.
+Every figure below comes from one `signoff run signoff/sarcap.toml`, made by `.ci/run` on a clean clone of commit 85eda4d (2026-12-20, 8 cores, an empty HOME). The core (finals and array) is simulated from its drawn layout's extraction, and the rest of the circuit from its schematic. The From column says which, read from the cells that each bench's runs were given, because signoff labels every figure of this configuration as schematic (a `tool:` row in the pending list). The verdict was SIGNOFF OPEN: every row is met except those on the pending list, and the planted fault was caught. The core's own configuration ended SIGNOFF PASS in the same run, with DRC, LVS, its top-plate capacitance (4.196 pF at tt, 3.679 to 4.742 pF over the corners) and its planted layout fault. `scripts/results_table.py` wrote this table from the run's `spec/values.csv`. A column such as `tt vdd=1.62` is the corner with the supply that a row sets, and `ss_cold mismatch` holds 10 fixed-seed mismatch samples.
 
 | Row | Limit | tt | tt vdd=1.62 | ss_cold | ss_cold mismatch | ss_cold vdd=1.62 | ss_hot | ss_hot vdd=1.62 | ff_hot | ff_hot vdd=1.62 | From |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| pout_full | at least 10 dBm |  | 10.9 |  |  | 10.7 |  | 10.6 |  | 10.9 | schematic |
-| efficiency_full | at least 20 % | 30.1 |  | 31.2 |  |  | 29.3 |  | 27.6 |  | schematic |
-| dnl_unary | at most 0.5 LSB |  |  |  | 0.0592 (worst of 10) |  |  |  |  |  | schematic |
-| ampm_spread | at most 6 deg | 0.694 |  | 2.02 |  |  | 1.38 |  | 1.53 |  | schematic |
-| wakeup | at most 200 ns | 86.3 |  | 90.7 |  |  | 89.6 |  | 85.2 |  | schematic |
-| pd_current | at most 25 uA |  |  |  |  |  |  |  | 0.458 |  | schematic |
-| supply_power_typ | at most 120 mW | 51.5 |  |  |  |  |  |  |  |  | schematic |
-| function_tt | at least 10 dBm | 11.9 |  |  |  |  |  |  |  |  | schematic |
-| function | at least 10 dBm | 11.9 |  | 10.7 |  |  | 10.6 |  | 12.7 |  | schematic |
-| rx_startup | at most 100 ns | 3.62 |  | 6.92 |  |  | 4.73 |  | 2.48 |  | schematic |
-| rx_stability | at least 45 deg | 90.3 |  | 95.9 |  |  | 97.6 |  | 92.5 |  | schematic |
+| pout_full | at least 10 dBm |  | 10.9 |  |  | 10.7 |  | 10.6 |  | 10.8 | extracted core |
+| efficiency_full | at least 20 % | 26.4 |  | 27.5 |  |  | 25.9 |  | 24.5 |  | extracted core |
+| dnl_unary | at most 0.5 LSB |  |  |  | 0.127 (worst of 10) |  |  |  |  |  | extracted core |
+| ampm_spread | at most 6 deg | 0.751 |  | 4.01 |  |  | 2.92 |  | 0.607 |  | extracted core |
+| wakeup | at most 200 ns | 86.3 |  | 90.7 |  |  | 89.6 |  | 85.2 |  | extracted core |
+| pd_current | at most 25 uA |  |  |  |  |  |  |  | 0.525 |  | extracted core |
+| supply_power_typ | at most 120 mW | 58.3 |  |  |  |  |  |  |  |  | extracted core |
+| function_tt | at least 10 dBm | 11.9 |  |  |  |  |  |  |  |  | extracted core |
+| function | at least 10 dBm | 11.9 |  | 10.7 |  |  | 10.6 |  | 12.7 |  | extracted core |
+| rx_startup | at most 100 ns | 3.62 |  | 6.92 |  |  | 4.73 |  | 2.48 |  | schematic, no core |
+| rx_stability | at least 45 deg | 90.3 |  | 95.9 |  |  | 97.6 |  | 92.5 |  | schematic, no core |
 | model_agreement | at most 0.3 dB |  |  |  |  |  |  |  |  |  | not run |
 | logic_bench | at most 0 |  |  |  |  |  |  |  |  |  | not run |
 | logic_reset | at most 0 |  |  |  |  |  |  |  |  |  | not run |
@@ -36,12 +36,12 @@ Every figure below comes from one `signoff run signoff/sarcap.toml`, made by `.c
 | flow_setup_slack | at least 0 ns |  |  |  |  |  |  |  |  |  | not run |
 | flow_hold_slack | at least 0 ns |  |  |  |  |  |  |  |  |  | not run |
 | evm_16qam (stretch) | at most 4 % |  |  |  |  |  |  |  |  |  | not run |
-| efficiency_typ (stretch) | at least 30 % | 30.1 |  |  |  |  |  |  |  |  | schematic |
-| div_ratio | at most 0 | 0 |  | 0 |  |  | 0 |  | 0 |  | schematic |
-| plate_duty | at most 2 % | 0.263 |  | 0.614 |  |  | 0.499 |  | 0.087 |  | schematic |
-| lsb_bit_weight | at most 0.25 LSB | 0.0113 |  | 0.0163 |  |  | 0.0162 |  | 0.0131 |  | schematic |
+| efficiency_typ (stretch) | at least 30 % | 26.4 |  |  |  |  |  |  |  |  | extracted core |
+| div_ratio | at most 0 | 0 |  | 0 |  |  | 0 |  | 0 |  | schematic, no core |
+| plate_duty | at most 2 % | 0.236 |  | 0.871 |  |  | 0.637 |  | 0.112 |  | extracted core |
+| lsb_bit_weight | at most 0.25 LSB | 0.0597 |  | 0.0517 |  |  | 0.0514 |  | 0.0721 |  | extracted core |
 
-Every transistor row is met at all four corners on the schematic, and so is the 30% efficiency stretch goal at typical (30.1%). pout_full has its least margin at ss_hot (10.63 dBm). The model, the logic bench and the OpenROAD flow are not built yet, so their rows are open. The seven crossed corners (`make crossed`) met every row too, and the design notes give their figures.
+Every transistor row is met at all four corners on the extracted core. pout_full has its least margin at ss_hot (10.62 dBm), and the 30% efficiency stretch goal at typical is missed (26.4%, against 30.1% on the schematic), because each unary plate carries 135 to 220 fF of wiring charged from vddpa every cycle. The model, the logic bench and the OpenROAD flow are not built yet, so their rows are open. The seven crossed corners met every row on the schematic (`make crossed`) and again on the extracted core for the benches that hold it, and the design notes give their figures.
 
 ![Wake-up at typical](doc/tx_wakeup.png)
 
@@ -123,23 +123,21 @@ Every bench is a plain ngspice deck in `benches/`. Signals and clocks come throu
 | tx | Whole circuit with the control block and the network; rst_n released at 5 ns, en at 10 ns, code 255, run to 140 ns after en | wakeup_ns, pout_dbm, supply_mw, efficiency_pct |
 | ampm | rx, tree, cells, core and network; 16 codes from 16 to 255, 12 carrier periods each (4 settling, 8 measured) | spread_deg, pout_dbm (code 255), duty_error_pct, duty16_pct, lsb_skew_ps |
 | dnl | Cells and core, top plate floating after a reset switch opens, clock held high; steps from code 0 to 1, 2, 4, 8, 16 and 255, then across every unary boundary | dnl_max_lsb, bit_error_lsb |
-| standby | Two copies of the whole circuit: reset with the LO running, and en low with the LO stopped 5 ns later; mean over 20 ns, 100 ns after entry | idd_ua |
+| standby | Two copies of the whole circuit at code 255, entering power-down at 120 ns: reset with the LO running, and en low with the LO stopped 5 ns later; mean over 20 ns, 100 ns after entry | idd_ua |
 | rxstart | rx loaded by the tree, bias node started at vss and at vdd | startup_ns |
 | rxloop | rx at its balanced operating point, self-bias loop opened with a Tian probe | phase_margin_deg |
 | div | rx, tree and divider, 64 carrier periods at fc and at 1.3 fc | ratio_error |
 
-Wall time of each run in that sign-off, with up to 8 runs side by side on 8 cores (from the run folders' file times, `scripts/results_table.py --times`). Each run is one ngspice thread, so these minutes are close to CPU minutes. The whole of `.ci/run` took 29.9 minutes and 148.5 CPU-minutes (user and system time of the run and all it started, from `/usr/bin/time`), of which the 39 bench runs took about 144 and the planted fault's four dnl runs about 4.
+Wall time of each run in that sign-off, with up to 8 runs side by side on 8 cores (from the run folders' file times, `scripts/results_table.py --times`). Each run is one ngspice thread, so these minutes are close to CPU minutes. The whole of `.ci/run` took 28.0 minutes and 152.5 CPU-minutes (user and system time of the run and all it started, from `/usr/bin/time`), of which the 39 bench runs took about 147. The rest is the build (synthesis, layout and extraction, about a minute), the core's own configuration (DRC, LVS, the cap bench and its layout fault, about a minute) and the circuit fault, which remakes the layout and extraction and runs dnl at the four corners (55 s on 4 cores).
 
 | Bench | Runs | Minutes a run |
 |---|---|---|
-| standby | 1 (ff_hot) | 18.1 |
-| tx | 4 | 9.9 to 10.6 |
-| ampm | 8 (four corners, each also at 1.62 V) | 5.0 to 5.4 |
-| div | 4 | 4.2 to 4.5 |
-| rxstart | 4 | 2.9 to 3.0 |
-| dnl | 4 corners and 10 mismatch samples at ss_cold | 0.7 to 1.0 |
+| standby | 1 (ff_hot) | 14.8 |
+| tx | 4 | 10.4 to 10.7 |
+| ampm | 8 (four corners, each also at 1.62 V) | 5.0 to 6.0 |
+| div | 4 | 4.4 to 5.0 |
+| rxstart | 4 | 2.7 to 3.0 |
+| dnl | 4 corners and 10 mismatch samples at ss_cold | 0.8 to 1.2 |
 | rxloop | 4 | under 0.1 |
 
 The ss corners already sit at 1.62 V, so their second ampm run repeats the first. tx ends 140 ns after en, which leaves 16 settled periods after the measured wake-up; a wake-up later than about 120 ns fails the run instead of being measured.
-
-The ss corners already sit at 1.62 V, so their second tx run repeats the first; the pout_full row asks for 1.62 V at every corner.
