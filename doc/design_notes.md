@@ -54,6 +54,8 @@ Every bench simulates Magic's C-only extraction of this drawing, with each final
 
 **Tracks coupling across a narrow lane gap.** With 0.5 um between lanes, neighbouring tracks coupled up to 29 fF (p0 and p14) and the unary plates carried 128 to 224 fF. A 1 um gap brought that to 130 to 214 fF for 8 um more height, and 1.5 um gained little more (129 to 206 fF) for another 8 um.
 
+**Supply straps.** vddpa and vss run along the row of finals on met5, 15.7 and 9.2 um wide and 394 um long, with vss also up both ends of the row to the dummy ring. At code 255 the vddpa supply carries 19.6 mA on average, 40.4 mA rms and 171 mA at its peak at ff_hot (tx bench of the sign-off run, over the last 16 periods), and 13.7 mA, 23.3 mA and 75 mA at ss_hot. The kit's technology LEF allows met5 10.17 mA/um average and 22.34 mA/um rms at 90 C, so the vddpa strap could carry 160 mA average and 350 mA rms, about eight times what it sees. The strap's 0.72 ohm from end to end drops about 7 mV on the average current and about 60 mV at the peak at the far end when it is fed from one end, so the supply should reach it from above along its length. The vss strap returns the same current and allows 94 mA average.
+
 ### Extracted core
 
 The top-plate capacitance comes from the cap bench of `signoff run signoff/core.toml` on the drawing that was signed off (see the README), and the rest is read from its merged netlist.
