@@ -81,9 +81,9 @@ Most of a series node's wiring is its coupling to the next node up and to its ow
 
 The trims below were sized on the drawing before the b0 to b2 finals grew to full size. That change moved only the driven plates, and the series nodes kept 7.21, 12.95 and 13.10 fF to vss.
 
-With these parasitics the drawn trims leave the segment light. `netlist_segment` reads only the capacitance to vss, and from it `size_trims` picks larger xtrim1 and xtrim2 (the drawn trims' estimated bottom plates were taken off the nodes first, since the sizing puts them back). Counting also the coupling to the other plates as load, and the own-plate coupling as part of every unit, gives a boundary DNL of +0.17 to +0.29 LSB with the drawn trims and asks for larger trims still. Both variants were later drawn and simulated on the drawing with equal straps (below).
+With these parasitics the first trims (2.0, 2.2 and 2.45 um, sized on the schematic's estimated loads) leave the segment light. `netlist_segment` reads only the capacitance to vss, and from it `size_trims` picks larger xtrim1 and xtrim2 (the drawn trims' estimated bottom plates were taken off the nodes first, since the sizing puts them back). Counting also the coupling to the other plates as load, and the own-plate coupling as part of every unit, gives a boundary DNL of +0.17 to +0.29 LSB with the drawn trims and asks for larger trims still. Both variants were later drawn and simulated on the drawing with equal straps (below).
 
-| Capacitor corner | Bits b0 to b3 (LSB), drawn trims | Boundary DNL (LSB) | size_trims, capacitance to vss only (um) | size_trims, every coupling counted (um) |
+| Capacitor corner | Bits b0 to b3 (LSB), first trims | Boundary DNL (LSB) | size_trims, capacitance to vss only (um) | size_trims, every coupling counted (um) |
 |---|---|---|---|---|
 | nominal | 0.969, 1.937, 3.935, 8 | +0.160 | 2.00, 2.95, 3.35 | 2.00, 3.26, 3.75 |
 | high | 0.980, 1.954, 3.953, 8 | +0.114 | 2.00, 2.76, 3.12 | 2.00, 3.05, 3.50 |
