@@ -31,20 +31,21 @@ def main():
         where = record["where"]
         if " sample " in where:
             where = where.split(" sample ")[0] + " mismatch"
-        found.setdefault(record["row"], {}).setdefault(where, []).append((float(record["value"]), record["netlist"]))
+        found.setdefault(record["row"], {}).setdefault(where, []).append(float(record["value"]))
     if not found:
         sys.exit(f"{args.values}: no figures")
 
     labels = {where for figures in found.values() for where in figures}
     columns = sorted(labels, key=lambda label: (corners.index(label.split()[0]) if label.split()[0] in corners else len(corners), label))
 
+    extracted, sources = core_block(args.extracted.read_text()), {}
     print("| Row | Limit | " + " | ".join(columns) + " | From |")
     print("|---|---|" + "---|" * len(columns) + "---|")
     for row in rows:
         figures = found.get(row["name"], {})
         cells = []
         for column in columns:
-            values = [value for value, _ in figures.get(column, [])]
+            values = figures.get(column, [])
             if not values:
                 cells.append("")
             elif len(values) == 1:
@@ -52,9 +53,12 @@ def main():
             else:
                 worst = max(values) if "max" in row else min(values)
                 cells.append(f"{worst:.3g} (worst of {len(values)})")
-        kinds = [core_source(args.values.parent / row["figure"].split(".")[0], args.extracted)] if figures else ["not run"]
+        bench = row["figure"].split(".")[0]
+        if figures and bench not in sources:
+            sources[bench] = core_source(args.values.parent / bench, extracted)
+        source = sources[bench] if figures else "not run"
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
-        print(f"| {name} | {limit(row)} | " + " | ".join(cells) + f" | {', '.join(kinds)} |")
+        print(f"| {name} | {limit(row)} | " + " | ".join(cells) + f" | {source} |")
 
 
 def core_block(text):
@@ -63,7 +67,7 @@ def core_block(text):
 
 
 def core_source(bench, extracted):
-    """Which core a bench's runs simulated, read from the cells they were given."""
+    """Which core a bench's runs simulated, read from the cells they were given, against the extraction's core."""
     # signoff labels every figure of this configuration as schematic, so the cells are read instead
     decks = sorted(bench.glob("*/cells.spice"))
     if not decks:
@@ -71,7 +75,7 @@ def core_source(bench, extracted):
     blocks = {core_block(deck.read_text()) for deck in decks}
     if blocks == {None}:
         return "schematic, no core"
-    if None not in blocks and len(blocks) == 1 and blocks == {core_block(extracted.read_text())}:
+    if blocks == {extracted}:
         return "extracted core"
     return "schematic core"
 
