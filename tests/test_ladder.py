@@ -187,6 +187,8 @@ def test_array_netlist_carries_its_sized_trims():
     segment = ladder.netlist_segment(text)
     sides, _ = ladder.size_trims(segment, plates=False)
     assert segment.trim == pytest.approx([ladder.mim(side, side) for side in sides], abs=0.05e-15)
+    estimated, _ = ladder.size_trims(ladder.array_segment())
+    assert estimated == sides
     for corner in ladder.MIM_CORNERS:
         bits, full_scale, low, high = ladder.summary(ladder.netlist_segment(text, corner))
         assert bits == pytest.approx([1, 2, 4, 8], abs=0.05)
