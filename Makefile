@@ -6,7 +6,7 @@ export TMPDIR := /tmp
 
 .DELETE_ON_ERROR:
 
-.PHONY: all ctrl tables layout extracted test tx signoff check crossed plots clean
+.PHONY: all ctrl tables layout extracted test tx signoff check crossed yield plots clean
 
 all: ctrl tables extracted
 
@@ -54,6 +54,13 @@ check: all test signoff
 CROSSED := ss_cold_1v98,ff_cold_1v62,ff_hot_1v62,tt_cold,tt_hot,ss_cold_rc_low,ff_hot_rc_high
 crossed: all
 	signoff sim benches/crossed.toml rxstart rxloop div dnl ampm tx --corner $(CROSSED) --samples 0 --out build/crossed
+
+# model yield of the 256-code INL at 1.62 V, outside CI: the model bench's parameters at tt, then
+# fixed-seed mismatch samples of the array
+yield: all
+	signoff sim signoff/sarcap.toml model --corner tt --at vdd=1.62 --out build/yield_model
+	$(PYTHON) scripts/model_yield.py build/yield_model/spec/model/tt_vdd_1.62/model/model.params \
+	  --samples 200 --seed 1 --out build/yield --record doc/model_yield.md
 
 # datasheet plots from the typical runs of the last sign-off
 RUNS := build/signoff/sarcap/spec

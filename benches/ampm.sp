@@ -1,6 +1,7 @@
 * ampm: receiver, tree, cells, core and network, stepped through 16 codes from 16 to 255
 * Codes round(16 + 239 k / 15) in order, 12 carrier periods each (4 settling, 8 measured).
 * Every data line rises once in that order, so each is one PWL edge; benches/ampm_post.py holds the same timing.
+* The agree bench runs this deck with shorter steps, by rewriting the timing line below.
 .include network.spice
 
 .param fc=915meg tstart={37/fc} tseg={12/fc} tedge=100p

@@ -23,16 +23,8 @@ def window_start(segment):
 
 def code_figures(path):
     """(codes, load amplitudes in V, phases against the LO in degrees), one for each step of the run."""
-    plot = measure.read_plot(path, "transient")
-    time, load, lo = plot["time"], plot["v(load)"], plot["v(srcp)"] - plot["v(srcn)"]
-    codes, amplitudes, phases = [], [], []
-    for segment in range(CODES):
-        start = window_start(segment)
-        value = measure.fundamental(time, load, start, MEASURED_CYCLES)
-        codes.append(round(16 + 239 * segment / 15))
-        amplitudes.append(abs(value))
-        phases.append(measure.phase_deg(value, measure.fundamental(time, lo, start, MEASURED_CYCLES)))
-    return codes, amplitudes, phases
+    return measure.code_steps(measure.read_plot(path, "transient"), START_CYCLES, SEGMENT_CYCLES,
+                              SETTLING_CYCLES, MEASURED_CYCLES)
 
 
 def plate_figures(path):

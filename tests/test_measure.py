@@ -225,3 +225,29 @@ def test_ascii_raw_file(tmp_path):
     (tmp_path / "b.raw").write_text(text.replace("\t2.5\n", ""))
     with pytest.raises(measure.RawFileError, match="truncated"):
         measure.read_raw(tmp_path / "b.raw")
+
+
+def stepped_plot(amplitudes, phases_deg, start_cycles=3, segment_cycles=4):
+    """A load that holds one amplitude and phase a step, and the LO as two antiphase sines."""
+    time = np.arange(0, (start_cycles + segment_cycles * len(amplitudes)) / measure.FC, 2e-12)
+    step = np.clip(((time * measure.FC - start_cycles) // segment_cycles).astype(int), 0, len(amplitudes) - 1)
+    omega = 2 * np.pi * measure.FC
+    load = np.asarray(amplitudes)[step] * np.cos(omega * time + np.radians(np.asarray(phases_deg))[step])
+    load[time * measure.FC < start_cycles] = 0.0
+    lo = 0.25 * np.cos(omega * time)
+    data = np.column_stack([time, load, lo, -lo])
+    return measure.Plot("stepped", "transient", ["time", "v(load)", "v(srcp)", "v(srcn)"], data)
+
+
+def test_code_steps_recover_each_step():
+    amplitudes = np.linspace(0.1, 1.2, 16)
+    phases = np.linspace(-3.0, 2.0, 16)
+    codes, found, found_phases = measure.code_steps(stepped_plot(amplitudes, phases), 3, 4, 1, 2)
+    assert codes[0] == 16 and codes[-1] == 255 and len(codes) == 16
+    assert found == pytest.approx(amplitudes, rel=1e-3)
+    assert found_phases == pytest.approx(phases, abs=0.05)
+
+
+def test_code_steps_refuse_a_window_past_the_step():
+    with pytest.raises(ValueError):
+        measure.code_steps(stepped_plot([1.0] * 16, [0.0] * 16), 3, 4, 3, 2)

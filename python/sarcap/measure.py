@@ -167,6 +167,26 @@ def fundamental(time, signal, start, cycles, frequency=FC):
     return 2.0 * np.mean(samples * np.exp(-2j * np.pi * frequency * grid))
 
 
+def code_steps(plot, start_cycles, segment_cycles, settling_cycles, measured_cycles, steps=16):
+    """Load amplitude and phase against the LO at each step of a stepped transient.
+
+    The steps hold the codes round(16 + 239 k / 15), the first from `start_cycles`, each for
+    `segment_cycles` carrier periods of which the first `settling_cycles` are left out.
+    Returns (codes, amplitudes in V, phases in degrees).
+    """
+    if settling_cycles + measured_cycles > segment_cycles:
+        raise ValueError("the measured periods run past the end of their step")
+    time, load, lo = plot["time"], plot["v(load)"], plot["v(srcp)"] - plot["v(srcn)"]
+    codes, amplitudes, phases = [], [], []
+    for step in range(steps):
+        start = (start_cycles + step * segment_cycles + settling_cycles) / FC
+        value = fundamental(time, load, start, measured_cycles)
+        codes.append(round(16 + 239 * step / (steps - 1)))
+        amplitudes.append(abs(value))
+        phases.append(phase_deg(value, fundamental(time, lo, start, measured_cycles)))
+    return codes, amplitudes, phases
+
+
 def phase_deg(value, reference):
     """Phase of `value` against `reference`, in degrees from -180 to 180."""
     return float(np.degrees(np.angle(value / reference)))

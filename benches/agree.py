@@ -1,0 +1,59 @@
+"""agree: the model's load amplitude at the 16 AM-PM codes against a stepped transient of the
+transistors at the same corner."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+from sarcap import blocks, measure, model  # noqa: E402
+
+# ampm's deck with shorter steps: after 4 periods every step of the ampm runs at tt and ss_cold
+# was within 0.005 dB of its settled amplitude, and 2 periods hold a whole-period DFT
+START_CYCLES, SEGMENT_CYCLES, SETTLING_CYCLES, MEASURED_CYCLES = 20, 6, 4, 2
+
+
+def stepped_deck():
+    deck = (ROOT / "benches" / "ampm.sp").read_text()
+    timing = re.compile(r"^\.param fc=915meg tstart=\S+ tseg=\S+", re.M)
+    if not timing.search(deck):
+        raise model.ModelError("benches/ampm.sp has no timing line to shorten")
+    deck = timing.sub(f".param fc=915meg tstart={{{START_CYCLES}/fc}} tseg={{{SEGMENT_CYCLES}/fc}}", deck)
+    deck = deck.replace(".include network.spice", f".include {ROOT / 'benches' / 'network.spice'}")
+    title, _, body = deck.partition("\n")
+    return f"{title}\n{model.kit_cells('sky130_fd_sc_hd__buf_2')}{body}"
+
+
+if __name__ == "__main__":
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    workdir = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    try:
+        figures = blocks.run_blocks(header, netlist, workdir / "blocks", vdd)
+        _, amplitudes, phases, _ = model.characterise(header, netlist, workdir, vdd,
+                                                       os.environ.get("SIGNOFF_CAP", "typ"), figures)
+        model.run_ngspice(stepped_deck(), workdir / "stepped", "ampm", header, netlist)
+        plot = measure.read_plot(workdir / "stepped" / "ampm.raw", "transient")
+        codes, measured, measured_phases = measure.code_steps(plot, START_CYCLES, SEGMENT_CYCLES,
+                                                              SETTLING_CYCLES, MEASURED_CYCLES)
+    except (model.ModelError, measure.RawFileError, ValueError, KeyError) as error:
+        sys.exit(f"agree: {error}")
+
+    errors, phase_errors = [], []
+    offset = measured_phases[-1] - phases[255]
+    for code, amplitude, phase in zip(codes, measured, measured_phases):
+        errors.append(20 * math.log10(amplitudes[code] / amplitude))
+        phase_errors.append((phases[code] + offset - phase + 180) % 360 - 180)
+        print(f"code {code}: transistors {amplitude:.4f} V {phase:.2f} deg, model {amplitudes[code]:.4f} V "
+              f"{phases[code] + offset:.2f} deg, error {errors[-1]:+.3f} dB", file=sys.stderr)
+
+    print(f"error_db = {measure.worst([abs(error) for error in errors], 'max'):.4f}")
+    print(f"phase_error_deg = {measure.worst([abs(error) for error in phase_errors], 'max'):.3f}")
+    print(f"model_spread_deg = {np.ptp([phases[code] for code in codes]):.3f}")
+    print(f"spread_deg = {measure.spread_deg(measured_phases):.3f}")

@@ -1,0 +1,239 @@
+// Real-number model of the sarcap amplifier: code to the fundamental at the 50-ohm load.
+//
+// The switching bottom plates give a square wave whose fundamental is scaled by the plate duty
+// and edges. The unary units and the C-2C segment, with the parasitics on its series nodes,
+// turn that into the array's Thevenin voltage and capacitance at rf. The finals' on-resistance,
+// mixed by the code between PMOS and NMOS, is the source resistance, and the series inductor and
+// L-match (Q of 15 on every element) give the load current. The phase adds the finals' edge
+// delay, which falls as the top plate follows more cells, and the trunk loads' delay, which rises.
+// Parameters come from block simulations through +params=FILE; the defaults are typical figures.
+
+module sarcap_model (
+    input  logic [14:0] u,
+    input  logic [3:0]  b,
+    output real         amplitude,
+    output real         phase
+);
+
+    localparam real PI = 3.141592653589793;
+    localparam int  UNARY = 15;
+
+    // supply, carrier and load
+    real vdd   = 1.8;
+    real fc    = 915.0e6;
+    real rload = 50.0;
+
+    // array, farads: unary units, segment shunts b0..b3, termination, series (with trims),
+    // series-node parasitics, and the rest of rf to ground
+    real cu [UNARY];
+    real cb [4];
+    real ct    = 250.0e-15;
+    real cs [3];
+    real cn [3];
+    real ctop  = 100.0e-15;
+
+    // finals, ohms and amperes; the b3 and dummy finals are half size
+    real rn    = 10.0;
+    real rp    = 20.0;
+    real isatn = 30.0e-3;
+    real isatp = 20.0e-3;
+
+    // each plate's own wiring and junctions, charged from vddpa as it switches
+    real cplate [UNARY + 4];
+
+    // plates and clock path, from the run of one cell switching alone
+    real duty0       = 0.5;      // plate duty of unary cell 0
+    real ramp        = 60.0e-12; // mean 10 to 90% plate edge
+    real delay_rise0 = 200.0e-12;
+    real delay_fall0 = 200.0e-12;
+    real trunk       = 20.0e-12; // trunk delay with every load on
+    real pclock      = 10.0e-3;  // receiver and tree from vdd
+    real pcell       = 1.5e-3;   // one switching cell and its final's gate from vdd
+
+    // network
+    real ls = 7.21e-9;
+    real lm = 4.35e-9;
+    real cm = 3.48e-12;
+    real q  = 15.0;
+
+    // Share of the array that unary cell 0 moves alone
+    real share0;
+
+    // Figures of the present code, read by the benches
+    real duty, thevenin, capacitance, resistance, delay, pload, supply;
+
+    event loaded;
+
+    initial begin
+        string path;
+        logic [8*16-1:0] name;
+        int    file, count, index;
+        real   value;
+
+        for (int k = 0; k < UNARY; k++) cu[k] = 250.0e-15;
+        for (int k = 0; k < 4; k++) cb[k] = 125.0e-15;
+        for (int k = 0; k < 3; k++) begin
+            cs[k] = 250.0e-15;
+            cn[k] = 20.0e-15;
+        end
+        for (int k = 0; k < UNARY + 4; k++) cplate[k] = 150.0e-15;
+
+        if ($value$plusargs("params=%s", path)) begin
+            file = $fopen(path, "r");
+            if (file == 0) $fatal(1, "sarcap_model: can't open %s", path);
+            while (!$feof(file)) begin
+                count = $fscanf(file, "%s %d %f\n", name, index, value);
+                if (count == 3) set(name, index, value);
+                else if (count > 0) $fatal(1, "sarcap_model: unreadable line in %s", path);
+            end
+            $fclose(file);
+        end
+        share0 = share(0);
+        -> loaded;
+    end
+
+    task automatic set(input logic [8*16-1:0] name, input int index, input real value);
+        case (name)
+            "vdd":         vdd = value;
+            "fc":          fc = value;
+            "cu":          cu[index] = value;
+            "cb":          cb[index] = value;
+            "ct":          ct = value;
+            "cs":          cs[index] = value;
+            "cn":          cn[index] = value;
+            "ctop":        ctop = value;
+            "cplate":      cplate[index] = value;
+            "rn":          rn = value;
+            "rp":          rp = value;
+            "isatn":       isatn = value;
+            "isatp":       isatp = value;
+            "duty0":       duty0 = value;
+            "ramp":        ramp = value;
+            "delay_rise0": delay_rise0 = value;
+            "delay_fall0": delay_fall0 = value;
+            "trunk":       trunk = value;
+            "pclock":      pclock = value;
+            "pcell":       pcell = value;
+            "ls":          ls = value;
+            "lm":          lm = value;
+            "cm":          cm = value;
+            "q":           q = value;
+            default:       $fatal(1, "sarcap_model: unknown parameter %s", name);
+        endcase
+    endtask
+
+    // Series combination of two capacitances
+    function automatic real series(input real a, input real c);
+        return a * c / (a + c);
+    endfunction
+
+    // Top-plate voltage of the array for 1 V on the plates that switch, the rest and the
+    // termination at vss. The segment is reduced from its LSB end: each series node is a
+    // Thevenin source behind its capacitance to ground, seen one series capacitor further up.
+    // Leaves the top plate's whole capacitance in `capacitance`.
+    function automatic real top_plate(input logic [14:0] units, input logic [3:0] bits);
+        real source, node, above, charge;
+        source = 0.0;
+        above = 0.0;
+        for (int k = 0; k < 3; k++) begin
+            node = above + cb[k] + cn[k] + (k == 0 ? ct : 0.0);
+            source = (above * source + cb[k] * bits[k]) / node;
+            above = series(cs[k], node);
+        end
+        capacitance = above + cb[3] + ctop;
+        charge = above * source + cb[3] * bits[3];
+        for (int k = 0; k < UNARY; k++) begin
+            capacitance += cu[k];
+            charge += cu[k] * units[k];
+        end
+        return charge / capacitance;
+    endfunction
+
+    // Share of the array that one plate moves
+    function automatic real share(input int plate);
+        return top_plate(UNARY'(1) << plate, 4'(1) << (plate - UNARY));
+    endfunction
+
+    always @(u, b, loaded) begin
+        real switched, total, weight, r_plate, wave, plates, cells;
+        real omega, r_ls, r_lm, r_cm;
+        real z_re, z_im, y_re, y_im, shunt_re, shunt_im, d, i_re, i_im, v_re, v_im;
+        real delay_rise, delay_fall, trunk_share;
+        logic on;
+
+        omega = 2.0 * PI * fc;
+
+        switched = top_plate(u, b);
+        total = capacitance;
+
+        // Plate edges: a switching plate drives its capacitance against the part of the array
+        // held at vss, so its edges come earlier as more of the array switches
+        delay_rise = delay_rise0 - cu[0] * (switched - share0) * 0.5 * vdd / isatp;
+        delay_fall = delay_fall0 - cu[0] * (switched - share0) * 0.5 * vdd / isatn;
+        duty = duty0 + (delay_fall - delay_fall0 - delay_rise + delay_rise0) * fc;
+
+        // Trunk loads: one a thermometer line, a half on b3 and a quarter on b2
+        trunk_share = ($countones(u) + 0.5 * b[3] + 0.25 * b[2]) / 15.75;
+        delay = 0.5 * (delay_rise + delay_fall) + trunk * trunk_share;
+
+        // Fundamental of the plate square wave, with its duty and edges
+        wave = 2.0 / PI * vdd * $sin(PI * duty) * edge_factor(ramp / 0.8, fc);
+        thevenin = wave * switched;
+
+        // Source resistance: each final carries its plate's share of the array current,
+        // a switching one through PMOS and NMOS in turn, a held one through its NMOS
+        resistance = 0.0;
+        plates = 0.0;
+        cells = 0.0;
+        for (int k = 0; k < UNARY + 4; k++) begin
+            on = k < UNARY ? u[k] : b[k - UNARY];
+            weight = share(k);
+            r_plate = on ? 0.5 * (rn + rp) : rn;
+            if (k == UNARY + 3) r_plate = 2.0 * r_plate;
+            resistance += r_plate * weight * weight;
+            if (on) begin
+                plates += cplate[k];
+                cells += 1.0;
+            end
+        end
+
+        // Network: Ls and Lm in series into Cm across the load, every element at Q
+        r_ls = omega * ls / q;
+        r_lm = omega * lm / q;
+        r_cm = 1.0 / (omega * cm * q);
+        d = r_cm * r_cm + 1.0 / (omega * cm) ** 2;
+        y_re = r_cm / d + 1.0 / rload;
+        y_im = (1.0 / (omega * cm)) / d;
+        d = y_re * y_re + y_im * y_im;
+        shunt_re = y_re / d;
+        shunt_im = -y_im / d;
+
+        // Load current from the Thevenin source, and the load voltage
+        z_re = resistance + r_ls + r_lm + shunt_re;
+        z_im = -1.0 / (omega * total) + omega * (ls + lm) + shunt_im;
+        d = z_re * z_re + z_im * z_im;
+        i_re = thevenin * z_re / d;
+        i_im = -thevenin * z_im / d;
+        v_re = i_re * shunt_re - i_im * shunt_im;
+        v_im = i_re * shunt_im + i_im * shunt_re;
+
+        amplitude = $sqrt(v_re * v_re + v_im * v_im);
+        phase = $atan2(v_im, v_re) * 180.0 / PI - 360.0 * fc * delay;
+
+        // Supply power: what the source delivers into the network, the charge shared between
+        // switching and held capacitance, each switching plate's own parasitics, and the clock path
+        pload = amplitude * amplitude / (2.0 * rload);
+        supply = 0.5 * (i_re * i_re + i_im * i_im) * z_re
+                 + switched * (1.0 - switched) * total * vdd * vdd * fc
+                 + plates * vdd * vdd * fc
+                 + pclock + cells * pcell;
+    end
+
+    // Fundamental of a trapezoid against a square wave, for linear edges of one duration
+    function automatic real edge_factor(input real duration, input real frequency);
+        real x;
+        x = PI * frequency * duration;
+        return x == 0.0 ? 1.0 : $sin(x) / x;
+    endfunction
+
+endmodule
