@@ -254,6 +254,30 @@ def edge_offsets(time, signal, reference, level, start, cycles, frequency=FC):
     return tuple(offsets)
 
 
+def edge_phases(time, signal, level, start, cycles, frequency=FC):
+    """Mean position of the rising and of the falling crossings of `level` within the period: (rise, fall) in seconds.
+
+    Each is the time after a whole number of periods from t = 0, between 0 and one period, averaged on the
+    circle so that edges on either side of a period boundary average correctly. Crossings closer than half a
+    period or further apart than one and a half, and edges scattered over much of the period, are refused.
+    """
+    period = 1.0 / frequency
+    found = crossings(time, signal, level, start, start + cycles * period)
+    phases = []
+    for sense, instants in zip(("rising", "falling"), found):
+        if instants.size < max(2, cycles - 1):
+            raise ValueError(f"{instants.size} {sense} crossings of {level:.3f} V in {cycles} periods")
+        gaps = np.diff(instants) / period
+        if np.any(gaps < 0.5) or np.any(gaps > 1.5):
+            raise ValueError(f"{sense} crossings of {level:.3f} V are not one a period (gaps of {gaps.min():.2f} "
+                             f"to {gaps.max():.2f} periods)")
+        mean = np.mean(np.exp(2j * np.pi * instants / period))
+        if abs(mean) < math.cos(np.pi / 4):
+            raise ValueError(f"{sense} crossings of {level:.3f} V spread over more than a quarter period")
+        phases.append(float(np.angle(mean) % (2 * np.pi)) * period / (2 * np.pi))
+    return tuple(phases)
+
+
 # Static steps
 
 def line_at(time, signal, start, stop, instant, points=16):

@@ -1,0 +1,143 @@
+"""Block runs for the model: one final at DC, and the receiver, tree and one switching cell in a short transient."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from sarcap import measure
+
+BENCHES = Path(__file__).resolve().parents[2] / "benches"
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa")
+SETTINGS = ("num_threads=1", "ngbehavior=hsa", "ng_nomodcheck")
+
+# transient timing in carrier periods
+STEP_CYCLES = 26
+STOP_CYCLES = 34
+MEASURED_CYCLES = 6
+
+
+class BlockRunError(RuntimeError):
+    pass
+
+
+def _write_deck(template, workdir, includes, parameters=""):
+    """Copy a bench into workdir with the includes and parameters after its title line."""
+    lines = (BENCHES / template).read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        match = re.match(r"\.include\s+(\S+)\s*$", line, re.IGNORECASE)
+        if match and not Path(match.group(1)).is_absolute():
+            line = f".include {BENCHES / match.group(1)}"
+        body.append(line)
+    head = [lines[0]] + [f".include {path}" for path in includes]
+    if parameters:
+        head.append(parameters)
+    deck = workdir / template
+    deck.write_text("\n".join(head + body + [".end"]) + "\n")
+    return deck
+
+
+def _run(deck, workdir):
+    """ngspice in batch mode in workdir; a failed run, or one without the expected settings, raises BlockRunError."""
+    log = workdir / (deck.stem + ".log")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BlockRunError(f"{deck.name}: ngspice exited with {done.returncode} (see {log})")
+    for line in (done.stdout + done.stderr).splitlines():
+        if re.match(r"\s*error\b", line, re.IGNORECASE) or "aborted" in line.lower():
+            raise BlockRunError(f"{deck.name}: {line.strip()} (see {log})")
+    settings = " ".join(line for line in done.stdout.splitlines() if line.startswith("ngspice settings:"))
+    missing = [setting for setting in SETTINGS if setting not in settings]
+    if missing:
+        raise BlockRunError(f"{deck.name}: ran without {', '.join(missing)} (see {log})")
+
+
+def _final(workdir, includes):
+    """On-resistance and saturation current of one unary final in ohm and A."""
+    _run(_write_deck("model_final.sp", workdir, includes), workdir)
+    plot = measure.read_plot(workdir / "model_final.raw", "operating")
+    vdd = float(plot["v(vddpa)"][0])
+
+    # current into the plate from its forcing source
+    def current(name):
+        return -float(plot[f"i(vp_{name})"][0])
+
+    figures = {
+        "r_on_n": 0.05 / current("on_n"),
+        "r_on_p": -0.05 / current("on_p"),
+        "i_sat_n": current("sat_n"),
+        "i_sat_p": -current("sat_p"),
+    }
+    wrong = [name for name, value in figures.items() if not value > 0]
+    if wrong:
+        raise BlockRunError(f"model_final: {', '.join(wrong)} not positive ({figures}, vddpa {vdd} V)")
+    return figures
+
+
+def _clock(workdir, includes, vdd, fc):
+    """Plate duty, edges and delays of the lone switching cell, and the trunk delay, in seconds and as a fraction."""
+    parameters = f".param fc={fc:.9g} step_cycles={STEP_CYCLES} stop_cycles={STOP_CYCLES}"
+    _run(_write_deck("model_clock.sp", workdir, includes, parameters), workdir)
+    plot = measure.read_plot(workdir / "model_clock.raw", "transient")
+    time, leaf, plate = plot["time"], plot["v(l0)"], plot["v(xcore.p0)"]
+    period = 1.0 / fc
+    if time[-1] < STOP_CYCLES * period * (1 - 1e-6):
+        raise BlockRunError(f"model_clock: the run stops at {time[-1] * 1e9:.3f} ns")
+
+    # windows: trunk-load lines low, then high
+    low = (STEP_CYCLES - MEASURED_CYCLES) * period
+    high = (STOP_CYCLES - MEASURED_CYCLES) * period
+    half = 0.5 * vdd
+
+    def delay(late, early):
+        return (late - early) % period
+
+    def shift(after, before):
+        return (after - before + 0.5 * period) % period - 0.5 * period
+
+    leaf_low = measure.edge_phases(time, leaf, half, low, MEASURED_CYCLES, fc)
+    leaf_high = measure.edge_phases(time, leaf, half, high, MEASURED_CYCLES, fc)
+    plate_half = measure.edge_phases(time, plate, half, low, MEASURED_CYCLES, fc)
+    plate_low = measure.edge_phases(time, plate, 0.1 * vdd, low, MEASURED_CYCLES, fc)
+    plate_high = measure.edge_phases(time, plate, 0.9 * vdd, low, MEASURED_CYCLES, fc)
+    rises, _ = measure.crossings(time, leaf, half, low, low + MEASURED_CYCLES * period)
+
+    trunk_rise = shift(leaf_high[0], leaf_low[0])
+    trunk_fall = shift(leaf_high[1], leaf_low[1])
+    return {
+        "duty": measure.duty_cycle(time, plate, half, low, MEASURED_CYCLES, fc),
+        "duty_loaded": measure.duty_cycle(time, plate, half, high, MEASURED_CYCLES, fc),
+        "plate_rise_s": delay(plate_high[0], plate_low[0]),
+        "plate_fall_s": delay(plate_low[1], plate_high[1]),
+        "edge_delay_rise_s": delay(plate_half[0], leaf_low[0]),
+        "edge_delay_fall_s": delay(plate_half[1], leaf_low[1]),
+        "trunk_delay_s": 0.5 * (trunk_rise + trunk_fall),
+        "trunk_delay_rise_s": trunk_rise,
+        "trunk_delay_fall_s": trunk_fall,
+        "period_s": float(np.mean(np.diff(rises))),
+    }
+
+
+def run_blocks(header, netlist, workdir, vdd, fc=915e6):
+    """Every block figure that the model reads, at the corner that `header` sets, as a dict in SI units.
+
+    Keys: r_on_n, r_on_p (ohm), i_sat_n, i_sat_p (A), duty, duty_loaded (fraction), plate_rise_s, plate_fall_s,
+    edge_delay_rise_s, edge_delay_fall_s, trunk_delay_s, trunk_delay_rise_s, trunk_delay_fall_s, period_s (s).
+    """
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_CELLS
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    for path in (header, kit, netlist):
+        if not path.is_file():
+            raise BlockRunError(f"{path} is not there")
+
+    figures = _final(workdir, [header, netlist])
+    figures.update(_clock(workdir, [header, kit, netlist], float(vdd), float(fc)))
+    return figures
