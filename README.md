@@ -73,7 +73,7 @@ The project needs the `signoff` command, which is the project's sign-off. Its la
 | `layout/` | gdstk script that draws the core (`make layout`), and the merge of the extracted finals' fingers into one device each (`make extracted`) |
 | `scripts/` | Synthesis of the control block and its conversion to a SPICE netlist of kit cells, and the layout picture |
 | `benches/` | ngspice benches, their post scripts, and the output network fixture |
-| `python/sarcap/` | Device and inverter tables (`tables.py`), C-2C ladder equations (`ladder.py`), raw-file measurement (`measure.py`) |
+| `python/sarcap/` | Device and inverter tables (`tables.py`), C-2C ladder equations (`ladder.py`), raw-file measurement (`measure.py`), the model's block runs (`blocks.py`) |
 | `tests/` | pytest tests of the measurement code, the ladder equations and the finger merge, and the planted faults (`tests/faults/`) |
 | `signoff/` | Sign-off configurations of the whole amplifier and of the drawn core, the specification's limits, and the pending list |
 | `doc/` | Design review table and design notes |

@@ -261,6 +261,69 @@ The b0 plate lags the unary plate by far more than the 3 ps we aimed for (lsb_sk
 
 **Trunk loads move the duty.** The loads delay the rising edge of x3 (PMOS) more than its falling edge, which raised the full-code plate duty at ss_cold by 0.36 points when we took them from 2 to 2.4 um squares. We centred the duty with the loads on, by trimming n2.
 
+## Model block runs
+
+The model takes its device and timing figures from two short runs at its own corner, made by `run_blocks` in `python/sarcap/blocks.py` on the cells that signoff hands a command bench. Both decks live in `benches/` (model_final.sp and model_clock.sp). The Python copies each into the run folder with includes of the corner's header, the kit's standard cells where the deck uses them, and the cells after its title line, and writes a `.spiceinit` with one thread, `ng_nomodcheck` and `ngbehavior=hsa`. Each deck echoes those settings, and a run that lacks them, exits with an error, prints an error line or leaves a short raw file is refused.
+
+### One final at DC
+
+We bias unary final 0 of the extracted core. Its plate p0 is an internal net of the core, so the deck forces it through its flattened name (`xon_n.p0`), which ngspice joins to the core's own net. Four copies of the core carry the four biases, so one operating point gives every figure. The gates are driven from ideal sources at the rails, and rf goes to vss through 50 ohm in place of the network's inductors.
+
+| Key | Unit | Gate | Plate | Figure |
+|---|---|---|---|---|
+| r_on_n | ohm | vdd | 50 mV | 50 mV over the plate current |
+| r_on_p | ohm | vss | vddpa - 50 mV | 50 mV over the plate current |
+| i_sat_n | A | vdd | vdd/2 | plate current |
+| i_sat_p | A | vss | vdd/2 | plate current |
+
+### Receiver, tree and one cell
+
+The clock run holds rx, the tree with every leaf loaded by its cell, the core, and the network with its 50-ohm load. The LO and the receiver enable are those of the ampm bench. Cell 0's data line is high through a sky130_fd_sc_hd__buf_2 and every other cell's is low, so only p0 switches. The tree's trunk-load lines (u0 to u14, b2 and b3) are driven apart from the data lines, each through its own buf_2, and rise together after 26 carrier periods. The run ends 8 periods later. Figures come from two windows of 6 periods, the last ones before the step (loads off) and the last ones of the run (loads on), and the deck saves only l0, g0 and p0.
+
+Edge positions are taken with `measure.edge_phases`, the circular mean of a waveform's crossings modulo the period. A delay is then the later edge's position less the earlier one's, modulo one period, so no crossing has to be paired with its neighbour.
+
+| Key | Unit | Measured |
+|---|---|---|
+| duty | fraction | Share of the period that p0 spends above vdd/2, loads off |
+| duty_loaded | fraction | The same with the loads on |
+| plate_rise_s, plate_fall_s | s | p0 from 10 to 90% of vddpa and back, loads off |
+| edge_delay_rise_s, edge_delay_fall_s | s | From l0's crossing of vdd/2 to p0's crossing of vdd/2 in the same sense, loads off |
+| trunk_delay_s | s | Mean of trunk_delay_rise_s and trunk_delay_fall_s, the shift of l0's rising and falling crossings from loads off to loads on |
+| period_s | s | Mean spacing of l0's rising crossings, as a check of 1/fc |
+
+The leaf duty still drifts for about 15 periods after the clock starts (48.5 to 48.75% at ss_cold), so a window that ended after 16 periods read the plate duty 0.2 points low. With the step after 26 periods, a scratch run at ss_cold with the step after 34 periods changed duty by 0.02 points and trunk_delay_s by 0.2 ps. The edges settle within two periods of the step.
+
+### Results
+
+From `signoff sim` of a scratch command bench that calls `run_blocks` at commit 3bb2a87, on the extracted core. CPU time is that of the whole command, both ngspice runs included.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| r_on_n (ohm) | 16.86 | 16.85 | 24.76 | 16.44 |
+| r_on_p (ohm) | 33.40 | 42.70 | 42.76 | 28.72 |
+| i_sat_n (mA) | 21.14 | 16.75 | 13.85 | 25.90 |
+| i_sat_p (mA) | 14.75 | 8.28 | 10.23 | 21.19 |
+| duty (%) | 50.21 | 49.56 | 49.18 | 50.26 |
+| duty_loaded (%) | 50.08 | 50.08 | 49.33 | 49.99 |
+| plate_rise_s (ps) | 77.0 | 111.1 | 107.2 | 63.3 |
+| plate_fall_s (ps) | 60.4 | 74.6 | 84.9 | 53.0 |
+| edge_delay_rise_s (ps) | 238.7 | 337.5 | 333.5 | 189.6 |
+| edge_delay_fall_s (ps) | 251.4 | 346.6 | 349.2 | 201.3 |
+| trunk_delay_s (ps) | 20.7 | 27.5 | 26.4 | 16.8 |
+| trunk_delay_rise_s (ps) | 21.5 | 23.5 | 25.5 | 18.4 |
+| trunk_delay_fall_s (ps) | 20.0 | 31.5 | 27.4 | 15.2 |
+| period_s (ps) | 1092.9 | 1092.9 | 1092.9 | 1092.9 |
+| CPU time (s) | 47 | 42 | 43 | 43 |
+
+At ss_cold the waveforms are clean. The leaf starts toggling 4.7 ns into the run, and p0 swings from -0.05 to 1.69 V with one crossing of each level a period. g0 rises in 184 ps and falls in 95 ps (10 to 90%), and its slow rise turns into a plate fall of 75 ps through the final's NMOS. The leaf itself runs at 47.7 to 49.5% over the four corners, below the 50 to 52% that the receiver's netlist comments give, and the cell's balance absorbs this at the plate.
+
+The planted fault `tests/faults/predriver_half_width.patch` puts the PMOS of the cell's first inverter (xp1) at 5 um, the width that the tree's rule of a PMOS twice the NMOS would give. Its rising plate edge comes 45 to 106 ps later and its falling edge 9 to 16 ps earlier, so the lone cell's duty falls well outside 2 points of 50% at every corner. The patched figures come from the same scratch bench on a copy of commit 3bb2a87 with the patch applied.
+
+| Lone-cell plate duty (%) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| As designed | 50.21 | 49.56 | 49.18 | 50.26 |
+| xp1 at half width | 43.34 | 38.50 | 39.61 | 45.35 |
+
 ## Corners, mismatch and crossed corners
 
 The first runs below are on the schematic at commit 6d2ac85, before the core was drawn, and the later ones on the extracted core. They were made with `signoff sim` outside CI.
