@@ -42,7 +42,7 @@ if __name__ == "__main__":
         plot = measure.read_plot(workdir / "stepped" / "ampm.raw", "transient")
         codes, measured, measured_phases = measure.code_steps(plot, START_CYCLES, SEGMENT_CYCLES,
                                                               SETTLING_CYCLES, MEASURED_CYCLES)
-    except (model.ModelError, measure.RawFileError, ValueError, KeyError) as error:
+    except (model.ModelError, blocks.BlockRunError, measure.RawFileError, ValueError, KeyError) as error:
         sys.exit(f"agree: {error}")
 
     errors, phase_errors = [], []
@@ -53,7 +53,13 @@ if __name__ == "__main__":
         print(f"code {code}: transistors {amplitude:.4f} V {phase:.2f} deg, model {amplitudes[code]:.4f} V "
               f"{phases[code] + offset:.2f} deg, error {errors[-1]:+.3f} dB", file=sys.stderr)
 
+    # 16-QAM from the transistors: amplitude and phase interpolated between the 16 codes
+    every = np.arange(model.CODES)
+    measured_all = np.interp(every, codes, measured, left=0.0)
+    phases_all = np.interp(every, codes, np.unwrap(np.radians(measured_phases)))
+
     print(f"error_db = {measure.worst([abs(error) for error in errors], 'max'):.4f}")
     print(f"phase_error_deg = {measure.worst([abs(error) for error in phase_errors], 'max'):.3f}")
     print(f"model_spread_deg = {np.ptp([phases[code] for code in codes]):.3f}")
     print(f"spread_deg = {measure.spread_deg(measured_phases):.3f}")
+    print(f"evm_pct = {model.evm_16qam_pct(measured_all, np.degrees(phases_all)):.3f}")

@@ -20,7 +20,7 @@ if __name__ == "__main__":
         figures = blocks.run_blocks(header, netlist, workdir / "blocks", vdd)
         parameters, amplitudes, phases, supply = model.characterise(
             header, netlist, workdir, vdd, os.environ.get("SIGNOFF_CAP", "typ"), figures)
-    except (model.ModelError, measure.RawFileError, ValueError, KeyError) as error:
+    except (model.ModelError, blocks.BlockRunError, measure.RawFileError, ValueError, KeyError) as error:
         sys.exit(f"model: {error}")
 
     for name, value in sorted(figures.items()):

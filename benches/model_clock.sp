@@ -8,6 +8,8 @@
 
 * supplies
 vvdd vdd 0 {vdd}
+* cell 0 on a supply of its own, so that its power can be told from the clock path's
+vvddc vddc 0 {vdd}
 vvddpa vddpa 0 {vdd}
 vbench vbuf 0 {vdd}
 
@@ -53,7 +55,7 @@ cdt dt 0 6f
 cdc dc 0 6f
 
 * cells: cell 0 switching, the rest held off
-xcell0 l0 d0 g0 vdd 0 cell
+xcell0 l0 d0 g0 vddc 0 cell
 xcell1 l1 0 g1 vdd 0 cell
 xcell2 l2 0 g2 vdd 0 cell
 xcell3 l3 0 g3 vdd 0 cell
@@ -85,7 +87,7 @@ echo ngspice settings: num_threads=$num_threads ngbehavior=$ngbehavior
 if $?ng_nomodcheck
   echo ngspice settings: ng_nomodcheck
 end
-save v(l0) v(g0) v(xcore.p0)
+save v(l0) v(g0) v(xcore.p0) i(vvdd) i(vvddc)
 run
-write model_clock.raw v(l0) v(g0) v(xcore.p0)
+write model_clock.raw v(l0) v(g0) v(xcore.p0) i(vvdd) i(vvddc)
 .endc

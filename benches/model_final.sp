@@ -31,6 +31,12 @@ vp_sat_p xsat_p.p0 0 {vdd/2}
 xsat_p g_sat_p 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rf_sat_p vddpa 0 core
 rrf_sat_p rf_sat_p 0 50
 
+* Plate node capacitance at fc: NMOS on, plate at vdd/2, rf straight to vss, so the unit's MIMs,
+* the plate's wiring and the final's junctions and overlaps are all seen to AC ground
+vg_node g_node 0 {vdd}
+vp_node xnode.p0 0 dc {vdd/2} ac 1
+xnode g_node 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vddpa 0 core
+
 .control
 echo ngspice settings: num_threads=$num_threads ngbehavior=$ngbehavior
 if $?ng_nomodcheck
@@ -38,4 +44,6 @@ if $?ng_nomodcheck
 end
 op
 write model_final.raw v(vddpa) v(xon_n.p0) v(xon_p.p0) v(xsat_n.p0) v(xsat_p.p0) i(vp_on_n) i(vp_on_p) i(vp_sat_n) i(vp_sat_p)
+ac lin 1 915meg 915meg
+write model_node.raw i(vp_node)
 .endc

@@ -32,23 +32,24 @@ module sarcap_model (
     real cn [3];
     real ctop  = 100.0e-15;
 
-    // finals, ohms and amperes; the b3 and dummy finals are half size
-    real rn    = 10.0;
-    real rp    = 20.0;
-    real isatn = 30.0e-3;
-    real isatp = 20.0e-3;
+    // finals' on-resistance; the b3 and dummy finals are half size
+    real rn    = 17.0;
+    real rp    = 33.0;
 
     // each plate's own wiring and junctions, charged from vddpa as it switches
     real cplate [UNARY + 4];
 
-    // plates and clock path, from the run of one cell switching alone
-    real duty0       = 0.5;      // plate duty of unary cell 0
-    real ramp        = 60.0e-12; // mean 10 to 90% plate edge
-    real delay_rise0 = 200.0e-12;
-    real delay_fall0 = 200.0e-12;
-    real trunk       = 20.0e-12; // trunk delay with every load on
-    real pclock      = 10.0e-3;  // receiver and tree from vdd
-    real pcell       = 1.5e-3;   // one switching cell and its final's gate from vdd
+    // plates and clock path, from the run of unary cell 0 switching alone
+    real cnode       = 500.0e-15; // its plate to AC ground: unit, wiring, junctions and overlaps
+    real duty0       = 0.5;
+    real ramp_rise0  = 77.0e-12;  // 10 to 90%
+    real ramp_fall0  = 60.0e-12;
+    real delay_rise0 = 240.0e-12; // from its tree leaf
+    real delay_fall0 = 250.0e-12;
+    real trunk       = 20.0e-12;  // trunk delay with every load on
+    real pclock      = 10.0e-3;   // receiver, tree and the cells' clock inputs from vdd
+    real pclock_full = 11.0e-3;   // the same with every trunk load on
+    real pcell       = 1.5e-3;    // one switching cell and its final's gate from vdd
 
     // network
     real ls = 7.21e-9;
@@ -56,8 +57,8 @@ module sarcap_model (
     real cm = 3.48e-12;
     real q  = 15.0;
 
-    // Share of the array that unary cell 0 moves alone
-    real share0;
+    // Share of the array that unary cell 0 moves alone, and the finals' current on its edges
+    real share0, irise, ifall;
 
     // Figures of the present code, read by the benches
     real duty, thevenin, capacitance, resistance, delay, pload, supply;
@@ -89,6 +90,8 @@ module sarcap_model (
             $fclose(file);
         end
         share0 = share(0);
+        irise = (cnode - cu[0] * share0) * 0.8 * vdd / ramp_rise0;
+        ifall = (cnode - cu[0] * share0) * 0.8 * vdd / ramp_fall0;
         -> loaded;
     end
 
@@ -105,14 +108,15 @@ module sarcap_model (
             "cplate":      cplate[index] = value;
             "rn":          rn = value;
             "rp":          rp = value;
-            "isatn":       isatn = value;
-            "isatp":       isatp = value;
+            "cnode":       cnode = value;
             "duty0":       duty0 = value;
-            "ramp":        ramp = value;
+            "ramp_rise0":  ramp_rise0 = value;
+            "ramp_fall0":  ramp_fall0 = value;
             "delay_rise0": delay_rise0 = value;
             "delay_fall0": delay_fall0 = value;
             "trunk":       trunk = value;
             "pclock":      pclock = value;
+            "pclock_full": pclock_full = value;
             "pcell":       pcell = value;
             "ls":          ls = value;
             "lm":          lm = value;
@@ -158,7 +162,7 @@ module sarcap_model (
         real switched, total, weight, r_plate, wave, plates, cells;
         real omega, r_ls, r_lm, r_cm;
         real z_re, z_im, y_re, y_im, shunt_re, shunt_im, d, i_re, i_im, v_re, v_im;
-        real delay_rise, delay_fall, trunk_share;
+        real delay_rise, delay_fall, trunk_share, plate, ramp;
         logic on;
 
         omega = 2.0 * PI * fc;
@@ -166,10 +170,12 @@ module sarcap_model (
         switched = top_plate(u, b);
         total = capacitance;
 
-        // Plate edges: a switching plate drives its capacitance against the part of the array
-        // held at vss, so its edges come earlier as more of the array switches
-        delay_rise = delay_rise0 - cu[0] * (switched - share0) * 0.5 * vdd / isatp;
-        delay_fall = delay_fall0 - cu[0] * (switched - share0) * 0.5 * vdd / isatn;
+        // Plate edges: a switching plate drives its unit against the part of the array held at
+        // vss, so its edges come earlier and faster as more of the array switches
+        plate = cnode - cu[0] * switched;
+        delay_rise = delay_rise0 - cu[0] * (switched - share0) * 0.5 * vdd / irise;
+        delay_fall = delay_fall0 - cu[0] * (switched - share0) * 0.5 * vdd / ifall;
+        ramp = 0.4 * vdd * plate * (1.0 / irise + 1.0 / ifall);
         duty = duty0 + (delay_fall - delay_fall0 - delay_rise + delay_rise0) * fc;
 
         // Trunk loads: one a thermometer line, a half on b3 and a quarter on b2
@@ -226,7 +232,7 @@ module sarcap_model (
         supply = 0.5 * (i_re * i_re + i_im * i_im) * z_re
                  + switched * (1.0 - switched) * total * vdd * vdd * fc
                  + plates * vdd * vdd * fc
-                 + pclock + cells * pcell;
+                 + pclock + trunk_share * (pclock_full - pclock) + cells * pcell;
     end
 
     // Fundamental of a trapezoid against a square wave, for linear edges of one duration

@@ -15,8 +15,9 @@ def ideal_parameters(**changes):
     """An array with exact C-2C weights, no parasitics and lossless finals."""
     parameters = {"vdd": 1.8, "fc": model.FC, "cu": [2 * UNIT] * 15, "cb": [UNIT] * 4, "ct": UNIT,
                   "cs": [2 * UNIT] * 3, "cn": [0.0] * 3, "ctop": 0.0, "cplate": [0.0] * 19,
-                  "rn": 0.0, "rp": 0.0, "isatn": 1.0, "isatp": 1.0, "duty0": 0.5, "ramp": 0.0,
-                  "delay_rise0": 0.0, "delay_fall0": 0.0, "trunk": 0.0, "pclock": 0.0, "pcell": 0.0}
+                  "rn": 0.0, "rp": 0.0, "cnode": 2 * UNIT, "duty0": 0.5, "ramp_rise0": 1e-15,
+                  "ramp_fall0": 1e-15, "delay_rise0": 0.0, "delay_fall0": 0.0, "trunk": 0.0,
+                  "pclock": 0.0, "pclock_full": 0.0, "pcell": 0.0}
     parameters.update(model.network_parameters())
     parameters.update(changes)
     return parameters

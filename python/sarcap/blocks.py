@@ -58,7 +58,7 @@ def _run(deck, workdir):
 
 
 def _final(workdir, includes):
-    """On-resistance and saturation current of one unary final in ohm and A."""
+    """On-resistance and saturation current of one unary final in ohm and A, and its plate's capacitance in F."""
     _run(_write_deck("model_final.sp", workdir, includes), workdir)
     plot = measure.read_plot(workdir / "model_final.raw", "operating")
     vdd = float(plot["v(vddpa)"][0])
@@ -73,6 +73,9 @@ def _final(workdir, includes):
         "i_sat_n": current("sat_n"),
         "i_sat_p": -current("sat_p"),
     }
+    node = measure.read_plot(workdir / "model_node.raw", "ac")
+    frequency = float(np.real(node["frequency"][0]))
+    figures["c_node"] = -float(np.imag(node["i(vp_node)"][0])) / (2 * np.pi * frequency)
     wrong = [name for name, value in figures.items() if not value > 0]
     if wrong:
         raise BlockRunError(f"model_final: {', '.join(wrong)} not positive ({figures}, vddpa {vdd} V)")
@@ -107,6 +110,10 @@ def _clock(workdir, includes, vdd, fc):
     plate_high = measure.edge_phases(time, plate, 0.9 * vdd, low, MEASURED_CYCLES, fc)
     rises, _ = measure.crossings(time, leaf, half, low, low + MEASURED_CYCLES * period)
 
+    # supply power over whole periods: the clock path (receiver, tree, the cells' clock inputs) and cell 0
+    def power(current, start):
+        return -vdd * measure.mean_between(time, current, start, start + MEASURED_CYCLES * period)
+
     trunk_rise = shift(leaf_high[0], leaf_low[0])
     trunk_fall = shift(leaf_high[1], leaf_low[1])
     return {
@@ -120,14 +127,18 @@ def _clock(workdir, includes, vdd, fc):
         "trunk_delay_rise_s": trunk_rise,
         "trunk_delay_fall_s": trunk_fall,
         "period_s": float(np.mean(np.diff(rises))),
+        "p_clock_w": power(plot["i(vvdd)"], low),
+        "p_clock_loaded_w": power(plot["i(vvdd)"], high),
+        "p_cell_w": power(plot["i(vvddc)"], low),
     }
 
 
 def run_blocks(header, netlist, workdir, vdd, fc=915e6):
     """Every block figure that the model reads, at the corner that `header` sets, as a dict in SI units.
 
-    Keys: r_on_n, r_on_p (ohm), i_sat_n, i_sat_p (A), duty, duty_loaded (fraction), plate_rise_s, plate_fall_s,
-    edge_delay_rise_s, edge_delay_fall_s, trunk_delay_s, trunk_delay_rise_s, trunk_delay_fall_s, period_s (s).
+    Keys: r_on_n, r_on_p (ohm), i_sat_n, i_sat_p (A), c_node (F), duty, duty_loaded (fraction), plate_rise_s,
+    plate_fall_s, edge_delay_rise_s, edge_delay_fall_s, trunk_delay_s, trunk_delay_rise_s, trunk_delay_fall_s,
+    period_s (s), p_clock_w, p_clock_loaded_w, p_cell_w (W).
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)

@@ -157,14 +157,15 @@ def block_parameters(blocks):
     return {
         "rn": blocks["r_on_n"],
         "rp": blocks["r_on_p"],
-        "isatn": blocks["i_sat_n"],
-        "isatp": blocks["i_sat_p"],
+        "cnode": blocks["c_node"],
         "duty0": blocks["duty"],
-        "ramp": 0.5 * (blocks["plate_rise_s"] + blocks["plate_fall_s"]),
+        "ramp_rise0": blocks["plate_rise_s"],
+        "ramp_fall0": blocks["plate_fall_s"],
         "delay_rise0": blocks["edge_delay_rise_s"],
         "delay_fall0": blocks["edge_delay_fall_s"],
         "trunk": blocks["trunk_delay_s"],
         "pclock": blocks["p_clock_w"],
+        "pclock_full": blocks["p_clock_loaded_w"],
         "pcell": blocks["p_cell_w"],
     }
 
