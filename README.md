@@ -53,7 +53,7 @@ Load amplitude and phase against code at typical from the same run (ampm bench).
 
 ## Getting started
 
-On a fresh machine of this kind (Debian with ngspice, Yosys, the sky130A PDK under `$PDK_ROOT` and the `signoff` command on the PATH), from the root of a clone:
+On a fresh machine of this kind (Debian with ngspice, Yosys, Icarus Verilog, the sky130A PDK under `$PDK_ROOT` and the `signoff` command on the PATH), from the root of a clone:
 
 ```
 bash .ci/run                # installs the packages, builds everything and runs the tests and sign-off (`make check`)
@@ -72,7 +72,7 @@ The project needs the `signoff` command, which is the project's sign-off. Its la
 | `rtl/sarcap_ctrl.sv` | Control block |
 | `layout/` | gdstk script that draws the core (`make layout`), and the merge of the extracted finals' fingers into one device each (`make extracted`) |
 | `scripts/` | Synthesis of the control block and its conversion to a SPICE netlist of kit cells, and the layout picture |
-| `benches/` | ngspice benches, their post scripts, and the output network fixture |
+| `benches/` | ngspice benches, their post scripts, the output network fixture, and the control block's Icarus testbench with its command (`logic_tb.sv`, `logic.py`) |
 | `python/sarcap/` | Device and inverter tables (`tables.py`), C-2C ladder equations (`ladder.py`), raw-file measurement (`measure.py`) |
 | `tests/` | pytest tests of the measurement code, the ladder equations and the finger merge, and the planted faults (`tests/faults/`) |
 | `signoff/` | Sign-off configurations of the whole amplifier and of the drawn core, the specification's limits, and the pending list |
@@ -116,7 +116,7 @@ After en rises, the receiver starts at once and the divider begins to produce sc
 
 ## Benches and run times
 
-Every bench is a plain ngspice deck in `benches/`. Signals and clocks come through a real source impedance with real edges: the LO from 50 ohms a side (a 250 mV sine, the least the port allows), and control and data lines through sky130_fd_sc_hd__buf_2. The output network (`benches/network.spice`) has a Q of 15 on every element. Benches that hold the control block keep rst_n low for their first 5 ns, and idle currents come from a transient. tx, ampm and dnl write a raw file with only the nodes that their figures need, and a post script reads it through `python/sarcap/measure.py`, which takes the fundamental by a single-bin DFT over whole carrier periods after settling, and static steps from line fits on either side of the plate edges. The other benches measure in ngspice itself.
+Every bench but one is a plain ngspice deck in `benches/`. Signals and clocks come through a real source impedance with real edges: the LO from 50 ohms a side (a 250 mV sine, the least the port allows), and control and data lines through sky130_fd_sc_hd__buf_2. The output network (`benches/network.spice`) has a Q of 15 on every element. Benches that hold the control block keep rst_n low for their first 5 ns, and idle currents come from a transient. tx, ampm and dnl write a raw file with only the nodes that their figures need, and a post script reads it through `python/sarcap/measure.py`, which takes the fundamental by a single-bin DFT over whole carrier periods after settling, and static steps from line fits on either side of the plate edges. The other benches measure in ngspice itself. The logic bench is a command bench that runs the control block's self-checking testbench and its reset test in Icarus Verilog around the model, at tt only (design notes, section Control block testbench).
 
 | Bench | Holds | Figures |
 |---|---|---|

@@ -325,6 +325,59 @@ The divider divided by exactly 4 at fc and 1.3 fc at all seven. The standby benc
 
 **Converter accepted a stray connection.** A mixed ordered connection passed the Verilog-to-SPICE converter silently. Every connection must now parse in full, or the converter stops with the line.
 
+## Control block testbench
+
+The control block is verified in Icarus Verilog by `benches/logic_tb.sv`, a self-checking testbench that drives sarcap_ctrl and feeds its u and b lines to the real-number model (`model/sarcap_model.sv`). The `logic` command bench (`benches/logic.py`) compiles the testbench, the RTL and the model with `iverilog -g2012`, runs them with vvp in the run's folder and passes on the two lines that the testbench prints last, `failures` and `unknown_outputs`. A missing source, a compile error or a transcript that does not end with both lines makes the command exit non-zero, so neither row can read zero by accident. No process corner bears on it, so it runs once, at tt, and takes about a second.
+
+The testbench makes sclk on a fixed 4.37 ns grid and keeps it low until en first rises, as the divider does while it is held in reset. rst_n is low for the first 5 ns. A new code is applied after a falling sclk edge. Logic outputs are read 0.1 ns after an edge or a stimulus change, and the model's amplitude 1.2 ns after u and b change, since the model settles within 1 ns.
+
+With en and rst_n high, the first rising sclk edge sets the first synchroniser flop, the second edge sets the second flop, and the next 16 edges are counted. ready therefore rises on the 18th rising edge, and the first code is registered on the 19th. In the testbench en rises at 10 ns and ready at 85.2 ns.
+
+| Check | Stimulus | Passes when |
+|---|---|---|
+| Code path | Codes 0 to 255 in turn, then 64 codes from `$random` with seed 915, a new code every cycle | u is the thermometer of code[7:4] and b equals code[3:0] after the next rising edge and not before it. The amplitude is exactly 0.0 at code 0, rises at every step of the sweep and repeats the sweep's value for each random code |
+| Code held until ready | Code 255 from time zero, en raised at 10 ns | u and b are zero and the amplitude is exactly 0.0 at every edge up to ready |
+| Wake-up count | Each of the six wake-ups in the run | ready rises on exactly the 18th rising edge after en and rst_n are both high |
+| en falling, sclk stopped | sclk stopped low at code 255, en dropped 9.4 ns later | rx_en, ready, u and b are low 0.1 ns after en falls and the amplitude is 0.0, and they stay so for three periods with no sclk edge |
+| rst_n low mid-run | rst_n low for three rising edges at code 165, sclk running | Everything is cleared at once and stays cleared, and a full wake-up follows the release |
+| en low glitch | 1.5 ns inside one sclk cycle, and 3 ns across a rising edge, while running | rx_en follows en at once, ready, u and b are cleared at once, and the full 18-edge wake-up follows |
+| en high glitch | 1.5 ns inside one cycle, and 3 ns across a rising edge, from power-down | rx_en follows en at once, and ready, u, b and the amplitude stay at zero for the next 26 edges |
+| Invariants | Every sclk edge and every change of en, rst_n or code | rx_en equals en and rst_n, and u and b are zero while ready is low |
+
+Note that sclk keeps running through the glitches and through rst_n low, although the divider would stop it there. This gives the synchronous paths clock edges while they are held cleared.
+
+### Reset test
+
+The reset test runs in the same simulation. rst_n and en start unknown and are driven low at time zero with nonblocking assignments, so every flop already waits on its clear when awake falls. sclk does not run during reset, so only the asynchronous clear can make the outputs known. From the release of rst_n at 5 ns to the end of the run, u, b, rx_en and ready are scanned for X or Z bits at every sclk edge and at every change of en, rst_n or code. `unknown_outputs` is the number of X or Z bits found, summed over all scans.
+
+### Planted fault
+
+`tests/faults/shutdown_synchronous.patch` clears the flops asynchronously from rst_n alone and tests en on the clock, a slip that keeps rst_n working and rx_en following en. en low then clears ready, u and b only at the next rising sclk edge, and never while sclk is stopped. On a patched copy under /tmp the logic bench printed failures = 21 and unknown_outputs = 0. The failing checks were en falling with sclk stopped, the restart after it (ready was still high, so the code path opened on the first edge), and both en low glitches. `signoff run signoff/sarcap.toml --only faults -j 1` planted it and judged logic_bench at 21 against at most 0. That run also remade and judged the clean specification, which at one core takes about as long as a whole sign-off, so it was stopped before it finished.
+
+These figures were made with a stand-in for the model that has the same ports and an amplitude proportional to the code's weight, because the model was not in the project yet. They must be made again once it is.
+
+The testbench was also tried on scratch copies of the RTL with other slips (stand-in model, through `benches/logic.py`):
+
+| Slip | failures | unknown_outputs |
+|---|---|---|
+| Every flop cleared on the clock only | 1483 | 779 |
+| Counter cleared on the clock only | 1478 | 741 |
+| Synchroniser cleared on the clock only | 2 | 0 |
+| Code registered before ready | 431 | 0 |
+| One synchroniser flop | 6 | 0 |
+| ready one count early | 6 | 0 |
+| Thermometer off by one (`>=`) | 613 | 0 |
+| b1 and b0 swapped | 394 | 0 |
+| rx_en from en alone | 12 | 0 |
+
+A copy without the branch that loads zeros before ready printed no failure, which is right, because the asynchronous clear already leaves u and b at zero until ready.
+
+### Failures met
+
+**First draft of the fault went unknown at reset.** The first draft only moved the flops' clear from awake to rst_n and kept `if (!awake)` in their bodies. At the falling edge of rst_n a flop read awake before its continuous assignment had updated, so every flop went unknown, and the bench printed 1480 failures and 741 unknown bits. The fault was then caught by the reset test instead of by the shutdown checks. The bodies now test rst_n and en themselves, and the reset test passes under the fault.
+
+The RTL passed every check on its first run, so no change to the control block was needed.
+
 ## Tables
 
 **Inverter delays all NaN.** The delay was taken on the wrong edge at the stage input, which is the inverted stimulus. The falling input is now measured in the first half period.
