@@ -7,6 +7,11 @@ import sys
 import tomllib
 from pathlib import Path
 
+# Benches that are not a deck over the circuit, and what their figures come from
+SOURCES = {"model": "model, from the extracted core", "agree": "model against the extracted core",
+           "logic": "RTL and model (Icarus)", "flow": "OpenROAD flow"}
+
+
 def limit(row):
     parts = [f"at least {row['min']:g}" if "min" in row else "", f"at most {row['max']:g}" if "max" in row else ""]
     return " and ".join(part for part in parts if part) + (f" {row['unit']}" if row.get("unit") else "")
@@ -55,7 +60,7 @@ def main():
                 cells.append(f"{worst:.3g} (worst of {len(values)})")
         bench = row["figure"].split(".")[0]
         if figures and bench not in sources:
-            sources[bench] = core_source(args.values.parent / bench, extracted)
+            sources[bench] = SOURCES.get(bench) or core_source(args.values.parent / bench, extracted)
         source = sources[bench] if figures else "not run"
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         print(f"| {name} | {limit(row)} | " + " | ".join(cells) + f" | {source} |")
@@ -85,8 +90,9 @@ def times(folder):
     print("| Bench | Run | Minutes |")
     print("|---|---|---|")
     total, runs = 0.0, 0
-    for deck in sorted(folder.glob("*/*/run.sp")):
-        logs = [path for path in deck.parent.glob("*.log") if path.is_file()]
+    starts = sorted(list(folder.glob("*/*/run.sp")) + list(folder.glob("*/*/command.log.cmd")))
+    for deck in starts:
+        logs = [path for path in deck.parent.rglob("*.log") if path.is_file()]
         if not logs:
             sys.exit(f"{deck.parent}: no log")
         minutes = (max(path.stat().st_mtime for path in logs) - deck.stat().st_mtime) / 60
