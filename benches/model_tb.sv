@@ -17,6 +17,8 @@ module model_tb;
             #1 $display("code %0d %.9e %.9e %.9e", code, amplitude, phase, model.supply);
         end
         $display("capacitance %.9e", model.capacitance);
+        $display("power at code 255: load %.4e network %.4e sharing %.4e plates %.4e drive %.4e W",
+                 model.pload, model.pnetwork, model.psharing, model.pplates, model.pdrive);
         $finish;
     end
 

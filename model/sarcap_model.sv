@@ -62,6 +62,7 @@ module sarcap_model (
 
     // Figures of the present code, read by the benches
     real duty, thevenin, capacitance, resistance, delay, pload, supply;
+    real pnetwork, psharing, pplates, pdrive;
 
     event loaded;
 
@@ -229,10 +230,11 @@ module sarcap_model (
         // Supply power: what the source delivers into the network, the charge shared between
         // switching and held capacitance, each switching plate's own parasitics, and the clock path
         pload = amplitude * amplitude / (2.0 * rload);
-        supply = 0.5 * (i_re * i_re + i_im * i_im) * z_re
-                 + switched * (1.0 - switched) * total * vdd * vdd * fc
-                 + plates * vdd * vdd * fc
-                 + pclock + trunk_share * (pclock_full - pclock) + cells * pcell;
+        pnetwork = 0.5 * (i_re * i_re + i_im * i_im) * z_re;
+        psharing = switched * (1.0 - switched) * total * vdd * vdd * fc;
+        pplates = plates * vdd * vdd * fc;
+        pdrive = pclock + trunk_share * (pclock_full - pclock) + cells * pcell;
+        supply = pnetwork + psharing + pplates + pdrive;
     end
 
     // Fundamental of a trapezoid against a square wave, for linear edges of one duration

@@ -209,6 +209,14 @@ def top_capacitance(output):
     return float(found[0])
 
 
+def power_line(log):
+    """The model bench's split of the supply power at code 255."""
+    found = re.findall(r"^power at code 255: .*$", Path(log).read_text(), re.M)
+    if len(found) != 1:
+        raise ModelError(f"{log}: no power split")
+    return found[0]
+
+
 def code_table(output):
     """(amplitudes in V, phases in degrees, supply in W) for codes 0 to 255 from the model bench."""
     rows = {}

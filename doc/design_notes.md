@@ -261,6 +261,66 @@ The b0 plate lags the unary plate by far more than the 3 ps we aimed for (lsb_sk
 
 **Trunk loads move the duty.** The loads delay the rising edge of x3 (PMOS) more than its falling edge, which raised the full-code plate duty at ss_cold by 0.36 points when we took them from 2 to 2.4 um squares. We centred the duty with the loads on, by trimming n2.
 
+## Model
+
+`model/sarcap_model.sv` maps the code lines (u and b) to the amplitude and phase of the fundamental at the 50-ohm load, with real numbers, and simulates in Icarus. It reads its parameters from a file (`+params=`), which the model bench writes at its own corner from the core's netlist and the two block runs below. It is built as we reason about the amplifier.
+
+- The switching plates make a square wave between vss and vddpa. Its fundamental is (2/pi) vdd sin(pi D), times the loss of a trapezoid's edges. D is the lone cell's plate duty, moved by the difference of the rising and falling edges' shift with the code.
+- The array turns that into a Thevenin voltage at rf. The unary units add directly. The C-2C segment is reduced from its LSB end, each series node being a source behind its capacitance to ground (shunt, termination, and everything else on the node), seen one series capacitor further up. This is the nodal reduction of Azam, CMOS Digital Transmitters for Emerging Applications, section 2.4.2.4, on capacitances only, since the series-node resistors' conductance is under 1% of the nodes' admittance at fc.
+- The source resistance is the sum of each final's on-resistance times the square of its plate's share of the array. A switching final conducts through PMOS and NMOS in turn, (rn + rp)/2, and a held one through its NMOS, rn. The b3 final is half size.
+- The series inductor and the L-match, each at a Q of 15 and read from the bench's network fixture, carry the load current.
+- The phase adds the edge delay and the trunk delay. A switching plate drives its unit against the part of the array held at vss, cu (1 - x), where x is the share of the array that switches. So its edges come earlier by cu (x - x0) vdd/2 over the finals' edge current as x grows from the lone cell's x0. The trunk loads add the measured full-code trunk delay in proportion to the lines that are high (one for each thermometer line, a half for b3 and a quarter for b2).
+- The supply power is what the source delivers into the network, the charge shared between switching and held capacitance, x (1 - x) C vdd^2 fc, each switching plate's own wiring charged from vddpa, and the clock path and switching cells' power from the block run.
+
+### Parameters
+
+| Parameter | From |
+|---|---|
+| cu, cb, ct, cs | Each plate's MIMs and wiring to its own node in the core's netlist (the merged extraction), the MIMs at the corner's capacitor corner |
+| cn, ctop | Every other capacitance on a series node or on rf, and the resistor model's end capacitance |
+| cplate | Every other capacitance on a plate |
+| rn, rp | DC run of final 0, 50 mV from the rail |
+| cnode | AC point at fc of final 0's plate with rf at vss (unit, wiring, junctions and overlaps) |
+| duty0, ramp_rise0, ramp_fall0, delay_rise0, delay_fall0 | Cell 0 switching alone in the clock run |
+| trunk, pclock, pclock_full, pcell | The same run, trunk loads off and on, cell 0 on its own supply |
+| ls, lm, cm, q | benches/network.spice |
+
+The finals' edge current is the lone plate's capacitance (cnode less its unit's share of the array) times 0.8 vdd over its 10 to 90% edge time. We first took it from the DC saturation current at vdd/2 with full gate drive, as planned. That gave half the edge shift that the transistors show (11.9 ps from code 16 to 255 at tt against about 25 ps in the ampm run of the last sign-off, p0's half-swing crossings with the trunk delay taken out). The gate is not the reason: in the clock run at tt the gate is within 0.1 V of vss when the plate crosses vdd/2 on its rising edge, and within 0.3 V of vdd on its falling edge. The plate's own edge time says that the finals deliver about 9.7 mA (rising) and 12.4 mA (falling) over the swing, against saturation currents of 14.8 and 21.1 mA, so the edge current is taken from the edge.
+
+### Results
+
+From `signoff sim signoff/sarcap.toml model` and `agree` at the four corners, on the extracted core (runs me_model and me_agree of this work, at the commit that added the supply split).
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Model full-code power (dBm) | 11.86 | 10.68 | 10.62 | 12.66 |
+| Model full-code efficiency (%) | 26.7 | 26.6 | 25.5 | 25.8 |
+| Model AM-PM spread over the 16 codes (deg) | 0.15 | 1.12 | 1.67 | 0.12 |
+| Transistor AM-PM spread in agree's transient (deg) | 0.75 | 3.93 | 2.90 | 0.64 |
+| Worst amplitude error at the 16 codes (dB) | 0.034 | 0.052 | 0.055 | 0.025 |
+| Worst phase error at the 16 codes (deg) | 0.37 | 2.81 | 1.24 | 0.56 |
+| Model 256-code INL (LSB) | 0.63 | 0.73 | 0.28 | 0.55 |
+| 16-QAM EVM, model (%) | 0.15 | 0.40 | 0.53 | 0.10 |
+| 16-QAM EVM, transistors' 16 codes interpolated (%) | 0.21 | 1.11 | 0.72 | 0.35 |
+
+The model's full-code power is within 0.02 dB of the transient's, and its efficiency within 1.3 points of the tx bench's (26.4, 27.5, 25.9 and 24.5%). At tt it splits the 57.4 mW as 20.2 mW delivered into the network and the switches (15.3 mW of it reaching the load), 0.2 mW of charge sharing, 9.0 mW for the plates' own wiring and 28.0 mW for the receiver, tree and cells. The amplitude agrees with the transistors within 0.06 dB at every corner and code, against the specification's 0.3 dB. The amplitude bows away from the end-point line between codes 16 and 255, because the finals' resistance rises as more of them switch through their PMOS. The bow is 0.74, 1.27, 0.68 and 0.55 LSB in the transistors at tt, ss_cold, ss_hot and ff_hot, and 0.51, 0.65, 0.25 and 0.40 LSB in the model, which lets its plate edges grow faster with the code than they do.
+
+The phase is the weaker half. The model keeps the AM-PM's sign at every corner but gives a third to a half of the transistors' spread, so the model's EVM is optimistic. A scratch run of the agree transient at tt with every fifth plate, the gates, two leaves and rf saved (build/scratch/probe_out) shows two effects that the model lacks. The plates' half-swing crossings move 6 ps more than the model's edge current gives. And the phase of rf against p0 falls by 2.0 degrees from code 16 to 255, while every unary plate at code 255 is within 0.3 degrees of p0 and the load against rf stays within 0.02 degrees. The two nearly cancel at tt. We have not found the second one's cause: a source resistance that changes by about 0.5 ohm in a loop that is resonant gives at most 0.5 degree. For the datasheet the EVM is therefore also given from the transistors' own 16 codes.
+
+### Against the ideal SCPA
+
+The model bench also prints the ideal SCPA of Azam, section 2.4.1 (equations 2.5 to 2.11): lossless switches at 50% duty behind the same array capacitance and the same network at a Q of 15. At full code it gives 12.48 dBm at tt and 11.36 dBm at 1.62 V (ss corners), with 79.7% efficiency, which is the network's own loss. Against that, the model loses 0.58 to 0.74 dB of power to the finals' resistance and the plate edges, and its efficiency is a third of the ideal one because the drive (receiver, tree, pre-drivers and final gates, 28 mW at tt) and the plates' wiring (9 mW) are not in the ideal equations.
+
+### Model yield
+
+`make yield` runs the model bench at tt and 1.62 V and then 200 fixed-seed samples of the model's array (scripts/model_yield.py). Each unit, series capacitor and the termination gets the kit's MIM mismatch, 0.47% over the square root of the area in um2, and each series-node, top-plate and plate parasitic a 5% spread, which is our estimate. doc/model_yield.md holds the record. The 256-code INL against the end-point line is 0.68 LSB nominal and at most 0.72 LSB over the samples. Mismatch alone moves it by at most 0.06 LSB, so the INL is the finals' compression and not the array. All 200 samples are within 1 LSB. The model bows less than the transistors (above), so this record is optimistic by up to about 0.6 LSB on the systematic part, and exact only on the mismatch.
+
+### Failures met
+
+**Icarus compared the parameter names wrongly.** A `case` on a `string` read by `$fscanf` stopped with operand-width errors at run time and left every parameter at its default, so the first model run gave 1 mV at the load. The names are now read into a packed vector, and the model bench fails on any line with ERROR or FATAL.
+
+**The trunk share was summed in one bit.** `u[0] + u[1] + ...` is sized by its widest operand, so the count of thermometer lines was taken modulo 2 and the trunk delay followed the code's parity. The phase then zig-zagged by 0.7 degree between neighbouring codes. `$countones(u)` fixed it.
+
 ## Model block runs
 
 The model takes its device and timing figures from two short runs at its own corner, made by `run_blocks` in `python/sarcap/blocks.py` on the cells that signoff hands a command bench. Both decks live in `benches/` (model_final.sp and model_clock.sp). The Python copies each into the run folder with includes of the corner's header, the kit's standard cells where the deck uses them, and the cells after its title line, and writes a `.spiceinit` with one thread, `ng_nomodcheck` and `ngbehavior=hsa`. Each deck echoes those settings, and a run that lacks them, exits with an error, prints an error line or leaves a short raw file is refused.
