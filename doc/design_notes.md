@@ -303,7 +303,7 @@ From `signoff sim signoff/sarcap.toml model` and `agree` at the four corners, on
 | 16-QAM EVM, model (%) | 0.15 | 0.40 | 0.53 | 0.10 |
 | 16-QAM EVM, transistors' 16 codes interpolated (%) | 0.21 | 1.11 | 0.72 | 0.35 |
 
-The model's full-code power is within 0.02 dB of the transient's, and its efficiency within 1.3 points of the tx bench's (26.4, 27.5, 25.9 and 24.5%). At tt it splits the 57.4 mW as 20.2 mW delivered into the network and the switches (15.3 mW of it reaching the load), 0.2 mW of charge sharing, 9.0 mW for the plates' own wiring and 28.0 mW for the receiver, tree and cells. The amplitude agrees with the transistors within 0.06 dB at every corner and code, against the specification's 0.3 dB. The amplitude bows away from the end-point line between codes 16 and 255, because the finals' resistance rises as more of them switch through their PMOS. The bow is 0.74, 1.27, 0.68 and 0.55 LSB in the transistors at tt, ss_cold, ss_hot and ff_hot, and 0.51, 0.65, 0.25 and 0.40 LSB in the model, which lets its plate edges grow faster with the code than they do.
+The model's full-code power is within 0.02 dB of the transient's, and its efficiency within 1.3 points of the tx bench's (26.4, 27.5, 25.9 and 24.5%). At tt it splits the 57.4 mW as 20.2 mW delivered into the network and the switches (15.3 mW of it reaching the load), 0.2 mW of charge sharing, 9.0 mW for the plates' own wiring and 28.0 mW for the receiver, tree and cells. The amplitude agrees with the transistors within 0.06 dB at every corner and code, against the specification's 0.3 dB. The amplitude bows away from the end-point line between codes 16 and 255, because the finals' resistance rises as more of them switch through their PMOS. The bow is 0.74, 1.27, 0.68 and 0.55 LSB in the transistors at tt, ss_cold, ss_hot and ff_hot, and 0.51, 0.65, 0.25 and 0.40 LSB in the model. We have not traced the difference, which stays within the 0.06 dB of amplitude error above.
 
 The phase is the weaker half. The model keeps the AM-PM's sign at every corner but gives a third to a half of the transistors' spread, so the model's EVM is optimistic. A scratch run of the agree transient at tt with every fifth plate, the gates, two leaves and rf saved (build/scratch/probe_out) shows two effects that the model lacks. The plates' half-swing crossings move 6 ps more than the model's edge current gives. And the phase of rf against p0 falls by 2.0 degrees from code 16 to 255, while every unary plate at code 255 is within 0.3 degrees of p0 and the load against rf stays within 0.02 degrees. The two nearly cancel at tt. We have not found the second one's cause: a source resistance that changes by about 0.5 ohm in a loop that is resonant gives at most 0.5 degree. For the datasheet the EVM is therefore also given from the transistors' own 16 codes.
 
