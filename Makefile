@@ -65,7 +65,7 @@ yield: all
 # datasheet plots from the typical runs of the last sign-off
 RUNS := build/signoff/sarcap/spec
 plots:
-	$(PYTHON) scripts/plots.py --tx $(RUNS)/tx/tt/tx.raw --ampm $(RUNS)/ampm/tt/ampm.raw --out doc
+	$(PYTHON) scripts/plots.py $(RUNS) --out doc
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-"""Datasheet plots from a sign-off run folder: tx wake-up envelope, and amplitude and phase against code."""
+"""Datasheet plots from a sign-off run folder: wake-up, AM-AM and AM-PM at each corner, and power and efficiency."""
 
 import argparse
 import sys
@@ -12,8 +12,11 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "python"), str(ROOT / "benches")]
+from agree import START_CYCLES, SEGMENT_CYCLES, SETTLING_CYCLES, MEASURED_CYCLES  # noqa: E402
 from ampm_post import code_figures  # noqa: E402
-from sarcap import measure  # noqa: E402
+from sarcap import measure, model  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 
 
 def wakeup(raw, out):
@@ -33,28 +36,58 @@ def wakeup(raw, out):
     figure.savefig(out)
 
 
-def ampm(raw, out):
-    codes, amplitudes, phases = code_figures(raw)
-    figure, left = plt.subplots(figsize=(6, 3.2), dpi=100)
-    left.plot(codes, amplitudes, "o-", color="C0", ms=3)
+def ampm_corners(runs, out):
+    """AM-AM as the amplitude's distance in LSB from a line through zero and code 255, and AM-PM
+    as the phase against code 255, at each corner."""
+    figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100)
+    for corner in CORNERS:
+        codes, amplitudes, phases = code_figures(runs / "ampm" / corner / "ampm.raw")
+        left.plot(codes, 255 * np.array(amplitudes) / amplitudes[-1] - np.array(codes), "o-", ms=2.5, lw=1,
+                  label=corner)
+        right.plot(codes, np.array(phases) - phases[-1], "o-", ms=2.5, lw=1, label=corner)
     left.set_xlabel("code")
-    left.set_ylabel("load amplitude (V)", color="C0")
+    left.set_ylabel("AM-AM error (LSB)")
+    right.set_xlabel("code")
+    right.set_ylabel("phase against code 255 (deg)")
+    for axis in (left, right):
+        axis.grid(alpha=0.3)
+    right.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def power(runs, out):
+    """Load power and efficiency against code from the model at tt, with the transistors' 16 codes."""
+    amplitudes, _, supply = model.code_table((runs / "model" / "tt" / "model" / "model.log").read_text())
+    codes = np.arange(1, model.CODES)
+    load = amplitudes[codes] ** 2 / (2 * model.LOAD)
+    plot = measure.read_plot(runs / "agree" / "tt" / "stepped" / "ampm.raw", "transient")
+    steps, measured, _ = measure.code_steps(plot, START_CYCLES, SEGMENT_CYCLES, SETTLING_CYCLES, MEASURED_CYCLES)
+    figure, left = plt.subplots(figsize=(6, 3.2), dpi=100)
+    left.plot(codes, 10 * np.log10(load / 1e-3), color="C0", lw=1.2, label="model, load power")
+    left.plot(steps, [measure.dbm(value, model.LOAD) for value in measured], "o", color="C0", ms=3,
+              label="transistors (agree)")
+    left.set_xlabel("code")
+    left.set_ylabel("load power (dBm)", color="C0")
+    left.set_ylim(-15, 14)
     right = left.twinx()
-    right.plot(codes, np.array(phases) - phases[-1], "s-", color="C3", ms=3)
-    right.set_ylabel("phase against code 255 (deg)", color="C3")
+    right.plot(codes, 100 * load / supply[codes], color="C3", lw=1.2, label="model, efficiency")
+    right.set_ylabel("efficiency (%)", color="C3")
     left.grid(alpha=0.3)
+    handles = left.get_legend_handles_labels()[0] + right.get_legend_handles_labels()[0]
+    left.legend(handles, [handle.get_label() for handle in handles], fontsize=7, loc="lower right")
     figure.tight_layout()
     figure.savefig(out)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--tx", type=Path, required=True, help="tx.raw of one run")
-    parser.add_argument("--ampm", type=Path, required=True, help="ampm.raw of one run")
+    parser.add_argument("runs", type=Path, help="spec folder of a sign-off run")
     parser.add_argument("--out", type=Path, default=Path("doc"))
     args = parser.parse_args()
-    wakeup(args.tx, args.out / "tx_wakeup.png")
-    ampm(args.ampm, args.out / "ampm.png")
+    wakeup(args.runs / "tx" / "tt" / "tx.raw", args.out / "tx_wakeup.png")
+    ampm_corners(args.runs, args.out / "ampm.png")
+    power(args.runs, args.out / "power.png")
 
 
 if __name__ == "__main__":
