@@ -6,7 +6,7 @@ export TMPDIR := /tmp
 
 .DELETE_ON_ERROR:
 
-.PHONY: all ctrl tables layout extracted test tx signoff check crossed plots clean
+.PHONY: all ctrl tables layout extracted test tx flow signoff check crossed plots clean
 
 all: ctrl tables extracted
 
@@ -41,6 +41,12 @@ test:
 
 tx: all
 	signoff sim signoff/sarcap.toml tx --corner tt
+
+# control block through the stock OpenROAD flow, for a hand run
+flow:
+	rm -rf build/flow
+	scripts/flow.sh build/flow
+	$(PYTHON) -m sarcap.flow_report build/flow
 
 # every configuration in signoff/, whole
 signoff: all

@@ -1,0 +1,2 @@
+# A conb_1 beside some cells breaks npc.2 on sky130hd, so it gets one site of space either side.
+set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1

@@ -41,7 +41,7 @@ Every figure below comes from one `signoff run signoff/sarcap.toml`, made by `.c
 | plate_duty | at most 2 % | 0.236 |  | 0.871 |  |  | 0.637 |  | 0.112 |  | extracted core |
 | lsb_bit_weight | at most 0.25 LSB | 0.0597 |  | 0.0517 |  |  | 0.0514 |  | 0.0721 |  | extracted core |
 
-Every transistor row is met at all four corners on the extracted core. pout_full has its least margin at ss_hot (10.62 dBm), and the 30% efficiency stretch goal at typical is missed (26.4%, against 30.1% on the schematic), because each unary plate carries 135 to 220 fF of wiring charged from vddpa every cycle. The model, the logic bench and the OpenROAD flow are not built yet, so their rows are open. The seven crossed corners met every row on the schematic (`make crossed`) and again on the extracted core for the benches that hold it, and the design notes give their figures.
+Every transistor row is met at all four corners on the extracted core. pout_full has its least margin at ss_hot (10.62 dBm), and the 30% efficiency stretch goal at typical is missed (26.4%, against 30.1% on the schematic), because each unary plate carries 135 to 220 fF of wiring charged from vddpa every cycle. The model and the logic bench are not built yet, so their rows are open. The OpenROAD flow's rows were not run in this sign-off because the flow bench came later, and the design notes give its figures. The seven crossed corners met every row on the schematic (`make crossed`) and again on the extracted core for the benches that hold it, and the design notes give their figures.
 
 ![Wake-up at typical](doc/tx_wakeup.png)
 
@@ -70,11 +70,12 @@ The project needs the `signoff` command, which is the project's sign-off. Its la
 |---|---|
 | `spice/` | One hand-written subcircuit a block: `rx`, `clktree`, `div`, `cell`, `driver`, `array`, `core`, and the hierarchy `sarcap` |
 | `rtl/sarcap_ctrl.sv` | Control block |
+| `flow/` | Configuration, constraints and hooks of the control block's run through the stock OpenROAD flow (`scripts/flow.sh`) |
 | `layout/` | gdstk script that draws the core (`make layout`), and the merge of the extracted finals' fingers into one device each (`make extracted`) |
-| `scripts/` | Synthesis of the control block and its conversion to a SPICE netlist of kit cells, and the layout picture |
+| `scripts/` | Synthesis of the control block and its conversion to a SPICE netlist of kit cells, the control block's OpenROAD run, and the layout pictures |
 | `benches/` | ngspice benches, their post scripts, and the output network fixture |
-| `python/sarcap/` | Device and inverter tables (`tables.py`), C-2C ladder equations (`ladder.py`), raw-file measurement (`measure.py`) |
-| `tests/` | pytest tests of the measurement code, the ladder equations and the finger merge, and the planted faults (`tests/faults/`) |
+| `python/sarcap/` | Device and inverter tables (`tables.py`), C-2C ladder equations (`ladder.py`), raw-file measurement (`measure.py`), figures of the OpenROAD run (`flow_report.py`) |
+| `tests/` | pytest tests of the measurement code, the ladder equations, the finger merge and the flow report reader, and the planted faults (`tests/faults/`) |
 | `signoff/` | Sign-off configurations of the whole amplifier and of the drawn core, the specification's limits, and the pending list |
 | `doc/` | Design review table and design notes |
 
@@ -127,6 +128,7 @@ Every bench is a plain ngspice deck in `benches/`. Signals and clocks come throu
 | rxstart | rx loaded by the tree, bias node started at vss and at vdd | startup_ns |
 | rxloop | rx at its balanced operating point, self-bias loop opened with a Tian probe | phase_margin_deg |
 | div | rx, tree and divider, 64 carrier periods at fc and at 1.3 fc | ratio_error |
+| flow | Control block through the stock OpenROAD flow (`scripts/flow.sh`), run afresh in the bench's own folder, no corners | violations, setup_slack_ns, hold_slack_ns |
 
 Wall time of each run in that sign-off, with up to 8 runs side by side on 8 cores (from the run folders' file times, `scripts/results_table.py --times`). Each run is one ngspice thread, so these minutes are close to CPU minutes. The whole of `.ci/run` took 28.0 minutes and 152.5 CPU-minutes (user and system time of the run and all it started, from `/usr/bin/time`), of which the 39 bench runs took about 147. The rest is the build (synthesis, layout and extraction, about a minute), the core's own configuration (DRC, LVS, the cap bench and its layout fault, about a minute) and the circuit fault, which remakes the layout and extraction and runs dnl at the four corners (55 s on 4 cores).
 
