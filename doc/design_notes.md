@@ -325,6 +325,60 @@ The divider divided by exactly 4 at fc and 1.3 fc at all seven. The standby benc
 
 **Converter accepted a stray connection.** A mixed ordered connection passed the Verilog-to-SPICE converter silently. Every connection must now parse in full, or the converter stops with the line.
 
+## Control block flow
+
+`scripts/flow.sh OUTDIR` takes `rtl/sarcap_ctrl.sv` through the stock OpenROAD flow on sky130hd, with the configuration, constraints and two small hooks in `flow/` and the flow's work folders under OUTDIR. The flow's Yosys reads the SystemVerilog through its built-in slang front end (SYNTH_HDL_FRONTEND = slang), so the RTL goes in as it is. The `flow` bench runs the script afresh in its own folder, and `python/sarcap/flow_report.py` then reads three figures: routing DRC violations from the detailed router's report, antenna violations from the route log's last antenna check, and the worst setup and hold slack over both corners from a report that the final step writes after extraction (`flow/corner_slack.tcl`, one line for each corner and check). The router's last logged count must agree with its report. A missing or unreadable report, or a failed flow step, ends the bench with an error instead of a figure. `make flow` does the same by hand in build/flow, and `scripts/layout_png.py` drew the picture below at 600 by 600 pixels from the `6_final.gds` of the run given under Results.
+
+![Routed control block](ctrl_layout.png)
+
+### Floorplan and corners
+
+Synthesis gives 67 cells of 946 um2. The core is sized for 30% utilisation (CORE_UTILIZATION = 30), which makes a 3028 um2 core in a die of 58.15 um square. Routed, the block holds 103 cells besides 44 taps and the fill, 1634 um2 or 54% of the core. Of these, 26 are flops, 39 are gates and inverters and 34 are repair buffers, among them a buf_12 on each of the 19 data lines. The clock tree has three clkbuf_16 and a bufinv_16 that CTS added as a balancing load.
+
+| Flow corner | Liberty | Why |
+|---|---|---|
+| slow | sky130_fd_sc_hd__ss_n40C_1v60 | Nearest view to ss_cold (1.62 V, -40 C). On the routed block it gave less setup slack than ss_100C_1v60 (0.224 against 0.322 ns), because its flops are slower |
+| fast | sky130_fd_sc_hd__ff_n40C_1v95 | Fastest view in the kit. No view sits at ff_hot's 1.98 V, and this one gave less hold slack than ff_100C_1v95 (0.194 against 0.209 ns) |
+
+The comparisons in the table are single-corner OpenSTA sessions on the final ODB and SPEF of a scratch run with the committed configuration, which routed to the same database as the bench run below. The flow repairs with HOLD_SLACK_MARGIN = 0.1 ns and SETUP_SLACK_MARGIN = 0.2 ns, OR_SEED = 1 and one thread. A conb_1 tie cell gets one site of padding either side before every legalisation, as sky130hd's npc.2 rule needs.
+
+### Constraints
+
+Every delay is derated by 0.95 early and 1.05 late, on cells and nets, clock and data alike.
+
+| Port | Constraint | Reason |
+|---|---|---|
+| sclk | 4.37 ns period, 0.15 ns transition, 0.1 ns uncertainty | fc/4 at 915 MHz |
+| code[7:0] | Input delay 1.311 ns max and 0.437 ns min from sclk, driven by buf_2 | The baseband launches the code on the same sclk edge, and 30% of the period covers its clock-to-output and wires |
+| u[14:0], b[3:0] | 100 fF load, output delay 2.185 ns max and 0 min | A NAND input and a trunk-load switch (about 20 fF) at the end of a line of up to 400 um. Each line must settle within half the period, so a code step holds for at least two of its four carrier cycles |
+| ready | 50 fF load, output delay 1.311 ns max and 0 min | Read by the baseband on sclk |
+| rx_en | 50 fF load, untimed | Combinational from en and rst_n |
+| en, rst_n | Driven by buf_2, false paths | Asynchronous clears. On release only the synchroniser's first stage takes a new value, because every other flop holds its cleared value until the synchroniser output rises two edges later |
+
+Port budgets count from the sclk port, not from the mean clock arrival at the registers. The baseband takes sclk from the same net, so the block's own tree latency is a real delay on its outputs and a real shift on its inputs. The SDC therefore stays the same after the tree is built, and we kept the flow's timing repair after CTS instead of SKIP_CTS_REPAIR_TIMING with a POST_CTS_TCL that reads the constraints again.
+
+### Results
+
+The run is `signoff sim signoff/sarcap.toml flow --out build/h6_flow_final` on commit e4562e2.
+
+| Figure | slow | fast | Bench |
+|---|---|---|---|
+| Routing DRC and antenna violations | | | 0 |
+| Setup slack | 0.2235 ns | 1.4719 ns | 0.2235 ns |
+| Hold slack | 0.3809 ns | 0.1894 ns | 0.1894 ns |
+
+The worst setup path runs from a u flop through its buf_12 to the port at the slow corner, with 0.56 ns of clock latency, 0.94 ns clock-to-output and 0.36 ns in the buffer. The worst hold path is the synchroniser's second stage into the wake-up count at the fast corner. The bench took 163 s of CPU time (149 s user and 14 s system, from `/usr/bin/time -v`) and 2 minutes 42 s of wall time on one core. We did not run the kit's KLayout or Magic DRC on the flow's GDS, only the router's own check and the antenna check.
+
+### Failures met
+
+**Padding named no master.** `set_placement_padding -masters [get_lib_cells sky130_fd_sc_hd__conb_1]` returns one Liberty cell for each corner, and detailed placement stopped with DPL-0039 because neither names a master. The hook now gives the master's name.
+
+**Slack of 0.11 ns on the data lines.** With buf_2 on the 100 fF lines, setup slack at ss_100C_1v60 was 0.11 ns, with a 0.77 ns edge at the port, and the flow left it because it was positive. SETUP_SLACK_MARGIN = 0.2 ns makes the repair size the flops and buffers up to dfrtp_2 and buf_12.
+
+**Hot slow view missed the worst case.** We first took ss_100C_1v60 for the slow corner. Single-corner sessions on that run's block gave 0.151 ns of setup slack with ss_n40C_1v60 against 0.296 ns with the hot view, so the slow corner is now the cold view.
+
+**Crowded core.** At 40% utilisation the buffers brought the routed core to 70%, and the router needed four iterations past the first to clear its last violation (75 s). At 30% it routes in 40 s with 54%, and setup slack went from 0.176 to 0.224 ns.
+
 ## Tables
 
 **Inverter delays all NaN.** The delay was taken on the wrong edge at the stage input, which is the inverted stimulus. The falling input is now measured in the first half period.
