@@ -53,11 +53,12 @@ Load amplitude and phase against code at typical from the same run (ampm bench).
 
 ## Getting started
 
-On a fresh machine of this kind (Debian with ngspice, Yosys, the sky130A PDK under `$PDK_ROOT` and the `signoff` command on the PATH), from the root of a clone:
+On a fresh machine of this kind (Debian with ngspice, Yosys, OpenROAD and its flow under `$FLOW_HOME`, KLayout, the sky130A PDK under `$PDK_ROOT` and the `signoff` command on the PATH), from the root of a clone:
 
 ```
 bash .ci/run                # installs the packages, builds everything and runs the tests and sign-off (`make check`)
 make tx                     # main job: the whole amplifier at typical, through `signoff sim signoff/sarcap.toml tx --corner tt`
+make flow                   # the control block through the stock OpenROAD flow, in build/flow
 ```
 
 `.ci/run` installs what the project uses (apt and pip packages) and then calls `make check`, which is the test command. `make check` builds the control block's netlist, the device tables and the drawn and extracted core, runs pytest, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`.
