@@ -76,9 +76,9 @@ names its corner.
      - en low clears code, u, b and ready asynchronously and drops rx_en at
        once; release stays synchronous to sclk.
      - standby's second entry (en low, LO stopped 5 ns later) at ff_hot:
-       the sign-off run. The logic bench with sclk stopped comes
-       with the model; a scratch Icarus run of the RTL and of the gates
-       checked the shutdown with sclk stopped.
+       the sign-off run. The logic bench drops en with sclk stopped and
+       checks rx_en, ready, u and b low at once (logic_bench, sign-off
+       run), and its planted fault makes the shutdown synchronous.
    * - 6
      - A driver sized for 40 ohm saturates near 7.5 mA, so its edge at code
        16 is about 25 ps later than at code 255.
@@ -197,11 +197,14 @@ names its corner.
        corners, and tx ends 140 ns after en (a later wake-up fails).
        The circuit fault aims at the short dnl bench. The extracted
        fingers are merged back into one device a final.
-     - CPU total of the sign-off run in the README: 152.5 CPU-minutes and
-       28.0 minutes on 8 cores for the whole of .ci/run on the extracted
-       core, faults included. One ampm run at tt took 168 s on the merged
-       extracted core against 158 s on the schematic, and 1,023 s with the
-       fingers unmerged (design notes).
+     - CPU total of the sign-off run in the README: 164.4 CPU-minutes and
+       28.3 minutes on 8 cores for `make signoff` with the model, agree,
+       logic and flow benches and all four faults, on the extracted core.
+       agree reuses ampm's deck with 6 periods a code (about 2.5 CPU-minutes
+       a corner, within 0.004 dB of ampm's amplitudes), and the model
+       fault aims at the 1-minute model bench. One ampm run at tt took
+       168 s on the merged extracted core against 158 s on the schematic,
+       and 1,023 s with the fingers unmerged (design notes).
    * - 17
      - With the PMOS at twice the NMOS's on-resistance, the plate duty moves
        with the code, which the trunk loads cannot remove.

@@ -1,12 +1,10 @@
-// Real-number model of the sarcap amplifier: code to the fundamental at the 50-ohm load.
+// Real-number model of the sarcap amplifier: the u and b lines to the fundamental at the 50-ohm load.
 //
-// The switching bottom plates give a square wave whose fundamental is scaled by the plate duty
-// and edges. The unary units and the C-2C segment, with the parasitics on its series nodes,
-// turn that into the array's Thevenin voltage and capacitance at rf. The finals' on-resistance,
-// mixed by the code between PMOS and NMOS, is the source resistance, and the series inductor and
-// L-match (Q of 15 on every element) give the load current. The phase adds the finals' edge
-// delay, which falls as the top plate follows more cells, and the trunk loads' delay, which rises.
-// Parameters come from block simulations through +params=FILE; the defaults are typical figures.
+// The switching plates' square wave, scaled by their duty and edges, drives the array, whose unary
+// units and C-2C segment give a Thevenin voltage at rf behind the finals' code-dependent resistance,
+// and the series inductor and L-match carry the load current. The phase follows the finals' edge
+// delay and the trunk loads' opposite delay. Parameters come from +params=FILE, written by the model
+// bench from block runs at one corner; the defaults are rough typical figures.
 
 module sarcap_model (
     input  logic [14:0] u,

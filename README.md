@@ -14,7 +14,7 @@ A differential LO at the carrier is squared up by a self-biased receiver and spr
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/sarcap.toml`, made by `.ci/run` on a clean clone of commit 85eda4d (2026-12-20, 8 cores, an empty HOME). The core (finals and array) is simulated from its drawn layout's extraction, and the rest of the circuit from its schematic. The From column says which, read from the cells that each bench's runs were given, because signoff labels every figure of this configuration as schematic (a `tool:` row in the pending list). The verdict was SIGNOFF OPEN: every row is met except those on the pending list, and the planted fault was caught. The core's own configuration ended SIGNOFF PASS in the same run, with DRC, LVS, its top-plate capacitance (4.196 pF at tt, 3.679 to 4.742 pF over the corners) and its planted layout fault. `scripts/results_table.py` wrote this table from the run's `spec/values.csv`. A column such as `tt vdd=1.62` is the corner with the supply that a row sets, and `ss_cold mismatch` holds 10 fixed-seed mismatch samples.
+Every figure below comes from one `signoff run signoff/sarcap.toml` (`make signoff`) of commit 5fcf275 on 2026-12-20, on 8 cores. It ended SIGNOFF PASS: every row is met and the three planted faults of this configuration are caught. The core's own configuration ended SIGNOFF PASS in the same run, with DRC, LVS, its top-plate capacitance (4.196 pF at tt, 3.679 to 4.742 pF over the corners) and its planted layout fault. The core (finals and array) is simulated from its drawn layout's extraction, and the rest of the circuit from its schematic. The From column says which, read from the cells that each bench's runs were given, because signoff labels every figure of this configuration as schematic (a `tool:` row in the pending list). `scripts/results_table.py` wrote this table from the run's `spec/values.csv`. A column such as `tt vdd=1.62` is the corner with the supply that a row sets, and `ss_cold mismatch` holds 10 fixed-seed mismatch samples. The datasheet (`doc/datasheet.md`) gives the same table with the ports, the model and integration notes.
 
 | Row | Limit | tt | tt vdd=1.62 | ss_cold | ss_cold mismatch | ss_cold vdd=1.62 | ss_hot | ss_hot vdd=1.62 | ff_hot | ff_hot vdd=1.62 | From |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -29,27 +29,28 @@ Every figure below comes from one `signoff run signoff/sarcap.toml`, made by `.c
 | function | at least 10 dBm | 11.9 |  | 10.7 |  |  | 10.6 |  | 12.7 |  | extracted core |
 | rx_startup | at most 100 ns | 3.62 |  | 6.92 |  |  | 4.73 |  | 2.48 |  | schematic, no core |
 | rx_stability | at least 45 deg | 90.3 |  | 95.9 |  |  | 97.6 |  | 92.5 |  | schematic, no core |
-| model_agreement | at most 0.3 dB |  |  |  |  |  |  |  |  |  | not run |
-| logic_bench | at most 0 |  |  |  |  |  |  |  |  |  | not run |
-| logic_reset | at most 0 |  |  |  |  |  |  |  |  |  | not run |
-| flow_violations | at most 0 |  |  |  |  |  |  |  |  |  | not run |
-| flow_setup_slack | at least 0 ns |  |  |  |  |  |  |  |  |  | not run |
-| flow_hold_slack | at least 0 ns |  |  |  |  |  |  |  |  |  | not run |
-| evm_16qam (stretch) | at most 4 % |  |  |  |  |  |  |  |  |  | not run |
+| model_agreement | at most 0.3 dB | 0.0335 |  | 0.0523 |  |  | 0.0545 |  | 0.0248 |  | model against the extracted core |
+| logic_bench | at most 0 | 0 |  |  |  |  |  |  |  |  | RTL and model (Icarus) |
+| logic_reset | at most 0 | 0 |  |  |  |  |  |  |  |  | RTL and model (Icarus) |
+| flow_violations | at most 0 | 0 |  |  |  |  |  |  |  |  | OpenROAD flow |
+| flow_setup_slack | at least 0 ns | 0.224 |  |  |  |  |  |  |  |  | OpenROAD flow |
+| flow_hold_slack | at least 0 ns | 0.189 |  |  |  |  |  |  |  |  | OpenROAD flow |
+| evm_16qam (stretch) | at most 4 % | 0.145 |  | 0.399 |  |  | 0.531 |  | 0.099 |  | model, from the extracted core |
 | efficiency_typ (stretch) | at least 30 % | 26.4 |  |  |  |  |  |  |  |  | extracted core |
 | div_ratio | at most 0 | 0 |  | 0 |  |  | 0 |  | 0 |  | schematic, no core |
 | plate_duty | at most 2 % | 0.236 |  | 0.871 |  |  | 0.637 |  | 0.112 |  | extracted core |
 | lsb_bit_weight | at most 0.25 LSB | 0.0597 |  | 0.0517 |  |  | 0.0514 |  | 0.0721 |  | extracted core |
+| cell_duty | at most 2 % | 0.206 |  | 0.439 |  |  | 0.819 |  | 0.26 |  | model, from the extracted core |
 
-Every transistor row is met at all four corners on the extracted core. pout_full has its least margin at ss_hot (10.62 dBm), and the 30% efficiency stretch goal at typical is missed (26.4%, against 30.1% on the schematic), because each unary plate carries 135 to 220 fF of wiring charged from vddpa every cycle. The model and the logic bench are not built yet, so their rows are open. The OpenROAD flow's rows were not run in this sign-off because the flow bench came later, and the design notes give its figures. The seven crossed corners met every row on the schematic (`make crossed`) and again on the extracted core for the benches that hold it, and the design notes give their figures.
+Every transistor row is met at all four corners on the extracted core. pout_full has its least margin at ss_hot (10.62 dBm). The model agrees with the transistors' amplitude within 0.055 dB at the 16 AM-PM codes, but gives a third to a half of their AM-PM, so its EVM is optimistic (the agree bench's transient gives at most 1.11%). The 30% efficiency stretch goal at typical is missed (26.4%, against 30.1% on the schematic), because the drive and the plates' wiring take 37 of the 57 mW. The seven crossed corners met every row on the schematic (`make crossed`) and again on the extracted core for the benches that hold it, and the design notes give their figures. `make yield` records the model's 256-code INL over 200 mismatch samples at 1.62 V in `doc/model_yield.md` (at most 0.72 LSB, all within 1 LSB).
 
 ![Wake-up at typical](doc/tx_wakeup.png)
 
 Wake-up of the whole circuit at typical from the run above (tx bench): en rises at 10 ns, ready after the synchroniser and the 16-cycle count, and the load envelope is within 5% of its final value 86 ns after en.
 
-![Amplitude and phase against code at typical](doc/ampm.png)
+![AM-AM and AM-PM at the four corners](doc/ampm.png)
 
-Load amplitude and phase against code at typical from the same run (ampm bench). `make plots` redraws both from the last sign-off run.
+AM-AM and AM-PM against code at the four corners, from the ampm bench of the same run. `make plots` redraws these and the datasheet's power plot from the last sign-off run.
 
 ## Getting started
 
@@ -59,6 +60,7 @@ On a fresh machine of this kind (Debian with ngspice, Yosys, Icarus Verilog, Ope
 bash .ci/run                # installs the packages, builds everything and runs the tests and sign-off (`make check`)
 make tx                     # main job: the whole amplifier at typical, through `signoff sim signoff/sarcap.toml tx --corner tt`
 make flow                   # the control block through the stock OpenROAD flow, in build/flow
+make yield                  # the model's 256-code INL over 200 mismatch samples at 1.62 V, recorded in doc/model_yield.md
 ```
 
 `.ci/run` installs what the project uses (apt and pip packages) and then calls `make check`, which is the test command. `make check` builds the control block's netlist, the device tables and the drawn and extracted core, runs pytest, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`.
@@ -76,11 +78,10 @@ The project needs the `signoff` command, which is the project's sign-off. Its la
 | `scripts/` | Synthesis of the control block and its conversion to a SPICE netlist of kit cells, the control block's OpenROAD run, the model yield, the results table and the layout pictures |
 | `benches/` | ngspice benches, their post scripts, the output network fixture, the model and agree benches with the model's testbench, and the control block's Icarus testbench with its command (`logic_tb.sv`, `logic.py`) |
 | `model/` | Real-number SystemVerilog model of the amplifier (`sarcap_model.sv`) |
-| `flow/` | Configuration and constraints of the control block's OpenROAD run |
 | `python/sarcap/` | Device and inverter tables (`tables.py`), C-2C ladder equations (`ladder.py`), raw-file measurement (`measure.py`), the model's block runs (`blocks.py`), its parameters, runs and figures (`model.py`), and figures of the OpenROAD run (`flow_report.py`) |
 | `tests/` | pytest tests of the measurement code, the ladder equations, the finger merge, the model and the flow report reader, and the planted faults (`tests/faults/`) |
 | `signoff/` | Sign-off configurations of the whole amplifier and of the drawn core, the specification's limits, and the pending list |
-| `doc/` | Design review table and design notes |
+| `doc/` | Datasheet, design review table, design notes, the model yield record and the plots |
 
 ## Blocks
 
@@ -120,7 +121,7 @@ After en rises, the receiver starts at once and the divider begins to produce sc
 
 ## Benches and run times
 
-Every bench but one is a plain ngspice deck in `benches/`. Signals and clocks come through a real source impedance with real edges: the LO from 50 ohms a side (a 250 mV sine, the least the port allows), and control and data lines through sky130_fd_sc_hd__buf_2. The output network (`benches/network.spice`) has a Q of 15 on every element. Benches that hold the control block keep rst_n low for their first 5 ns, and idle currents come from a transient. tx, ampm and dnl write a raw file with only the nodes that their figures need, and a post script reads it through `python/sarcap/measure.py`, which takes the fundamental by a single-bin DFT over whole carrier periods after settling, and static steps from line fits on either side of the plate edges. The other benches measure in ngspice itself. The logic bench is a command bench that runs the control block's self-checking testbench and its reset test in Icarus Verilog around the model, at tt only (design notes, section Control block testbench).
+Seven benches are plain ngspice decks in `benches/`, and four (model, agree, logic and flow) are command benches that run the project's own scripts. Signals and clocks come through a real source impedance with real edges: the LO from 50 ohms a side (a 250 mV sine, the least the port allows), and control and data lines through sky130_fd_sc_hd__buf_2. The output network (`benches/network.spice`) has a Q of 15 on every element. Benches that hold the control block keep rst_n low for their first 5 ns, and idle currents come from a transient. tx, ampm and dnl write a raw file with only the nodes that their figures need, and a post script reads it through `python/sarcap/measure.py`, which takes the fundamental by a single-bin DFT over whole carrier periods after settling, and static steps from line fits on either side of the plate edges. The other decks measure in ngspice itself. The model and agree benches simulate through the header and netlist that signoff gives them, and the logic and flow benches run once, at tt (design notes, sections Model, Control block testbench and Control block flow).
 
 | Bench | Holds | Figures |
 |---|---|---|
@@ -131,18 +132,25 @@ Every bench but one is a plain ngspice deck in `benches/`. Signals and clocks co
 | rxstart | rx loaded by the tree, bias node started at vss and at vdd | startup_ns |
 | rxloop | rx at its balanced operating point, self-bias loop opened with a Tian probe | phase_margin_deg |
 | div | rx, tree and divider, 64 carrier periods at fc and at 1.3 fc | ratio_error |
+| model | Command bench: one final of the extracted core at DC and with an AC point, then rx, tree, one switching cell, core and network for 34 carrier periods (`python/sarcap/blocks.py`); the core's capacitances from its netlist; the real-number model over all 256 codes in Icarus | evm_pct, pout_dbm, efficiency_pct, spread_deg, inl_lsb, cell_duty_error_pct, and the ideal SCPA's power and efficiency |
+| agree | Command bench: the model bench's block runs and model, then ampm's deck with 6 periods a code (4 settling, 2 measured) | error_db, phase_error_deg, spread_deg and model_spread_deg, evm_pct from the transistors' 16 codes |
+| logic | Command bench: the control block's self-checking testbench and reset test in Icarus Verilog around the model, no corners | failures, unknown_outputs |
 | flow | Control block through the stock OpenROAD flow (`scripts/flow.sh`), run afresh in the bench's own folder, no corners | violations, setup_slack_ns, hold_slack_ns |
 
-Wall time of each run in that sign-off, with up to 8 runs side by side on 8 cores (from the run folders' file times, `scripts/results_table.py --times`). Each run is one ngspice thread, so these minutes are close to CPU minutes. The whole of `.ci/run` took 28.0 minutes and 152.5 CPU-minutes (user and system time of the run and all it started, from `/usr/bin/time`), of which the 39 bench runs took about 147. The rest is the build (synthesis, layout and extraction, about a minute), the core's own configuration (DRC, LVS, the cap bench and its layout fault, about a minute) and the circuit fault, which remakes the layout and extraction and runs dnl at the four corners (55 s on 4 cores).
+Wall time of each run in that sign-off, with up to 8 runs side by side on 8 cores (from the run folders' file times, `scripts/results_table.py --times`). Each simulation is one ngspice thread, so these minutes are close to CPU minutes. `make signoff` took 28.3 minutes and 164.4 CPU-minutes (user and system time of it and all it started, from `/usr/bin/time`), of which the 49 bench runs took about 160. The rest is the core's own configuration (DRC, LVS, the cap bench and its layout fault, about a minute) and the three faults of this configuration (118 s on 8 cores): the crossed LSB bits remake the layout and extraction and run dnl at the four corners, the half-width pre-driver runs the model bench at the four corners, and the synchronous shutdown runs the logic bench. The build and pytest add about 2 CPU-minutes in `.ci/run`.
 
 | Bench | Runs | Minutes a run |
 |---|---|---|
-| standby | 1 (ff_hot) | 14.8 |
-| tx | 4 | 10.4 to 10.7 |
-| ampm | 8 (four corners, each also at 1.62 V) | 5.0 to 6.0 |
-| div | 4 | 4.4 to 5.0 |
-| rxstart | 4 | 2.7 to 3.0 |
-| dnl | 4 corners and 10 mismatch samples at ss_cold | 0.8 to 1.2 |
+| standby | 1 (ff_hot) | 17.1 |
+| tx | 4 | 8.6 to 9.1 |
+| ampm | 8 (four corners, each also at 1.62 V) | 3.9 to 5.4 |
+| div | 4 | 5.1 to 5.6 |
+| agree | 4 | 4.0 to 4.3 |
+| flow | 1 | 3.6 |
+| rxstart | 4 | 3.0 to 3.9 |
+| model | 4 | 0.9 to 1.0 |
+| dnl | 4 corners and 10 mismatch samples at ss_cold | 0.7 to 1.0 |
 | rxloop | 4 | under 0.1 |
+| logic | 1 | under 0.1 |
 
 The ss corners already sit at 1.62 V, so their second ampm run repeats the first. tx ends 140 ns after en, which leaves 16 settled periods after the measured wake-up; a wake-up later than about 120 ns fails the run instead of being measured.

@@ -1,0 +1,120 @@
+# Sarcap datasheet
+
+Sarcap is an 8-bit switched-capacitor power amplifier (SCPA) hard macro in SKY130 for the burst transmitter of a sub-GHz IoT radio. From a 915 MHz differential LO and an 8-bit amplitude code it delivers at least 10 dBm into 50 ohms at 1.62 V through an off-core series inductor and L-match. Phase modulation rides on the LO, so the macro covers polar transmitters whose phase is carried by the clock. It has an asynchronous power-down with leakage-only current and a sequenced wake-up of under 100 ns.
+
+The macro holds a self-biased clock receiver, a tapered inverter tree, 20 unit cells (NAND gate, pre-driver and class-D final) and a capacitor array of 15 unary cells and a 4-bit C-2C segment, whose top plate is the `rf` pin. A control block in sky130_fd_sc_hd cells registers the code, decodes the upper nibble to thermometer lines and holds the code at zero until the clock path is alive. The core (finals and array) is drawn and every figure below that involves it comes from its extracted netlist.
+
+![Core layout](core_layout.png)
+
+The drawn core, 394 by 190 um (`make layout`).
+
+![Control block after the stock OpenROAD flow](ctrl_layout.png)
+
+The control block after the stock OpenROAD flow on sky130hd (`make flow`), 58 um square.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| lo_p, lo_n | in | LO at fc = 915 MHz, each side a sine of at least 250 mV amplitude from 50 ohms, AC-coupled inside the receiver |
+| en | in | Enable, asynchronous. High turns the receiver on at once. Low clears the code path and turns the receiver off at once, with or without an LO |
+| rst_n | in | Asynchronous reset, active low |
+| code[7:0] | in | Amplitude code, registered on the rising edge of sclk |
+| sclk | out | fc/4 sample clock for the baseband |
+| ready | out | High while the code path is released |
+| rf | out | Array top plate, to the off-core series inductor |
+| vddpa | supply | Final inverters, 1.62 to 1.98 V |
+| vdd | supply | Receiver, tree, divider, pre-drivers and control block, at the same voltage as vddpa |
+| vss | ground | Common ground |
+
+## Modes
+
+| Mode | Entered by | State |
+|---|---|---|
+| Power-down | rst_n low, or en low | Receiver off with its output low, tree static, divider in reset, code, thermometer lines and ready cleared, every bottom plate at vss. Leakage only |
+| Wake | en high | Receiver on at once. The control block synchronises en on sclk (two flops) and counts 16 sclk cycles with the code held at zero |
+| Run | count done | ready high. The code is registered on every rising sclk edge, and the array follows it in the same carrier period |
+
+ready rises on the 18th rising sclk edge after en and rst_n are both high, and the first code is registered on the 19th. With the receiver's start-up this puts the load envelope within 5% of its final value 85 to 91 ns after en (table below).
+
+## Specification
+
+| Row | Limit | tt | tt vdd=1.62 | ss_cold | ss_cold mismatch | ss_cold vdd=1.62 | ss_hot | ss_hot vdd=1.62 | ff_hot | ff_hot vdd=1.62 | From |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| pout_full | at least 10 dBm |  | 10.9 |  |  | 10.7 |  | 10.6 |  | 10.8 | extracted core |
+| efficiency_full | at least 20 % | 26.4 |  | 27.5 |  |  | 25.9 |  | 24.5 |  | extracted core |
+| dnl_unary | at most 0.5 LSB |  |  |  | 0.127 (worst of 10) |  |  |  |  |  | extracted core |
+| ampm_spread | at most 6 deg | 0.751 |  | 4.01 |  |  | 2.92 |  | 0.607 |  | extracted core |
+| wakeup | at most 200 ns | 86.3 |  | 90.7 |  |  | 89.6 |  | 85.2 |  | extracted core |
+| pd_current | at most 25 uA |  |  |  |  |  |  |  | 0.525 |  | extracted core |
+| supply_power_typ | at most 120 mW | 58.3 |  |  |  |  |  |  |  |  | extracted core |
+| function_tt | at least 10 dBm | 11.9 |  |  |  |  |  |  |  |  | extracted core |
+| function | at least 10 dBm | 11.9 |  | 10.7 |  |  | 10.6 |  | 12.7 |  | extracted core |
+| rx_startup | at most 100 ns | 3.62 |  | 6.92 |  |  | 4.73 |  | 2.48 |  | schematic, no core |
+| rx_stability | at least 45 deg | 90.3 |  | 95.9 |  |  | 97.6 |  | 92.5 |  | schematic, no core |
+| model_agreement | at most 0.3 dB | 0.0335 |  | 0.0523 |  |  | 0.0545 |  | 0.0248 |  | model against the extracted core |
+| logic_bench | at most 0 | 0 |  |  |  |  |  |  |  |  | RTL and model (Icarus) |
+| logic_reset | at most 0 | 0 |  |  |  |  |  |  |  |  | RTL and model (Icarus) |
+| flow_violations | at most 0 | 0 |  |  |  |  |  |  |  |  | OpenROAD flow |
+| flow_setup_slack | at least 0 ns | 0.224 |  |  |  |  |  |  |  |  | OpenROAD flow |
+| flow_hold_slack | at least 0 ns | 0.189 |  |  |  |  |  |  |  |  | OpenROAD flow |
+| evm_16qam (stretch) | at most 4 % | 0.145 |  | 0.399 |  |  | 0.531 |  | 0.099 |  | model, from the extracted core |
+| efficiency_typ (stretch) | at least 30 % | 26.4 |  |  |  |  |  |  |  |  | extracted core |
+| div_ratio | at most 0 | 0 |  | 0 |  |  | 0 |  | 0 |  | schematic, no core |
+| plate_duty | at most 2 % | 0.236 |  | 0.871 |  |  | 0.637 |  | 0.112 |  | extracted core |
+| lsb_bit_weight | at most 0.25 LSB | 0.0597 |  | 0.0517 |  |  | 0.0514 |  | 0.0721 |  | extracted core |
+| cell_duty | at most 2 % | 0.206 |  | 0.439 |  |  | 0.819 |  | 0.26 |  | model, from the extracted core |
+
+Every figure above comes from one `signoff run signoff/sarcap.toml` (`make signoff`) of commit 5fcf275 on 2026-12-20, which ended SIGNOFF PASS: every row met and the three planted faults of this configuration caught. The core's own configuration ended SIGNOFF PASS in the same run, with DRC, LVS, its planted layout fault and its top-plate capacitance (4.196 pF at tt). A column such as `tt vdd=1.62` is the corner with the supply that a row sets, and `ss_cold mismatch` holds 10 fixed-seed mismatch samples. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high) and ff_hot (1.98 V, 85 C, low).
+
+The From column says what a figure was computed on. The core (finals and array) is always its drawn layout's extraction, and the receiver, tree, divider and cells are schematics with junction areas and estimated wire loads. The model's rows come from the model with its parameters taken at that corner from the extracted core and the block runs, the logic rows from the RTL in Icarus, and the flow rows from the control block's routed layout.
+
+The two stretch rows gate nothing. The model's 16-QAM EVM is at most 0.53%. The transistors' own 16 codes, interpolated, give at most 1.11% (agree bench, ss_cold), because the model's AM-PM is smaller than theirs (below). The 30% efficiency at tt is missed, at 26.4%, because the drive and the plates' wiring draw 37 of the model's 57.4 mW (below).
+
+## Model
+
+`model/sarcap_model.sv` is a real-number SystemVerilog model of the amplifier for system simulation (Icarus Verilog). It takes the u and b lines of the control block and gives the fundamental's amplitude at the load and its phase. Its parameters come from the core's netlist and two short block runs at the corner in question, which the model bench makes (`signoff sim signoff/sarcap.toml model --corner tt` writes them to `model.params` in its run folder, and `+params=FILE` loads them). The design notes give its equations.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Full-code load power, model (dBm) | 11.86 | 10.68 | 10.62 | 12.66 |
+| Full-code efficiency, model (%) | 26.7 | 26.6 | 25.5 | 25.8 |
+| Full-code efficiency, tx bench (%) | 26.4 | 27.5 | 25.9 | 24.5 |
+| Worst amplitude error against the transistors at the 16 codes (dB) | 0.034 | 0.052 | 0.055 | 0.025 |
+| Worst phase error at the 16 codes (deg) | 0.37 | 2.81 | 1.24 | 0.56 |
+| AM-PM spread, model (deg) | 0.15 | 1.12 | 1.67 | 0.12 |
+| AM-PM spread, agree's transient (deg) | 0.75 | 3.93 | 2.90 | 0.64 |
+| 256-code INL, model (LSB) | 0.63 | 0.73 | 0.28 | 0.55 |
+| Ideal SCPA at full code (dBm) | 12.48 | 11.36 | 11.36 | 13.24 |
+
+The amplitude agrees with the transistors within 0.06 dB at every corner, against the specification's 0.3 dB, so the model serves for power, AM-AM and efficiency. Its AM-PM has the right sign but a third to a half of the transistors' spread, so its phase and EVM are optimistic (design notes, section Model).
+
+We hold the model against the ideal SCPA of Azam, CMOS Digital Transmitters for Emerging Applications, section 2.4.1 (equations 2.5 to 2.11), with lossless switches at 50% duty, all of the array switching, and the same network and Q. The ideal gives 0.58 to 0.74 dB more power than the model and 79.7% efficiency, which is the network's own. The model's 26.7% at tt comes from the parts that the ideal equations leave out. At full code it splits the 57.4 mW into 15.3 mW in the load, 4.9 mW lost in the finals' resistance and the network, 0.2 mW of charge sharing, 9.0 mW for the plates' own wiring and 28.0 mW for the receiver, tree, pre-drivers and the finals' gates.
+
+`make yield` records a 200-sample model yield of the full 256-code INL at tt and 1.62 V, with the kit's MIM mismatch and a 5% spread on the parasitics (doc/model_yield.md). The INL is 0.68 LSB nominal and at most 0.72 LSB, and all 200 samples are within 1 LSB. Mismatch alone moves it by at most 0.06 LSB. The transistors bow more than the model at the 16 codes (0.74 against 0.51 LSB at tt), so the systematic part of this record is optimistic.
+
+## Integration
+
+**Supplies.** vdd and vddpa must be at the same voltage, 1.62 to 1.98 V. At full code and typical conditions the macro draws 58.3 mW in all (tx bench). The model splits it into about 16 mA from vddpa (the array's load and network current, and the plates' own wiring) and 16 mA from vdd (receiver, tree, pre-drivers and the finals' gates). vddpa's charge for a whole period, about 18 pC at tt, is drawn within the plates' rising edges of 40 to 80 ps, so its current peaks at a few hundred mA. Every bench here uses ideal supplies. As an estimate from those figures, keeping vddpa within 2% over one edge needs about 0.5 nF right at the core, so we suggest at least 1 nF of on-chip decoupling between vddpa and vss beside the finals' row and the same on vdd, with the pins' bond wires and the package's planes kept short.
+
+**LO drive.** Each of lo_p and lo_n needs a sine of at least 250 mV amplitude from a 50-ohm source at 915 MHz. The inputs are AC-coupled through 0.52 pF MIM capacitors and biased at the receiver's own trip point, so no external bias is needed. The receiver starts in under 7 ns at every corner.
+
+**Output network.** rf is the top plate of the array. A series inductor must resonate its capacitance at fc: 4.20 pF at tt as drawn and extracted (3.68 to 4.74 pF over the corners), which takes 7.21 nH. A low-pass L-match (4.35 nH in series, 3.48 pF across the load) then presents 25 ohms to the array from 50 ohms. Every figure here assumes a Q of 15 on each of these parts. With ideal switches and all of the array switching, the network would deliver 11.6 dBm at 1.62 V with typical capacitors and 11.4 dBm with them high (the model bench's ideal SCPA). A lower Q costs power and efficiency in proportion to the extra series resistance, and Ls must be retuned if the rf routing adds capacitance.
+
+**Code interface.** The baseband drives code[7:0] from sclk, which the macro generates (fc/4, 4.37 ns). The control block was routed for a code that arrives up to 30% of a period (1.31 ns) after the sclk edge at the macro's port and stays for at least 10% of it (0.44 ns), with the u and b lines settled within half a period (design notes, section Control block flow). The code is held at zero until ready, so the baseband can start sending at any time after en.
+
+**Power-down entry.** Drop en (or rst_n). The code path and the receiver turn off asynchronously, so the LO may stop at the same time or before. Power-down current is leakage only, 0.53 uA at ff, 1.98 V and 85 C. Every bench that holds the control block keeps rst_n low for its first 5 ns, and an integrator should do the same at power-up.
+
+## Curves
+
+![Power and efficiency against code at typical](power.png)
+
+Load power and efficiency against code at tt, from the model bench of the sign-off run named under Specification, with the load power of the transistors at the agree bench's 16 codes. The efficiency's saw-tooth is the LSB cells, each of which costs a cell's drive for a sixteenth of a unary cell's power or less.
+
+![AM-AM and AM-PM at the four corners](ampm.png)
+
+AM-AM as the distance in LSB from a line through zero and the full-code amplitude, and AM-PM against code 255, at the four corners, from the ampm bench of the same run.
+
+![Wake-up at typical](tx_wakeup.png)
+
+Wake-up of the whole circuit at tt from the tx bench of the same run: en rises at 10 ns, ready follows the synchroniser and the count, and the load envelope settles.
