@@ -200,8 +200,8 @@ names its corner.
      - CPU total of the sign-off run in the README: 164.4 CPU-minutes and
        28.3 minutes on 8 cores for `make signoff` with the model, agree,
        logic and flow benches and all four faults, on the extracted core.
-       agree reuses ampm's deck with 6 periods a code (about 2.5 CPU-minutes
-       a corner, within 0.004 dB of ampm's amplitudes), and the model
+       agree reuses ampm's deck with 6 periods a code (about 3 CPU-minutes
+       a corner with its block runs, within 0.004 dB of ampm's amplitudes), and the model
        fault aims at the 1-minute model bench. One ampm run at tt took
        168 s on the merged extracted core against 158 s on the schematic,
        and 1,023 s with the fingers unmerged (design notes).

@@ -289,7 +289,7 @@ The finals' edge current is the lone plate's capacitance (cnode less its unit's 
 
 ### Results
 
-From `signoff sim signoff/sarcap.toml model` and `agree` at the four corners, on the extracted core (runs me_model and me_agree of this work, at the commit that added the supply split).
+From the model and agree benches of the sign-off run of commit 5fcf275 (`make signoff`), on the extracted core. Earlier `signoff sim` runs of both benches gave the same figures.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
