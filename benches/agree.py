@@ -2,7 +2,6 @@
 transistors at the same corner."""
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -30,16 +29,10 @@ def stepped_deck():
 
 
 if __name__ == "__main__":
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    workdir = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-
     try:
-        figures = blocks.run_blocks(header, netlist, workdir / "blocks", vdd)
-        _, amplitudes, phases, _ = model.characterise(header, netlist, workdir, vdd,
-                                                       os.environ.get("SIGNOFF_CAP", "typ"), figures)
-        model.run_ngspice(stepped_deck(), workdir / "stepped", "ampm", header, netlist)
-        plot = measure.read_plot(workdir / "stepped" / "ampm.raw", "transient")
+        run, _, _, amplitudes, phases, _ = model.corner_run()
+        model.run_ngspice(stepped_deck(), run["workdir"] / "stepped", "ampm", run["header"], run["netlist"])
+        plot = measure.read_plot(run["workdir"] / "stepped" / "ampm.raw", "transient")
         codes, measured, measured_phases = measure.code_steps(plot, START_CYCLES, SEGMENT_CYCLES,
                                                               SETTLING_CYCLES, MEASURED_CYCLES)
     except (model.ModelError, blocks.BlockRunError, measure.RawFileError, ValueError, KeyError) as error:

@@ -1,7 +1,6 @@
 """model: block runs at the corner, the real-number model over every code, and its figures."""
 
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -12,23 +11,18 @@ sys.path.insert(0, str(ROOT / "python"))
 from sarcap import blocks, measure, model  # noqa: E402
 
 if __name__ == "__main__":
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    workdir = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-
     try:
-        figures = blocks.run_blocks(header, netlist, workdir / "blocks", vdd)
-        parameters, amplitudes, phases, supply = model.characterise(
-            header, netlist, workdir, vdd, os.environ.get("SIGNOFF_CAP", "typ"), figures)
+        run, figures, parameters, amplitudes, phases, supply = model.corner_run()
     except (model.ModelError, blocks.BlockRunError, measure.RawFileError, ValueError, KeyError) as error:
         sys.exit(f"model: {error}")
 
     for name, value in sorted(figures.items()):
         print(f"block run: {name} {value:.4g}", file=sys.stderr)
-    print(model.power_line(workdir / "model" / "model.log"), file=sys.stderr)
+    print(model.power_line(run["workdir"] / "model" / "model.log"), file=sys.stderr)
     codes = model.ampm_codes()
     load_power = amplitudes[255] ** 2 / (2 * model.LOAD)
-    ideal_power, ideal_efficiency = model.ideal_scpa(vdd, parameters["capacitance"], model.network_parameters())
+    ideal_power, ideal_efficiency = model.ideal_scpa(run["vdd"], parameters["capacitance"],
+                                                     model.network_parameters())
 
     print(f"evm_pct = {model.evm_16qam_pct(amplitudes, phases):.3f}")
     print(f"pout_dbm = {measure.dbm(amplitudes[255], model.LOAD):.3f}")

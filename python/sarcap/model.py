@@ -8,7 +8,7 @@ import subprocess
 
 import numpy as np
 
-from sarcap import ladder
+from sarcap import blocks, ladder
 
 ROOT = Path(__file__).resolve().parents[2]
 MODEL = ROOT / "model" / "sarcap_model.sv"
@@ -339,3 +339,23 @@ def ideal_scpa(vdd, capacitance, network, switched=1.0, frequency=FC, load=LOAD)
     load_power = abs(current * shunt) ** 2 / (2 * load)
     sharing = switched * (1 - switched) * capacitance * vdd ** 2 * frequency
     return load_power, load_power / (delivered + sharing)
+
+
+def corner_run():
+    """The block runs and the model over every code at the corner of a command bench.
+
+    Reads the bench's environment, and returns (environment, block figures, parameters,
+    amplitudes, phases, supply).
+    """
+    environment = {
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "workdir": Path(os.environ["SIGNOFF_DIR"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+    }
+    figures = blocks.run_blocks(environment["header"], environment["netlist"], environment["workdir"] / "blocks",
+                         environment["vdd"])
+    parameters, amplitudes, phases, supply = characterise(
+        environment["header"], environment["netlist"], environment["workdir"], environment["vdd"],
+        os.environ.get("SIGNOFF_CAP", "typ"), figures)
+    return environment, figures, parameters, amplitudes, phases, supply
