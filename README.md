@@ -14,7 +14,7 @@ A differential LO at the carrier is squared up by a self-biased receiver and spr
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/sarcap.toml` (`make signoff`) of commit 5fcf275 on 2026-12-20, on 8 cores. It ended SIGNOFF PASS: every row is met and the three planted faults of this configuration are caught. The core's own configuration ended SIGNOFF PASS in the same run, with DRC, LVS, its top-plate capacitance (4.196 pF at tt, 3.679 to 4.742 pF over the corners) and its planted layout fault. The core (finals and array) is simulated from its drawn layout's extraction, and the rest of the circuit from its schematic. The From column says which, read from the cells that each bench's runs were given, because signoff labels every figure of this configuration as schematic (a `tool:` row in the pending list). `scripts/results_table.py` wrote this table from the run's `spec/values.csv`. A column such as `tt vdd=1.62` is the corner with the supply that a row sets, and `ss_cold mismatch` holds 10 fixed-seed mismatch samples. The datasheet (`doc/datasheet.md`) gives the same table with the ports, the model and integration notes.
+Every figure below comes from one `signoff run signoff/sarcap.toml` (`make signoff`) of commit 5fcf275 on 2026-12-20, on 8 cores. It ended SIGNOFF PASS: every row that gates is met (the two stretch rows gate nothing), and the three planted faults of this configuration are caught. The core's own configuration ended SIGNOFF PASS in the same run, with DRC, LVS, its top-plate capacitance (4.196 pF at tt, 3.679 to 4.742 pF over the corners) and its planted layout fault. The core (finals and array) is simulated from its drawn layout's extraction, and the rest of the circuit from its schematic. The From column says which, read from the cells that each bench's runs were given, because signoff labels every figure of this configuration as schematic (a `tool:` row in the pending list). `scripts/results_table.py` wrote this table from the run's `spec/values.csv`. A column such as `tt vdd=1.62` is the corner with the supply that a row sets, and `ss_cold mismatch` holds 10 fixed-seed mismatch samples. The datasheet (`doc/datasheet.md`) gives the same table with the ports, the model and integration notes.
 
 | Row | Limit | tt | tt vdd=1.62 | ss_cold | ss_cold mismatch | ss_cold vdd=1.62 | ss_hot | ss_hot vdd=1.62 | ff_hot | ff_hot vdd=1.62 | From |
 |---|---|---|---|---|---|---|---|---|---|---|---|

@@ -65,7 +65,7 @@ ready rises on the 18th rising sclk edge after en and rst_n are both high, and t
 | lsb_bit_weight | at most 0.25 LSB | 0.0597 |  | 0.0517 |  |  | 0.0514 |  | 0.0721 |  | extracted core |
 | cell_duty | at most 2 % | 0.206 |  | 0.439 |  |  | 0.819 |  | 0.26 |  | model, from the extracted core |
 
-Every figure above comes from one `signoff run signoff/sarcap.toml` (`make signoff`) of commit 5fcf275 on 2026-12-20, which ended SIGNOFF PASS: every row met and the three planted faults of this configuration caught. The core's own configuration ended SIGNOFF PASS in the same run, with DRC, LVS, its planted layout fault and its top-plate capacitance (4.196 pF at tt). A column such as `tt vdd=1.62` is the corner with the supply that a row sets, and `ss_cold mismatch` holds 10 fixed-seed mismatch samples. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high) and ff_hot (1.98 V, 85 C, low).
+Every figure above comes from one `signoff run signoff/sarcap.toml` (`make signoff`) of commit 5fcf275 on 2026-12-20, which ended SIGNOFF PASS: every row that gates was met, and the three planted faults of this configuration were caught. The core's own configuration ended SIGNOFF PASS in the same run, with DRC, LVS, its planted layout fault and its top-plate capacitance (4.196 pF at tt). A column such as `tt vdd=1.62` is the corner with the supply that a row sets, and `ss_cold mismatch` holds 10 fixed-seed mismatch samples. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high) and ff_hot (1.98 V, 85 C, low).
 
 The From column says what a figure was computed on. The core (finals and array) is always its drawn layout's extraction, and the receiver, tree, divider and cells are schematics with junction areas and estimated wire loads. The model's rows come from the model with its parameters taken at that corner from the extracted core and the block runs, the logic rows from the RTL in Icarus, and the flow rows from the control block's routed layout.
 
