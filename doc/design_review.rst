@@ -197,9 +197,10 @@ names its corner.
        corners, and tx ends 140 ns after en (a later wake-up fails).
        The circuit fault aims at the short dnl bench. The extracted
        fingers are merged back into one device a final.
-     - CPU total of the sign-off run in the README: 164.4 CPU-minutes and
-       28.3 minutes on 8 cores for `make signoff` with the model, agree,
-       logic and flow benches and all four faults, on the extracted core.
+     - CPU total in the README: 175.5 CPU-minutes and 30.6 minutes on 8
+       cores for the whole of .ci/run (164.4 for `make signoff` alone)
+       with the model, agree, logic and flow benches and all four faults,
+       on the extracted core.
        agree reuses ampm's deck with 6 periods a code (about 3 CPU-minutes
        a corner with its block runs, within 0.004 dB of ampm's amplitudes), and the model
        fault aims at the 1-minute model bench. One ampm run at tt took
