@@ -23,15 +23,15 @@ def stepped_deck():
     if not timing.search(deck):
         raise model.ModelError("benches/ampm.sp has no timing line to shorten")
     deck = timing.sub(f".param fc=915meg tstart={{{START_CYCLES}/fc}} tseg={{{SEGMENT_CYCLES}/fc}}", deck)
-    deck = deck.replace(".include network.spice", f".include {ROOT / 'benches' / 'network.spice'}")
-    title, _, body = deck.partition("\n")
-    return f"{title}\n{model.kit_cells('sky130_fd_sc_hd__buf_2')}{body}"
+    return deck
 
 
 if __name__ == "__main__":
     try:
         run, _, _, amplitudes, phases, _ = model.corner_run()
-        model.run_ngspice(stepped_deck(), run["workdir"] / "stepped", "ampm", run["header"], run["netlist"])
+        folder = run["workdir"] / "stepped"
+        paths = blocks.includes(run["header"], run["netlist"])
+        blocks.run_deck(blocks.write_deck(stepped_deck(), folder, "ampm", paths), folder)
         plot = measure.read_plot(run["workdir"] / "stepped" / "ampm.raw", "transient")
         codes, measured, measured_phases = measure.code_steps(plot, START_CYCLES, SEGMENT_CYCLES,
                                                               SETTLING_CYCLES, MEASURED_CYCLES)

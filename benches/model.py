@@ -19,7 +19,7 @@ if __name__ == "__main__":
     for name, value in sorted(figures.items()):
         print(f"block run: {name} {value:.4g}", file=sys.stderr)
     print(model.power_line(run["workdir"] / "model" / "model.log"), file=sys.stderr)
-    codes = model.ampm_codes()
+    codes = measure.step_codes()
     load_power = amplitudes[255] ** 2 / (2 * model.LOAD)
     ideal_power, ideal_efficiency = model.ideal_scpa(run["vdd"], parameters["capacitance"],
                                                      model.network_parameters())

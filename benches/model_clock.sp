@@ -83,10 +83,6 @@ rload load 0 50
 
 .tran 2p {tstop} 0 10p
 .control
-echo ngspice settings: num_threads=$num_threads ngbehavior=$ngbehavior
-if $?ng_nomodcheck
-  echo ngspice settings: ng_nomodcheck
-end
 save v(l0) v(g0) v(xcore.p0) i(vvdd) i(vvddc)
 run
 write model_clock.raw v(l0) v(g0) v(xcore.p0) i(vvdd) i(vvddc)

@@ -38,10 +38,6 @@ vp_node xnode.p0 0 dc {vdd/2} ac 1
 xnode g_node 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vddpa 0 core
 
 .control
-echo ngspice settings: num_threads=$num_threads ngbehavior=$ngbehavior
-if $?ng_nomodcheck
-  echo ngspice settings: ng_nomodcheck
-end
 op
 write model_final.raw v(vddpa) v(xon_n.p0) v(xon_p.p0) v(xsat_n.p0) v(xsat_p.p0) i(vp_on_n) i(vp_on_p) i(vp_sat_n) i(vp_sat_p)
 ac lin 1 915meg 915meg

@@ -63,7 +63,6 @@ def main():
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
     nominal = read_parameters(arguments.parameters)
-    nominal.pop("capacitance", None)
     generator = np.random.default_rng(arguments.seed)
 
     rows, spread, reference = [], [], None

@@ -88,9 +88,9 @@ def test_failed_or_unset_ngspice_run_is_refused(tmp_path):
     deck.write_text("* broken\nr1 a 0 1k\nv1 a 0 1\nxmissing a 0 nosuchcell\n.op\n.end\n")
     (tmp_path / ".spiceinit").write_text("\n".join(blocks.SPICEINIT) + "\n")
     with pytest.raises(blocks.BlockRunError):
-        blocks._run(deck, tmp_path)
+        blocks.run_deck(deck, tmp_path)
 
     plain = tmp_path / "plain.sp"
     plain.write_text("* no settings echoed\nr1 a 0 1k\nv1 a 0 1\n.op\n.end\n")
     with pytest.raises(blocks.BlockRunError, match="ran without"):
-        blocks._run(plain, tmp_path)
+        blocks.run_deck(plain, tmp_path)

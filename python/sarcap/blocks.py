@@ -24,24 +24,43 @@ class BlockRunError(RuntimeError):
     pass
 
 
-def _write_deck(template, workdir, includes, parameters=""):
-    """Copy a bench into workdir with the includes and parameters after its title line."""
-    lines = (BENCHES / template).read_text().splitlines()
+# Echoed by every deck that write_deck writes, so that run_deck can check the settings it ran with
+SETTINGS_ECHO = ("echo ngspice settings: num_threads=$num_threads ngbehavior=$ngbehavior",
+                 "if $?ng_nomodcheck", "  echo ngspice settings: ng_nomodcheck", "end")
+
+
+def write_deck(text, workdir, name, includes, parameters=""):
+    """Write a deck into workdir with the includes and parameters after its title line, its own
+    relative includes pointed at benches/, the settings echoed in its .control block, and the
+    .spiceinit that run_deck expects."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    lines = text.splitlines()
     body = []
     for line in lines[1:]:
         match = re.match(r"\.include\s+(\S+)\s*$", line, re.IGNORECASE)
         if match and not Path(match.group(1)).is_absolute():
             line = f".include {BENCHES / match.group(1)}"
         body.append(line)
+        if line.strip().lower() == ".control":
+            body.extend(SETTINGS_ECHO)
+    if ".control" not in (line.strip().lower() for line in body):
+        raise BlockRunError(f"{name}: the deck has no .control block to echo its settings from")
     head = [lines[0]] + [f".include {path}" for path in includes]
     if parameters:
         head.append(parameters)
-    deck = workdir / template
+    deck = workdir / f"{name}.sp"
     deck.write_text("\n".join(head + body + [".end"]) + "\n")
     return deck
 
 
-def _run(deck, workdir):
+def _bench_deck(template, workdir, includes, parameters=""):
+    """One of the block runs' decks in benches/, written into workdir."""
+    return write_deck((BENCHES / template).read_text(), workdir, Path(template).stem, includes, parameters)
+
+
+def run_deck(deck, workdir):
     """ngspice in batch mode in workdir; a failed run, or one without the expected settings, raises BlockRunError."""
     log = workdir / (deck.stem + ".log")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
@@ -59,7 +78,7 @@ def _run(deck, workdir):
 
 def _final(workdir, includes):
     """On-resistance and saturation current of one unary final in ohm and A, and its plate's capacitance in F."""
-    _run(_write_deck("model_final.sp", workdir, includes), workdir)
+    run_deck(_bench_deck("model_final.sp", workdir, includes), workdir)
     plot = measure.read_plot(workdir / "model_final.raw", "operating")
     vdd = float(plot["v(vddpa)"][0])
 
@@ -85,7 +104,7 @@ def _final(workdir, includes):
 def _clock(workdir, includes, vdd, fc):
     """Plate duty, edges and delays of the lone switching cell, and the trunk delay, in seconds and as a fraction."""
     parameters = f".param fc={fc:.9g} step_cycles={STEP_CYCLES} stop_cycles={STOP_CYCLES}"
-    _run(_write_deck("model_clock.sp", workdir, includes, parameters), workdir)
+    run_deck(_bench_deck("model_clock.sp", workdir, includes, parameters), workdir)
     plot = measure.read_plot(workdir / "model_clock.raw", "transient")
     time, leaf, plate = plot["time"], plot["v(l0)"], plot["v(xcore.p0)"]
     period = 1.0 / fc
@@ -141,14 +160,17 @@ def run_blocks(header, netlist, workdir, vdd, fc=915e6):
     period_s (s), p_clock_w, p_clock_loaded_w, p_cell_w (W).
     """
     workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_CELLS
-    header, netlist = Path(header).resolve(), Path(netlist).resolve()
-    for path in (header, kit, netlist):
-        if not path.is_file():
-            raise BlockRunError(f"{path} is not there")
-
+    header, kit, netlist = includes(header, netlist)
     figures = _final(workdir, [header, netlist])
     figures.update(_clock(workdir, [header, kit, netlist], float(vdd), float(fc)))
     return figures
+
+
+def includes(header, netlist):
+    """The corner's header, the kit's standard cells and the signoff netlist, as checked paths."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_CELLS
+    paths = [Path(header).resolve(), kit, Path(netlist).resolve()]
+    for path in paths:
+        if not path.is_file():
+            raise BlockRunError(f"{path} is not there")
+    return paths

@@ -167,6 +167,11 @@ def fundamental(time, signal, start, cycles, frequency=FC):
     return 2.0 * np.mean(samples * np.exp(-2j * np.pi * frequency * grid))
 
 
+def step_codes(steps=16):
+    """The codes of the stepped transients, round(16 + 239 k / (steps - 1))."""
+    return [round(16 + 239 * step / (steps - 1)) for step in range(steps)]
+
+
 def code_steps(plot, start_cycles, segment_cycles, settling_cycles, measured_cycles, steps=16):
     """Load amplitude and phase against the LO at each step of a stepped transient.
 
@@ -177,14 +182,13 @@ def code_steps(plot, start_cycles, segment_cycles, settling_cycles, measured_cyc
     if settling_cycles + measured_cycles > segment_cycles:
         raise ValueError("the measured periods run past the end of their step")
     time, load, lo = plot["time"], plot["v(load)"], plot["v(srcp)"] - plot["v(srcn)"]
-    codes, amplitudes, phases = [], [], []
+    amplitudes, phases = [], []
     for step in range(steps):
         start = (start_cycles + step * segment_cycles + settling_cycles) / FC
         value = fundamental(time, load, start, measured_cycles)
-        codes.append(round(16 + 239 * step / (steps - 1)))
         amplitudes.append(abs(value))
         phases.append(phase_deg(value, fundamental(time, lo, start, measured_cycles)))
-    return codes, amplitudes, phases
+    return step_codes(steps), amplitudes, phases
 
 
 def phase_deg(value, reference):

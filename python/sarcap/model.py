@@ -232,11 +232,6 @@ def code_table(output):
     return table[:, 0], table[:, 1], table[:, 2]
 
 
-def ampm_codes():
-    """The 16 codes of the stepped transients, round(16 + 239 k / 15)."""
-    return [round(16 + 239 * k / 15) for k in range(16)]
-
-
 def inl_lsb(amplitudes):
     """Amplitude INL in LSB against the end-point line, every code."""
     amplitudes = np.asarray(amplitudes, float)
@@ -266,47 +261,6 @@ def evm_16qam_pct(amplitudes, phases_deg):
     gain = np.vdot(sent, symbols) / np.vdot(sent, sent)
     error = gain * sent - symbols
     return 100.0 * math.sqrt(np.mean(np.abs(error) ** 2) / np.mean(np.abs(symbols) ** 2))
-
-
-# Simulations of the benches that feed or check the model
-
-SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set ngbehavior=hsa")
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-
-
-def kit_cells(*names):
-    """The kit's subcircuits of the named standard cells, for decks that signoff does not complete."""
-    text = KIT_CELLS.read_text()
-    found = []
-    for name in names:
-        match = re.search(rf"^\.subckt {re.escape(name)}\b.*?^\.ends", text, re.M | re.S | re.I)
-        if match is None:
-            raise ModelError(f"{KIT_CELLS} has no subcircuit {name}")
-        found.append(match.group(0))
-    return "\n".join(found) + "\n"
-
-
-def run_ngspice(deck, workdir, name, header, netlist, timeout=1800):
-    """Run one deck in batch with the corner's header and the signoff netlist; returns the log.
-
-    A run that ends with an error, or that logs one, raises ModelError.
-    """
-    workdir = Path(workdir).resolve()
-    workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    title, _, body = deck.partition("\n")
-    path = workdir / f"{name}.sp"
-    path.write_text(f"{title}\n.include {Path(header).resolve()}\n.include {Path(netlist).resolve()}\n{body}")
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True, text=True,
-                              timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise ModelError(f"{name}: ngspice ran past {timeout} s") from None
-    log = done.stdout + done.stderr
-    (workdir / f"{name}.log").write_text(log)
-    if done.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|doAnalyses:", log, re.M | re.I):
-        raise ModelError(f"{name}: ngspice failed, see {workdir / (name + '.log')}")
-    return log
 
 
 def characterise(header, netlist, workdir, vdd, cap_corner, blocks):
