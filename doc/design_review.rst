@@ -197,7 +197,7 @@ names its corner.
        corners, and tx ends 140 ns after en (a later wake-up fails).
        The circuit fault aims at the short dnl bench. The extracted
        fingers are merged back into one device a final.
-     - CPU total in the README: 175.5 CPU-minutes and 30.6 minutes on 8
+     - CPU total in the README: 177.2 CPU-minutes and 31.0 minutes on 8
        cores for the whole of .ci/run (164.4 for `make signoff` alone)
        with the model, agree, logic and flow benches and all four faults,
        on the extracted core.

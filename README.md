@@ -137,7 +137,7 @@ Seven benches are plain ngspice decks in `benches/`, and four (model, agree, log
 | logic | Command bench: the control block's self-checking testbench and reset test in Icarus Verilog around the model, no corners | failures, unknown_outputs |
 | flow | Control block through the stock OpenROAD flow (`scripts/flow.sh`), run afresh in the bench's own folder, no corners | violations, setup_slack_ns, hold_slack_ns |
 
-Wall time of each run in that sign-off, with up to 8 runs side by side on 8 cores (from the run folders' file times, `scripts/results_table.py --times`). Each simulation is one ngspice thread, so these minutes are close to CPU minutes. `make signoff` took 28.3 minutes and 164.4 CPU-minutes (user and system time of it and all it started, from `/usr/bin/time`), of which the 49 bench runs took about 160. The rest is the core's own configuration (DRC, LVS, the cap bench and its layout fault, about a minute) and the three faults of this configuration (118 s on 8 cores): the crossed LSB bits remake the layout and extraction and run dnl at the four corners, the half-width pre-driver runs the model bench at the four corners, and the synchronous shutdown runs the logic bench. The whole of `.ci/run` on a clean clone of commit a1b44de, with an empty HOME, took 30.6 minutes and 175.5 CPU-minutes and gave the same figures. The build (tables, synthesis, layout and extraction) takes 1.4 minutes of wall time on up to 2 cores, so most of the 11 CPU-minutes over `make signoff` come from the same runs, which took longer in CI than in the working tree. That leaves 4.5 CPU-minutes under the 180 that a 2-core CI machine allows.
+Wall time of each run in that sign-off, with up to 8 runs side by side on 8 cores (from the run folders' file times, `scripts/results_table.py --times`). Each simulation is one ngspice thread, so these minutes are close to CPU minutes. `make signoff` took 28.3 minutes and 164.4 CPU-minutes (user and system time of it and all it started, from `/usr/bin/time`), of which the 49 bench runs took about 160. The rest is the core's own configuration (DRC, LVS, the cap bench and its layout fault, about a minute) and the three faults of this configuration (118 s on 8 cores): the crossed LSB bits remake the layout and extraction and run dnl at the four corners, the half-width pre-driver runs the model bench at the four corners, and the synchronous shutdown runs the logic bench. The whole of `.ci/run` on a clean clone of commit 7a96dea, with an empty HOME, took 31.0 minutes and 177.2 CPU-minutes and gave the same figures (an earlier clean-clone run of a1b44de took 30.6 minutes and 175.5 CPU-minutes). The build (tables, synthesis, layout and extraction) takes 1.4 minutes of wall time on up to 2 cores, so most of the 13 CPU-minutes over `make signoff` come from the same runs, which took longer in CI than in the working tree. That leaves 2.8 CPU-minutes under the 180 that a 2-core CI machine allows.
 
 | Bench | Runs | Minutes a run |
 |---|---|---|

@@ -323,7 +323,7 @@ The model bench also prints the ideal SCPA of Azam, section 2.4.1 (equations 2.5
 
 ## Model block runs
 
-The model takes its device and timing figures from two short runs at its own corner, made by `run_blocks` in `python/sarcap/blocks.py` on the cells that signoff hands a command bench. Both decks live in `benches/` (model_final.sp and model_clock.sp). The Python copies each into the run folder with includes of the corner's header, the kit's standard cells where the deck uses them, and the cells after its title line, and writes a `.spiceinit` with one thread, `ng_nomodcheck` and `ngbehavior=hsa`. Each deck echoes those settings, and a run that lacks them, exits with an error, prints an error line or leaves a short raw file is refused.
+The model takes its device and timing figures from two short runs at its own corner, made by `run_blocks` in `python/sarcap/blocks.py` on the cells that signoff hands a command bench. Both decks live in `benches/` (model_final.sp and model_clock.sp). The Python copies each into the run folder with includes of the corner's header, the kit's standard cells where the deck uses them, and the cells after its title line, and writes a `.spiceinit` with one thread, `ng_nomodcheck` and `ngbehavior=hsa`. It also adds lines to each deck's .control block that echo those settings, and a run that lacks them, exits with an error, prints an error line or leaves a short raw file is refused. The agree bench's transient goes through the same writer and runner (`write_deck` and `run_deck`).
 
 ### One final at DC
 
