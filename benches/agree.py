@@ -53,6 +53,6 @@ if __name__ == "__main__":
 
     print(f"error_db = {measure.worst([abs(error) for error in errors], 'max'):.4f}")
     print(f"phase_error_deg = {measure.worst([abs(error) for error in phase_errors], 'max'):.3f}")
-    print(f"model_spread_deg = {np.ptp([phases[code] for code in codes]):.3f}")
+    print(f"model_spread_deg = {measure.spread_deg([phases[code] for code in codes]):.3f}")
     print(f"spread_deg = {measure.spread_deg(measured_phases):.3f}")
     print(f"evm_pct = {model.evm_16qam_pct(measured_all, np.degrees(phases_all)):.3f}")

@@ -27,7 +27,7 @@ if __name__ == "__main__":
     print(f"evm_pct = {model.evm_16qam_pct(amplitudes, phases):.3f}")
     print(f"pout_dbm = {measure.dbm(amplitudes[255], model.LOAD):.3f}")
     print(f"efficiency_pct = {100 * load_power / supply[255]:.2f}")
-    print(f"spread_deg = {np.ptp(phases[codes]):.3f}")
+    print(f"spread_deg = {measure.spread_deg(phases[codes]):.3f}")
     print(f"inl_lsb = {np.max(np.abs(model.inl_lsb(amplitudes))):.3f}")
     print(f"cell_duty_error_pct = {100 * abs(figures['duty'] - 0.5):.3f}")
     print(f"ideal_pout_dbm = {10 * math.log10(ideal_power / 1e-3):.3f}")
