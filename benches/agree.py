@@ -2,7 +2,6 @@
 transistors at the same corner."""
 
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -12,29 +11,14 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 from sarcap import blocks, measure, model  # noqa: E402
 
-# ampm's deck with shorter steps: after 4 periods every step of the ampm runs at tt and ss_cold
-# was within 0.005 dB of its settled amplitude, and 2 periods hold a whole-period DFT
-START_CYCLES, SEGMENT_CYCLES, SETTLING_CYCLES, MEASURED_CYCLES = 20, 6, 4, 2
-
-
-def stepped_deck():
-    deck = (ROOT / "benches" / "ampm.sp").read_text()
-    timing = re.compile(r"^\.param fc=915meg tstart=\S+ tseg=\S+", re.M)
-    if not timing.search(deck):
-        raise model.ModelError("benches/ampm.sp has no timing line to shorten")
-    deck = timing.sub(f".param fc=915meg tstart={{{START_CYCLES}/fc}} tseg={{{SEGMENT_CYCLES}/fc}}", deck)
-    return deck
-
-
 if __name__ == "__main__":
     try:
         run, _, _, amplitudes, phases, _ = model.corner_run()
         folder = run["workdir"] / "stepped"
         paths = blocks.includes(run["header"], run["netlist"])
-        blocks.run_deck(blocks.write_deck(stepped_deck(), folder, "ampm", paths), folder)
+        blocks.run_deck(blocks.write_deck(blocks.stepped_deck(), folder, "ampm", paths), folder)
         plot = measure.read_plot(run["workdir"] / "stepped" / "ampm.raw", "transient")
-        codes, measured, measured_phases = measure.code_steps(plot, START_CYCLES, SEGMENT_CYCLES,
-                                                              SETTLING_CYCLES, MEASURED_CYCLES)
+        codes, measured, measured_phases = measure.code_steps(plot, *blocks.STEPPED_TIMING)
     except (model.ModelError, blocks.BlockRunError, measure.RawFileError, ValueError, KeyError) as error:
         sys.exit(f"agree: {error}")
 

@@ -2,6 +2,7 @@
 * Codes round(16 + 239 k / 15) in order, 12 carrier periods each (4 settling, 8 measured).
 * Every data line rises once in that order, so each is one PWL edge; benches/ampm_post.py holds the same timing.
 * The agree bench runs this deck with shorter steps, by rewriting the timing line below.
+.include ../spice/sarcap.spice
 .include network.spice
 
 .param fc=915meg tstart={37/fc} tseg={12/fc} tedge=100p
@@ -62,64 +63,20 @@ xbb2 b2_src 0 0 vbuf vbuf b2 sky130_fd_sc_hd__buf_2
 vb3 b3_src 0 pwl(0 0 {tstart+8*tseg} 0 {tstart+8*tseg+tedge} {vdd})
 xbb3 b3_src 0 0 vbuf vbuf b3 sky130_fd_sc_hd__buf_2
 
-* clock path
-xrx lo_p lo_n en ck vdd 0 rx
-xtree ck l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 l16 l17 l18 l19 dt dc u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 b2 b3 vdd 0 clktree
+* receiver, tree, cells and core
+xpa lo_p lo_n en u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 b0 b1 b2 b3 dt dc rf vddpa vdd 0 pa
 * divider taps loaded as by the divider's first latch pair (estimate)
 cdt dt 0 6f
 cdc dc 0 6f
 
-* cells: 15 unary, 4 LSB, 1 dummy held off
-xcell0 l0 u0 g0 vdd 0 cell
-xcell1 l1 u1 g1 vdd 0 cell
-xcell2 l2 u2 g2 vdd 0 cell
-xcell3 l3 u3 g3 vdd 0 cell
-xcell4 l4 u4 g4 vdd 0 cell
-xcell5 l5 u5 g5 vdd 0 cell
-xcell6 l6 u6 g6 vdd 0 cell
-xcell7 l7 u7 g7 vdd 0 cell
-xcell8 l8 u8 g8 vdd 0 cell
-xcell9 l9 u9 g9 vdd 0 cell
-xcell10 l10 u10 g10 vdd 0 cell
-xcell11 l11 u11 g11 vdd 0 cell
-xcell12 l12 u12 g12 vdd 0 cell
-xcell13 l13 u13 g13 vdd 0 cell
-xcell14 l14 u14 g14 vdd 0 cell
-xcell15 l15 b0 g15 vdd 0 cell
-xcell16 l16 b1 g16 vdd 0 cell
-xcell17 l17 b2 g17 vdd 0 cell
-xcell18 l18 b3 g18 vdd 0 cell
-xcell19 l19 0 g19 vdd 0 cell
-* estimated wire loads of the data lines
-cw_u0 u0 0 12f
-cw_u1 u1 0 12f
-cw_u2 u2 0 12f
-cw_u3 u3 0 12f
-cw_u4 u4 0 12f
-cw_u5 u5 0 12f
-cw_u6 u6 0 12f
-cw_u7 u7 0 12f
-cw_u8 u8 0 12f
-cw_u9 u9 0 12f
-cw_u10 u10 0 12f
-cw_u11 u11 0 12f
-cw_u12 u12 0 12f
-cw_u13 u13 0 12f
-cw_u14 u14 0 12f
-cw_b0 b0 0 12f
-cw_b1 b1 0 12f
-cw_b2 b2 0 12f
-cw_b3 b3 0 12f
-
-* finals, array, network and load
-xcore g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 rf vddpa 0 core
+* network and load
 xnet rf load 0 network
 rload load 0 50
 
 .tran 2p {tstart+16*tseg} 0 10p
 .control
-save v(load) v(srcp) v(srcn) v(vddpa) v(xcore.p0) v(xcore.p15) v(xcore.p18)
+save v(load) v(srcp) v(srcn) v(vddpa) v(xpa.xcore.p0) v(xpa.xcore.p15) v(xpa.xcore.p18)
 run
-write ampm.raw v(load) v(srcp) v(srcn) v(vddpa) v(xcore.p0) v(xcore.p15) v(xcore.p18)
+write ampm.raw v(load) v(srcp) v(srcn) v(vddpa) v(xpa.xcore.p0) v(xpa.xcore.p15) v(xpa.xcore.p18)
 .endc
 

@@ -13,7 +13,7 @@ START_CYCLES, SEGMENT_CYCLES, SETTLING_CYCLES, MEASURED_CYCLES, CODES = 37, 12, 
 LOAD = 50.0
 
 # bottom plates: a unary cell, b0 and b3
-PLATES = {"p0": "v(xcore.p0)", "b0": "v(xcore.p15)", "b3": "v(xcore.p18)"}
+PLATES = {"p0": "v(xpa.xcore.p0)", "b0": "v(xpa.xcore.p15)", "b3": "v(xpa.xcore.p18)"}
 
 
 def window_start(segment):

@@ -24,6 +24,22 @@ class BlockRunError(RuntimeError):
     pass
 
 
+# ampm's deck with shorter steps (start, step, settling and measured periods): after 4 periods every
+# step of the ampm runs at tt and ss_cold was within 0.005 dB of its settled amplitude, and 2 periods
+# hold a whole-period DFT
+STEPPED_TIMING = (20, 6, 4, 2)
+
+
+def stepped_deck():
+    """benches/ampm.sp with the steps of STEPPED_TIMING, as text."""
+    deck = (BENCHES / "ampm.sp").read_text()
+    timing = re.compile(r"^\.param fc=915meg tstart=\S+ tseg=\S+", re.M)
+    if not timing.search(deck):
+        raise BlockRunError("benches/ampm.sp has no timing line to shorten")
+    start, segment = STEPPED_TIMING[:2]
+    return timing.sub(f".param fc=915meg tstart={{{start}/fc}} tseg={{{segment}/fc}}", deck)
+
+
 # Echoed by every deck that write_deck writes, so that run_deck can check the settings it ran with
 SETTINGS_ECHO = ("echo ngspice settings: num_threads=$num_threads ngbehavior=$ngbehavior",
                  "if $?ng_nomodcheck", "  echo ngspice settings: ng_nomodcheck", "end")
