@@ -17,7 +17,8 @@ if __name__ == "__main__":
         sys.exit(f"model: {error}")
 
     for name, value in sorted(figures.items()):
-        print(f"block run: {name} {value:.4g}", file=sys.stderr)
+        values = value if isinstance(value, list) else [value]
+        print(f"block run: {name} {' '.join(f'{item:.4g}' for item in values)}", file=sys.stderr)
     print(model.power_line(run["workdir"] / "model" / "model.log"), file=sys.stderr)
     codes = measure.step_codes()
     load_power = amplitudes[255] ** 2 / (2 * model.LOAD)

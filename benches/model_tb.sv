@@ -15,6 +15,7 @@ module model_tb;
             for (int k = 0; k < 15; k++) u[k] = code[7:4] > k;
             b = code[3:0];
             #1 $display("code %0d %.9e %.9e %.9e", code, amplitude, phase, model.supply);
+            $display("plate0 %0d %.9e", code, model.plate0);
         end
         $display("capacitance %.9e", model.capacitance);
         $display("power at code 255: load %.4e network %.4e sharing %.4e plates %.4e drive %.4e W",

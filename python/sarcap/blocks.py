@@ -19,6 +19,9 @@ STEP_CYCLES = 26
 STOP_CYCLES = 34
 MEASURED_CYCLES = 6
 
+# fractions of the swing at which the lone plate's edges are timed for the model
+EDGE_LEVELS = [round(0.02 * (index + 1), 2) for index in range(49)]
+
 
 class BlockRunError(RuntimeError):
     pass
@@ -31,13 +34,29 @@ STEPPED_TIMING = (20, 6, 4, 2)
 
 
 def stepped_deck():
-    """benches/ampm.sp with the steps of STEPPED_TIMING, as text."""
+    """benches/ampm.sp with the steps of STEPPED_TIMING and the top plate saved, as text."""
     deck = (BENCHES / "ampm.sp").read_text()
     timing = re.compile(r"^\.param fc=915meg tstart=\S+ tseg=\S+", re.M)
+    saved = re.compile(r"^((?:save|write ampm\.raw) v\(load\)) ", re.M)
     if not timing.search(deck):
         raise BlockRunError("benches/ampm.sp has no timing line to shorten")
+    if len(saved.findall(deck)) != 2:
+        raise BlockRunError("benches/ampm.sp has no save and write lines to add rf to")
     start, segment = STEPPED_TIMING[:2]
-    return timing.sub(f".param fc=915meg tstart={{{start}/fc}} tseg={{{segment}/fc}}", deck)
+    deck = timing.sub(f".param fc=915meg tstart={{{start}/fc}} tseg={{{segment}/fc}}", deck)
+    return saved.sub(r"\1 v(rf) ", deck)
+
+
+def step_phasors(plot, node, timing=STEPPED_TIMING, steps=16):
+    """Fundamental of `node` against the LO at each step of the stepped transient, as complex numbers."""
+    start_cycles, segment_cycles, settling_cycles, measured_cycles = timing
+    time, lo = plot["time"], plot["v(srcp)"] - plot["v(srcn)"]
+    values = []
+    for step in range(steps):
+        start = (start_cycles + step * segment_cycles + settling_cycles) / measure.FC
+        value = measure.fundamental(time, plot[node], start, measured_cycles)
+        values.append(value / measure.fundamental(time, lo, start, measured_cycles))
+    return np.array(values)
 
 
 # Echoed by every deck that write_deck writes, so that run_deck can check the settings it ran with
@@ -151,7 +170,10 @@ def _clock(workdir, includes, vdd, fc):
 
     trunk_rise = shift(leaf_high[0], leaf_low[0])
     trunk_fall = shift(leaf_high[1], leaf_low[1])
+    rise_edge, fall_edge = edge_tables(time, plate, leaf_low, vdd, low, fc)
     return {
+        "rise_edge_s": rise_edge,
+        "fall_edge_s": fall_edge,
         "duty": measure.duty_cycle(time, plate, half, low, MEASURED_CYCLES, fc),
         "duty_loaded": measure.duty_cycle(time, plate, half, high, MEASURED_CYCLES, fc),
         "plate_rise_s": delay(plate_high[0], plate_low[0]),
@@ -168,12 +190,30 @@ def _clock(workdir, includes, vdd, fc):
     }
 
 
+def edge_tables(time, plate, leaf, vdd, start, fc):
+    """Delay from the leaf's crossing of vdd/2 to the plate's crossing of each of EDGE_LEVELS of its
+    swing, for the rising and the falling edge, in seconds. `leaf` holds the leaf's (rise, fall)
+    positions in the period. A table that does not rise with the level is refused."""
+    period = 1.0 / fc
+    tables = ([], [])
+    for level in EDGE_LEVELS:
+        rise = measure.edge_phases(time, plate, level * vdd, start, MEASURED_CYCLES, fc)[0]
+        fall = measure.edge_phases(time, plate, (1 - level) * vdd, start, MEASURED_CYCLES, fc)[1]
+        tables[0].append((rise - leaf[0]) % period)
+        tables[1].append((fall - leaf[1]) % period)
+    for sense, table in zip(("rising", "falling"), tables):
+        if np.any(np.diff(table) <= 0):
+            raise BlockRunError(f"model_clock: the plate's {sense} edge does not pass its levels in order")
+    return tables
+
+
 def run_blocks(header, netlist, workdir, vdd, fc=915e6):
     """Every block figure that the model reads, at the corner that `header` sets, as a dict in SI units.
 
     Keys: r_on_n, r_on_p (ohm), i_sat_n, i_sat_p (A), c_node (F), duty, duty_loaded (fraction), plate_rise_s,
     plate_fall_s, edge_delay_rise_s, edge_delay_fall_s, trunk_delay_s, trunk_delay_rise_s, trunk_delay_fall_s,
-    period_s (s), p_clock_w, p_clock_loaded_w, p_cell_w (W).
+    period_s (s), p_clock_w, p_clock_loaded_w, p_cell_w (W), and rise_edge_s and fall_edge_s, lists of delays
+    to each of EDGE_LEVELS (s).
     """
     workdir = Path(workdir)
     header, kit, netlist = includes(header, netlist)

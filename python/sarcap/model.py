@@ -17,6 +17,7 @@ NETWORK = ROOT / "benches" / "network.spice"
 
 UNARY = 15
 PLATES = 20
+TERMS = ("unit", "coupling", "held", "network")
 CODES = 256
 FC = 915e6
 LOAD = 50.0
@@ -78,16 +79,21 @@ def core_capacitances(text, cap_corner="typ"):
             continue
         if not inside or words[0].startswith("+"):
             continue
+        if len(words) < 4:
+            raise ModelError(f"unreadable core line {line.strip()!r}")
         nets = [re.sub(r"^xarray[_/.]", "", word) for word in words[1:3]]
         model = [word for word in words if "=" not in word][-1]
         values = dict(word.split("=", 1) for word in words if "=" in word)
-        if model.endswith("cap_mim_m3_1"):
-            add(*nets, ladder.mim(float(values["w"]), float(values["l"]), corner))
-        elif model.endswith("res_high_po_0p35"):
-            resistors[nets[0]] = float(values["l"])
-            add(nets[0], "vss", ladder.resistor_end(float(values["l"]), corner))
-        elif words[0][0].lower() == "c":
-            add(*nets, _value(words[3]))
+        try:
+            if model.endswith("cap_mim_m3_1"):
+                add(*nets, ladder.mim(float(values["w"]), float(values["l"]), corner))
+            elif model.endswith("res_high_po_0p35"):
+                resistors[nets[0]] = float(values["l"])
+                add(nets[0], "vss", ladder.resistor_end(float(values["l"]), corner))
+            elif words[0][0].lower() == "c":
+                add(*nets, _value(words[3]))
+        except (KeyError, ValueError) as error:
+            raise ModelError(f"unreadable core line {line.strip()!r}") from error
     if not found:
         raise ModelError("the netlist holds no core subcircuit")
     return capacitances, resistors
@@ -99,7 +105,8 @@ def array_parameters(text, cap_corner="typ"):
 
     A plate's capacitance to its own node (the MIMs and their wiring alongside) is the unit's.
     Everything else on a series node or on rf is taken as a capacitance to ground, and
-    everything else on a plate as the plate's own load.
+    everything else on a plate as the plate's own load (cplate), of which cpp[20 k + j] goes
+    from plate k to plate j.
     """
     capacitances, resistors = core_capacitances(text, cap_corner)
     missing = [net for net in ("n0", "n1", "n2") if net not in resistors]
@@ -133,7 +140,9 @@ def array_parameters(text, cap_corner="typ"):
                         for node in ("n0", "n1", "n2")]
     parameters["ctop"] = sum(value for pair, value in on("rf").items() if pair not in ladder_pairs)
     parameters["cplate"] = [sum(value for pair, value in on(f"p{k}").items() if pair not in ladder_pairs)
-                            for k in range(PLATES - 1)]
+                            for k in range(PLATES)]
+    parameters["cpp"] = [between(f"p{k}", f"p{j}") if j != k else 0.0
+                         for k in range(PLATES) for j in range(PLATES)]
     return parameters
 
 
@@ -159,10 +168,8 @@ def block_parameters(blocks):
         "rp": blocks["r_on_p"],
         "cnode": blocks["c_node"],
         "duty0": blocks["duty"],
-        "ramp_rise0": blocks["plate_rise_s"],
-        "ramp_fall0": blocks["plate_fall_s"],
-        "delay_rise0": blocks["edge_delay_rise_s"],
-        "delay_fall0": blocks["edge_delay_fall_s"],
+        "rise_edge": blocks["rise_edge_s"],
+        "fall_edge": blocks["fall_edge_s"],
         "trunk": blocks["trunk_delay_s"],
         "pclock": blocks["p_clock_w"],
         "pclock_full": blocks["p_clock_loaded_w"],
@@ -199,6 +206,20 @@ def run(parameters, workdir, testbench=TESTBENCH, plusargs=()):
     if ran.returncode != 0 or re.search(r"FATAL|ERROR", ran.stdout + ran.stderr):
         raise ModelError(f"the model run failed:\n{ran.stdout}{ran.stderr}")
     return ran.stdout
+
+
+def plate0_table(output):
+    """Phase of plate 0's fundamental in degrees at codes 0 to 255, as the model bench printed it."""
+    rows = {}
+    for line in output.splitlines():
+        words = line.split()
+        if words[:1] == ["plate0"]:
+            if len(words) != 3:
+                raise ModelError(f"unreadable model line {line!r}")
+            rows[int(words[1])] = float(words[2])
+    if sorted(rows) != list(range(CODES)):
+        raise ModelError(f"the model printed plate 0 at {len(rows)} of {CODES} codes")
+    return np.array([rows[code] for code in range(CODES)])
 
 
 def top_capacitance(output):
@@ -274,6 +295,37 @@ def characterise(header, netlist, workdir, vdd, cap_corner, blocks):
     parameters["capacitance"] = top_capacitance(output)
     amplitudes, phases, supply = code_table(output)
     return parameters, amplitudes, phases, supply
+
+
+def term_shares(parameters, workdir):
+    """Each AM-PM term's share of the model's phase at every code, in degrees against code 255.
+
+    A term's share is the phase with every term less the phase without that one. Returns a dict
+    from the names in TERMS to arrays of 256 values.
+    """
+    # the array's capacitance is the model bench's reading, not one of the model's parameters
+    inputs = {name: value for name, value in parameters.items() if name != "capacitance"}
+    full = code_table(run(inputs, Path(workdir) / "terms_all"))[1]
+    shares = {}
+    for bit, name in enumerate(TERMS):
+        mask = 0b1111 & ~(1 << bit)
+        without = code_table(run(inputs, Path(workdir) / f"terms_{mask}", plusargs=[f"+terms={mask}"]))[1]
+        difference = (full - without + 180) % 360 - 180
+        shares[name] = difference - difference[-1]
+    return shares
+
+
+def held_cells_turn_deg(unit, resistance, cells, frequency=FC, units=UNARY + 1):
+    """Turn of the array's Thevenin voltage by the held cells, omega Cu R (1 - n/16), in degrees.
+
+    After Luo et al., Nonlinear Analytical Model for Switched-Capacitor Class-D RF Power
+    Amplifiers. With R = R_switching - R_held it is the turn against the switching instant, and
+    with R = R_held the turn of rf against a switching plate. `unit` is one unary cell's
+    capacitance and `cells` counts switching cells in 16ths of the array.
+    """
+    if not 0 <= cells <= units:
+        raise ValueError(f"{cells} cells of {units}")
+    return math.degrees(2 * math.pi * frequency * unit * resistance * (1 - cells / units))
 
 
 def ideal_scpa(vdd, capacitance, network, switched=1.0, frequency=FC, load=LOAD):
