@@ -265,12 +265,29 @@ The b0 plate lags the unary plate by far more than the 3 ps we aimed for (lsb_sk
 
 `model/sarcap_model.sv` maps the code lines (u and b) to the amplitude and phase of the fundamental at the 50-ohm load, with real numbers, and simulates in Icarus. It reads its parameters from a file (`+params=`), which the model bench writes at its own corner from the core's netlist and the two block runs below. It is built as we reason about the amplifier.
 
-- The switching plates make a square wave between vss and vddpa. Its fundamental is (2/pi) vdd sin(pi D), times the loss of a trapezoid's edges. D is the lone cell's plate duty, moved by the difference of the rising and falling edges' shift with the code.
-- The array turns that into a Thevenin voltage at rf. The unary units add directly. The C-2C segment is reduced from its LSB end, each series node being a source behind its capacitance to ground (shunt, termination, and everything else on the node), seen one series capacitor further up. This is the nodal reduction of Azam, CMOS Digital Transmitters for Emerging Applications, section 2.4.2.4, on capacitances only, since the series-node resistors' conductance is under 1% of the nodes' admittance at fc.
-- The source resistance is the sum of each final's on-resistance times the square of its plate's share of the array. A switching final conducts through PMOS and NMOS in turn, (rn + rp)/2, and a held one through its NMOS, rn. The b3 final is half size.
-- The series inductor and the L-match, each at a Q of 15 and read from the bench's network fixture, carry the load current.
-- The phase adds the edge delay and the trunk delay. A switching plate drives its unit against the part of the array held at vss, cu (1 - x), where x is the share of the array that switches. So its edges come earlier by cu (x - x0) vdd/2 over the finals' edge current as x grows from the lone cell's x0. The trunk loads add the measured full-code trunk delay in proportion to the lines that are high (one for each thermometer line, a half for b3 and a quarter for b2).
-- The supply power is what the source delivers into the network, the charge shared between switching and held capacitance, x (1 - x) C vdd^2 fc, each switching plate's own wiring charged from vddpa, and the clock path and switching cells' power from the block run.
+- Each switching plate makes a pulse between vss and vddpa. Its fundamental is (2/pi) vdd sin(pi D), times the loss of a trapezoid's edges, at the phase of its two edges' mean time. D is the lone cell's plate duty, moved by the difference of the plate's rising and falling edges from the lone cell's.
+- A plate's edges follow its own load. It moves the charge on its unit less the part that the unit's node follows (rf for a unary plate, the series node for an LSB plate), on its final's junctions and its wiring, and on its coupling to every plate that is held. A coupling to a plate that switches with it carries no charge.
+- The lone plate's edges in the clock run give the edge at any other load. The block run times each edge from its leaf to 2, 4, ... 98% of the swing. Up to half the swing the final is saturated and its current is taken as a function of time alone, so a plate with k times the lone load reaches a fraction a of its swing when the lone plate reached k a. Beyond half the swing the final is a resistance, and the rest of the edge scales with the load. The plate's phase is that of the ideal step with the same fundamental, the mean of its crossing times over the swing.
+- The array sums the plates at rf through each cell's complex admittance. A switching plate is a source at its own node, because its final's resistance is already in its edges. A held plate reaches vss through its NMOS, rn, and carries the current of its couplings to the switching plates, so it moves with them and drives its unit as a small source of its own. The C-2C segment is reduced from its LSB end, each series node being a source behind its admittance to ground, seen one series capacitor further up. This is the nodal reduction of Azam, CMOS Digital Transmitters for Emerging Applications, section 2.4.2.4, with complex admittances, and the series-node resistors are left out because their conductance is under 1% of the nodes' admittance at fc. The b3 and termination finals are half size.
+- The source impedance is the array's admittance, plus each switching final's on-resistance, (rn + rp)/2 because it conducts through PMOS and NMOS in turn, times the square of its plate's share of the array. That series part carries the load current, whose drop on a switching plate is not in its edges.
+- The series inductor and the L-match, each at a Q of 15 and read from the bench's network fixture, carry the load current. Off resonance they also move rf during the plates' edges, which speeds both edges of a plate or slows both. The model takes rf's swing beyond the plates' own steps from a first pass over the code, and moves each edge by the charge that its unit then carries before the half-swing crossing.
+- The trunk loads add the measured full-code trunk delay in proportion to the lines that are high (one for each thermometer line, a half for b3 and a quarter for b2).
+- The supply power is what the source delivers into the network, the charge shared between switching and held capacitance, x (1 - x) C vdd^2 fc, each switching plate's wiring less its coupling to the other switching plates, charged from vddpa, and the clock path and switching cells' power from the block run.
+
+### AM-PM terms
+
+The architecture names four terms of AM-PM, and the model carries each of them.
+
+| Term | Cause | In the model |
+|---|---|---|
+| 1 | A lone plate moves its unit against the held array, while at full code rf follows | The unit's part of each plate's load, through the lone edge's shape |
+| 2 | Plate-to-plate wiring coupling is load while the other plate is held and none once both switch | The coupling part of each plate's load, read from the core's netlist (p0 couples 111 fF to other plates, p7 27 fF) |
+| 3 | The held cells' NMOS turns the array's Thevenin voltage | Each held cell's complex admittance, and the current of its couplings through it |
+| 4 | The capacitor corner puts the array off resonance with the fixture's inductor, so the code-dependent source resistance turns the load phase | The network at the corner's capacitance, on the load current and on the plates' edges |
+
+The held-cell formula of Luo et al., Nonlinear Analytical Model for Switched-Capacitor Class-D RF Power Amplifiers, is omega Cu (R_switching - R_held)(1 - n/16) against the switching instant. The switching final's own part of it, omega Cu R_switching (1 - n/16), is the plate's lag behind its source, and the model has that in the plate's edges (terms 1 and 2). So against a switching plate rf leads by omega Cu R_held (1 - n/16), with R_held = rn from the DC block run. `model.held_cells_turn_deg` gives the formula, and a test holds the model's term 3 to it within 10%. The model's term 3 is larger than the formula by the coupling current that the held NMOS also carries (about 0.6 degree at code 16 and tt).
+
+`agree` prints each term's share at every code: the model's phase with every term less its phase without that one, both against code 255 (`+terms=` leaves a term out). Without term 1 the unit's load keeps the share of the array that the plate moves alone. Without term 2 every coupling stays load. Without term 3 the held cells' resistance moves into the series resistance, so the Thevenin voltage stays real. Without term 4 the series inductor is retuned at every code.
 
 ### Parameters
 
@@ -279,47 +296,92 @@ The b0 plate lags the unary plate by far more than the 3 ps we aimed for (lsb_sk
 | cu, cb, ct, cs | Each plate's MIMs and wiring to its own node in the core's netlist (the merged extraction), the MIMs at the corner's capacitor corner |
 | cn, ctop | Every other capacitance on a series node or on rf, and the resistor model's end capacitance |
 | cplate | Every other capacitance on a plate |
+| cpp | The part of cplate between two plates, one value for each ordered pair (index 20 k + j) |
 | rn, rp | DC run of final 0, 50 mV from the rail |
 | cnode | AC point at fc of final 0's plate with rf at vss (unit, wiring, junctions and overlaps) |
-| duty0, ramp_rise0, ramp_fall0, delay_rise0, delay_fall0 | Cell 0 switching alone in the clock run |
+| duty0, rise_edge, fall_edge | Cell 0 switching alone in the clock run |
 | trunk, pclock, pclock_full, pcell | The same run, trunk loads off and on, cell 0 on its own supply |
 | ls, lm, cm, q | benches/network.spice |
 
-The finals' edge current is the lone plate's capacitance (cnode less its unit's share of the array) times 0.8 vdd over its 10 to 90% edge time. We first took it from the DC saturation current at vdd/2 with full gate drive, as planned. That gave half the edge shift that the transistors show (11.9 ps from code 16 to 255 at tt against about 25 ps in the ampm run of the last sign-off, p0's half-swing crossings with the trunk delay taken out). The gate is not the reason: in the clock run at tt the gate is within 0.1 V of vss when the plate crosses vdd/2 on its rising edge, and within 0.3 V of vdd on its falling edge. The plate's own edge time says that the finals deliver about 9.7 mA (rising) and 12.4 mA (falling) over the swing, against saturation currents of 14.8 and 21.1 mA, so the edge current is taken from the edge.
+A full final's junctions and overlaps are cnode less cu and cplate of plate 0 (65 fF at tt, 69 fF at ss_cold), and a half final has half of them.
 
 ### Results
 
-From the model and agree benches of the sign-off run of commit 5fcf275 (`make signoff`), on the extracted core. Earlier `signoff sim` runs of both benches gave the same figures.
+From the agree and model benches of commit 6864f85 (`signoff sim signoff/sarcap.toml agree --corner C`, and the model bench at tt and ss_cold), on the extracted core. A term's share is its share of the phase at code 16 against code 255.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Model full-code power (dBm) | 11.86 | 10.68 | 10.62 | 12.66 |
-| Model full-code efficiency (%) | 26.7 | 26.6 | 25.5 | 25.8 |
-| Model AM-PM spread over the 16 codes (deg) | 0.15 | 1.12 | 1.67 | 0.12 |
+| Worst phase error at the 16 codes (deg) | 0.555 | 1.111 | 0.308 | 1.031 |
+| Worst amplitude error at the 16 codes (dB) | 0.021 | 0.041 | 0.041 | 0.015 |
+| Model AM-PM spread over the 16 codes (deg) | 1.04 | 2.82 | 2.59 | 0.55 |
 | Transistor AM-PM spread in agree's transient (deg) | 0.75 | 3.93 | 2.90 | 0.64 |
-| Worst amplitude error at the 16 codes (dB) | 0.034 | 0.052 | 0.055 | 0.025 |
-| Worst phase error at the 16 codes (deg) | 0.37 | 2.81 | 1.24 | 0.56 |
-| Model 256-code INL (LSB) | 0.63 | 0.73 | 0.28 | 0.55 |
-| 16-QAM EVM, model (%) | 0.15 | 0.40 | 0.53 | 0.10 |
+| Term 1 share (deg) | -6.35 | -8.79 | -9.19 | -5.18 |
+| Term 2 share (deg) | -2.00 | -2.41 | -2.57 | -1.88 |
+| Term 3 share (deg) | +1.85 | +2.02 | +2.96 | +1.64 |
+| Term 4 share (deg) | -0.13 | -0.67 | -0.67 | +0.25 |
+| 16-QAM EVM, model (%) | 0.32 | 0.71 | 0.71 | 0.24 |
 | 16-QAM EVM, transistors' 16 codes interpolated (%) | 0.21 | 1.11 | 0.72 | 0.35 |
+| Model full-code power (dBm) | 11.87 | 10.70 | | |
+| Model full-code efficiency (%) | 28.5 | 28.5 | | |
+| Model 256-code INL (LSB) | 0.67 | 0.81 | | |
+| agree wall-clock time, two runs side by side (min:s) | 4:22 | 4:15 | 4:05 | 4:17 |
 
-The model's full-code power is within 0.02 dB of the transient's, and its efficiency within 1.3 points of the tx bench's (26.4, 27.5, 25.9 and 24.5%). At tt it splits the 57.4 mW as 20.2 mW delivered into the network and the switches (15.3 mW of it reaching the load), 0.2 mW of charge sharing, 9.0 mW for the plates' own wiring and 28.0 mW for the receiver, tree and cells. The amplitude agrees with the transistors within 0.06 dB at every corner and code, against the specification's 0.3 dB. The amplitude bows away from the end-point line between codes 16 and 255, because the finals' resistance rises as more of them switch through their PMOS. The bow is 0.74, 1.27, 0.68 and 0.55 LSB in the transistors at tt, ss_cold, ss_hot and ff_hot, and 0.51, 0.65, 0.25 and 0.40 LSB in the model. We have not traced the difference, which stays within the 0.06 dB of amplitude error above.
+The trunk loads give the opposite of terms 1 and 2, about +6.4 degrees at tt and +8.5 at ss_cold, which the table leaves out. The phase error is under 1 degree at tt and ss_hot and misses the project row by 0.11 degree at ss_cold and 0.03 at ff_hot (pending). The model's AM-PM against the code is steeper than the transistors' at tt and ff_hot and flatter at ss_cold.
 
-The phase is the weaker half. The model keeps the AM-PM's sign at every corner but gives a third to a half of the transistors' spread, so the model's EVM is optimistic. A scratch run of the agree transient at tt with every fifth plate, the gates, two leaves and rf saved (build/scratch/probe_out) shows two effects that the model lacks. The plates' half-swing crossings move 6 ps more than the model's edge current gives. And the phase of rf against p0 falls by 2.0 degrees from code 16 to 255, while every unary plate at code 255 is within 0.3 degrees of p0 and the load against rf stays within 0.02 degrees. The two nearly cancel at tt. We have not found the second one's cause: a source resistance that changes by about 0.5 ohm in a loop that is resonant gives at most 0.5 degree. For the datasheet the EVM is therefore also given from the transistors' own 16 codes.
+The amplitude agrees within 0.05 dB at every corner and code, against the specification's 0.3 dB. The model now charges no coupling between two switching plates, which takes the plates' wiring at tt from 9.0 to 5.5 mW, so the model's efficiency at full code reads 28.5% at tt and ss_cold against the tx bench's 26.4 and 27.5%. At tt it splits 54.0 mW as 20.3 mW into the network and switches (15.4 mW of it reaching the load), 0.2 mW of charge sharing, 5.5 mW of plate wiring and 28.0 mW of drive. The 4.3 mW that the model now misses against the tx bench is not traced, and the finals' crowbar current, which the model does not have, is the first candidate.
+
+The model's EVM is within a factor of 1.5 of the transistors' at ss_hot and ff_hot, and 1.56 times off at tt (high) and at ss_cold (low). At these levels the EVM is almost all AM-PM, and the model's spread is 1.38 times the transistors' at tt and 0.72 times at ss_cold, which is the remaining error in the plates' edges below. The transistors' figure interpolates between 16 codes, so it is itself approximate.
+
+### Terms 2 and 3 apart
+
+**Term 2.** A scratch agree run at ss_cold on a copy of the netlist in which each of the 153 plate-to-plate capacitors is replaced by one to vss at each end (`scripts/plate_couplings_to_vss.py`, run with `-D netlist=` into build/scratch/vss_ss_cold) gave the transistors' AM-PM spread as 2.28 degrees against 3.93 on the netlist as extracted, and the model's as 1.45 against 2.82. At code 16 against code 255 the couplings move the load phase by -1.62 degrees in the transistors and by -1.84 in the model, so the model has term 2's whole effect within 0.22 degree. It puts more of it into the plates, though. The couplings move p0's own phase by -3.11 degrees in the transistors and -3.96 in the model, and rf against p0 by +1.46 and +2.12 degrees, the held plates' share through their NMOS. Without the couplings the phase error is 1.33 degrees at code 16, nearly all in p0's edge, whose shift the model gives 1.9 degrees short. The run took 4:19 (wall clock) and is not part of CI.
+
+**Term 3.** The agree bench also prints the phase of rf against p0 in the transistors' stepped run, against code 255, beside the formula omega Cu R_held (1 - n/16) with the block runs' rn and the netlist's Cu. At ss_cold, for example:
+
+| Code | 16 | 64 | 128 | 191 | 239 |
+|---|---|---|---|---|---|
+| rf against p0, transistors (deg) | 2.49 | 2.38 | 1.99 | 1.14 | 0.23 |
+| Formula (deg) | 1.53 | 1.22 | 0.81 | 0.41 | 0.10 |
+
+| At code 16 (deg) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| rf against p0, transistors | 1.98 | 2.49 | 3.61 | 1.43 |
+| Formula | 1.34 | 1.53 | 2.24 | 1.15 |
+| rf against p0, model (its phase less its plate 0 with the load current's drop) | 2.09 | 2.59 | 3.75 | 1.52 |
+
+rf leads p0 by more than the formula at every corner. The held NMOS also carries p0's coupling to its plate (111 fF), which adds omega R_held 111 fF, 0.6 degree at tt and 0.9 at ss_hot. Term 4 adds or takes off 0.1 to 0.3 degree, and at the slow corners p0's own share of the load current's drop through its final moves p0 itself. With all three the model's rf against p0 is within 0.14 degree of the transistors' at every corner, so term 3 is taken from the formula and nothing in it is fitted.
+
+**Where the error is left.** Scratch runs of agree's stepped deck with every plate and leaf 0 saved (build/scratch/probe_CORNER, `build/scratch/probe.py`, on the block runs' corner files) split the transistors' phase into the leaf, p0 against its leaf, and rf against p0. The leaf's shift is the trunk delay of the block run within 0.11 degree at every corner, and rf against p0 is the model's within 0.14 degree as above. What is left is p0's own edge. Taking the final's current as a function of time predicts the half-swing crossings' shift from code 16 to 255 within +1.0 ps at tt, -2.6 at ss_cold, -2.3 at ss_hot and +2.9 ps at ff_hot (a mean of 25.1, 39.1, 39.3 and 18.6 ps in the transistors). At the fast corners the lightly loaded edges are slower than the lone edge's current gives, and at the slow corners their falling edge is faster. One block run cannot tell those apart, and a second point on the final's delay against its load (one core with every final switching, about a CPU-minute a corner) is the next step.
+
+### Attempts at the 1-degree row
+
+Every attempt below carries terms 2, 3 and 4 as above and changes only how a plate's edge follows its load (term 1 and the coupling part of term 2). The figures are the worst phase error at the 16 codes. The first attempt's ss_hot and ff_hot figures come from agree runs of the working tree before commit 6864f85. The others come from a scratch script that runs the model on the block runs and stepped transients of those runs and of agree runs of commit ecadfa0 (tt and ss_cold), which gave the committed model's figures to the printed digit.
+
+| Edge against load | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Constant edge current, the lone plate's load times 0.8 vdd over its 10 to 90% time | 0.76 | 0.91 | 0.38 | 1.29 |
+| Current as a function of time over the whole edge | 0.63 | 1.48 | 0.84 | 1.11 |
+| Current as a function of time to half swing, the rest scaled with the load (committed) | 0.56 | 1.11 | 0.31 | 1.03 |
+
+The constant current gives ss_cold best but misses by 1.3 degrees at ff_hot, because at light loads the finals' edges are limited by their gates. Taking the current as a function of time over the whole edge cuts the lone edge's slow tail off as soon as the load falls below the lone one, so the model's phase rose by 0.8 degree from code 16 to 32 at ss_cold, where the transistors' rises by 0.4. Scaling the tail with the load removed that jump. The best worst-corner figure is 1.11 degrees at ss_cold (committed model).
 
 ### Against the ideal SCPA
 
-The model bench also prints the ideal SCPA of Azam, section 2.4.1 (equations 2.5 to 2.11): lossless switches at 50% duty behind the same array capacitance and the same network at a Q of 15. At full code it gives 12.48 dBm at tt and 11.36 dBm at 1.62 V (ss corners), with 79.7% efficiency, which is the network's own loss. Against that, the model loses 0.58 to 0.74 dB of power to the finals' resistance and the plate edges, and its efficiency is a third of the ideal one because the drive (receiver, tree, pre-drivers and final gates, 28 mW at tt) and the plates' wiring (9 mW) are not in the ideal equations.
+The model bench also prints the ideal SCPA of Azam, section 2.4.1 (equations 2.5 to 2.11): lossless switches at 50% duty behind the same array capacitance and the same network at a Q of 15. At full code it gives 12.48 dBm at tt and 11.36 dBm at 1.62 V (ss corners), with 79.7% efficiency, which is the network's own loss. Against that, the model loses 0.6 to 0.7 dB of power to the finals' resistance and the plate edges, and its efficiency is about a third of the ideal one because the drive (receiver, tree, pre-drivers and final gates, 28 mW at tt) and the plates' wiring (5.5 mW) are not in the ideal equations.
 
 ### Model yield
 
-`make yield` runs the model bench at tt and 1.62 V and then 200 fixed-seed samples of the model's array (scripts/model_yield.py). Each unit, series capacitor and the termination gets the kit's MIM mismatch, 0.47% over the square root of the area in um2, and each series-node, top-plate and plate parasitic a 5% spread, which is our estimate. doc/model_yield.md holds the record. The 256-code INL against the end-point line is 0.68 LSB nominal and at most 0.72 LSB over the samples. Mismatch alone moves it by at most 0.06 LSB, so the INL is the finals' compression and not the array. All 200 samples are within 1 LSB. The model bows less than the transistors (above), so this record is optimistic by up to about 0.6 LSB on the systematic part, and exact only on the mismatch.
+`make yield` runs the model bench at tt and 1.62 V and then 200 fixed-seed samples of the model's array (scripts/model_yield.py). Each unit, series capacitor and the termination gets the kit's MIM mismatch, 0.47% over the square root of the area in um2, and each series-node, top-plate and plate parasitic a 5% spread, which is our estimate. doc/model_yield.md holds the record, which was made with the model before the four AM-PM terms and has not been rerun. It gave a 256-code INL against the end-point line of 0.68 LSB nominal and at most 0.72 LSB over the samples. Mismatch alone moves it by at most 0.06 LSB, so the INL is the finals' compression and not the array. All 200 samples are within 1 LSB. The amplitude part of the model is unchanged apart from each plate's own edge, and its INL at tt and 1.8 V moved from 0.63 to 0.67 LSB.
 
 ### Failures met
 
 **Icarus compared the parameter names wrongly.** A `case` on a `string` read by `$fscanf` stopped with operand-width errors at run time and left every parameter at its default, so the first model run gave 1 mV at the load. The names are now read into a packed vector, and the model bench fails on any line with ERROR or FATAL.
 
 **The trunk share was summed in one bit.** `u[0] + u[1] + ...` is sized by its widest operand, so the count of thermometer lines was taken modulo 2 and the trunk delay followed the code's parity. The phase then zig-zagged by 0.7 degree between neighbouring codes. `$countones(u)` fixed it.
+
+**The term breakdown passed the bench's own reading to the model.** The model bench adds the array's capacitance to its parameters after the first run, and the extra runs without each term wrote it into the parameter file, so the model stopped on an unknown parameter after the block runs (an agree run at ff_hot). `term_shares` now leaves it out, and a test passes it in.
+
+**Icarus has no unpacked structs.** A complex type as a struct did not compile, so the model's complex arithmetic is two tasks on (real, imaginary) pairs.
 
 ## Model block runs
 
@@ -350,6 +412,11 @@ Edge positions are taken with `measure.edge_phases`, the circular mean of a wave
 | edge_delay_rise_s, edge_delay_fall_s | s | From l0's crossing of vdd/2 to p0's crossing of vdd/2 in the same sense, loads off |
 | trunk_delay_s | s | Mean of trunk_delay_rise_s and trunk_delay_fall_s, the shift of l0's rising and falling crossings from loads off to loads on |
 | period_s | s | Mean spacing of l0's rising crossings, as a check of 1/fc |
+| rise_edge_s, fall_edge_s | s | From l0's crossing of vdd/2 to p0's crossing of 2, 4, ... 98% of its swing in the same sense, loads off, 49 values each |
+
+The edge tables are refused unless the times rise with the level, so a plate that rings back through a level or never reaches it stops the model bench. At ss_cold the rising edge takes 4.0 ps from 2 to 4% of the swing, 2.3 ps for each 2% through the middle and 22 ps from 96 to 98%, so the lone edge starts on its gate's ramp and ends on the final's resistance (clock run of the agree bench at commit 6864f85).
+
+The agree bench runs ampm's deck with 6 periods a code (`stepped_deck`), and also saves rf, so that it can print rf against p0. At commit 6864f85 an agree run took 4:05 to 4:22 (wall clock, 244 to 260 s of CPU) and a model run 1:08 to 1:10 (67 to 69 s), with one other run beside it on the shared machine. The five extra Icarus runs for the term breakdown take about 25 s of that.
 
 The leaf duty still drifts for about 15 periods after the clock starts (48.5 to 48.75% at ss_cold), so a window that ended after 16 periods read the plate duty 0.2 points low. With the step after 26 periods, a scratch run at ss_cold with the step after 34 periods changed duty by 0.02 points and trunk_delay_s by 0.2 ps. The edges settle within two periods of the step.
 
