@@ -353,6 +353,8 @@ rf leads p0 by more than the formula at every corner. The held NMOS also carries
 
 **Where the error is left.** Scratch runs of agree's stepped deck with every plate and leaf 0 saved (build/scratch/probe_CORNER, `build/scratch/probe.py`, on the block runs' corner files) split the transistors' phase into the leaf, p0 against its leaf, and rf against p0. The leaf's shift is the trunk delay of the block run within 0.11 degree at every corner, and rf against p0 is the model's within 0.14 degree as above. What is left is p0's own edge. Taking the final's current as a function of time predicts the half-swing crossings' shift from code 16 to 255 within +1.0 ps at tt, -2.6 at ss_cold, -2.3 at ss_hot and +2.9 ps at ff_hot (a mean of 25.1, 39.1, 39.3 and 18.6 ps in the transistors). At the fast corners the lightly loaded edges are slower than the lone edge's current gives, and at the slow corners their falling edge is faster. One block run cannot tell those apart, and a second point on the final's delay against its load (one core with every final switching, about a CPU-minute a corner) is the next step.
 
+The trunk loads also slow the leaf's edge, so in the clock run the plate moves more than the leaf when the loads switch on: by 2.1 ps at tt, 4.0 at ss_cold, 3.6 at ss_hot and 1.2 ps at ff_hot (mean of the rising and falling edges, from the agree runs' clock runs at commit 6864f85). The model takes the trunk delay at the leaf, as the block run defines it, so it leaves this out, and the p0 shifts above include it. With the trunk delay taken at the plate instead (a scratch evaluation on the same runs) the worst phase error would be 0.19, 2.35, 1.42 and 0.67 degrees. So the edges' error at the slow corners is about 1.3 degrees larger than the committed figures show, and the leaf's trunk delay hides that part of it.
+
 ### Attempts at the 1-degree row
 
 Every attempt below carries terms 2, 3 and 4 as above and changes only how a plate's edge follows its load (term 1 and the coupling part of term 2). The figures are the worst phase error at the 16 codes. The first attempt's ss_hot and ff_hot figures come from agree runs of the working tree before commit 6864f85. The others come from a scratch script that runs the model on the block runs and stepped transients of those runs and of agree runs of commit ecadfa0 (tt and ss_cold), which gave the committed model's figures to the printed digit.
@@ -362,8 +364,9 @@ Every attempt below carries terms 2, 3 and 4 as above and changes only how a pla
 | Constant edge current, the lone plate's load times 0.8 vdd over its 10 to 90% time | 0.76 | 0.91 | 0.38 | 1.29 |
 | Current as a function of time over the whole edge | 0.63 | 1.48 | 0.84 | 1.11 |
 | Current as a function of time to half swing, the rest scaled with the load (committed) | 0.56 | 1.11 | 0.31 | 1.03 |
+| The same, with the trunk delay taken at the plate instead of the leaf | 0.19 | 2.35 | 1.42 | 0.67 |
 
-The constant current gives ss_cold best but misses by 1.3 degrees at ff_hot, because at light loads the finals' edges are limited by their gates. Taking the current as a function of time over the whole edge cuts the lone edge's slow tail off as soon as the load falls below the lone one, so the model's phase rose by 0.8 degree from code 16 to 32 at ss_cold, where the transistors' rises by 0.4. Scaling the tail with the load removed that jump. The best worst-corner figure is 1.11 degrees at ss_cold (committed model).
+The constant current gives ss_cold best but misses by 1.3 degrees at ff_hot, because at light loads the finals' edges are limited by their gates. Taking the current as a function of time over the whole edge cuts the lone edge's slow tail off as soon as the load falls below the lone one, so the model's phase rose by 0.8 degree from code 16 to 32 at ss_cold, where the transistors' rises by 0.4. Scaling the tail with the load removed that jump. The last row is not a fix but shows the trunk delay's part (above). The best worst-corner figure is 1.11 degrees at ss_cold (committed model).
 
 ### Against the ideal SCPA
 
