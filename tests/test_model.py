@@ -258,3 +258,34 @@ def test_plate_couplings_script_refuses_a_garbled_capacitor():
     text = (CASES / "core_small.spice").read_text().replace(".ends", "C7 p0 p7\n.ends")
     with pytest.raises(ValueError, match="unreadable"):
         couplings_script().move_couplings(text)
+
+
+# the clock run's edge tables
+
+def trapezoids(period, rise_delay, rise_time, fall_delay, fall_time, ring=0.0):
+    """Leaf 0 and plate 0 over 12 periods: a sharp leaf and a plate with straight edges after it."""
+    time = np.arange(0, 12 * period, period / 4000)
+    phase = (time % period) / period
+    leaf = np.where((phase >= 0.1) & (phase < 0.6), 1.8, 0.0)
+    start, stop = 0.1 * period + rise_delay, 0.6 * period + fall_delay
+    offset = time % period
+    plate = np.clip((offset - start) / rise_time, 0, 1) - np.clip((offset - stop) / fall_time, 0, 1)
+    plate = 1.8 * plate + ring * np.sin(2 * np.pi * offset / (0.02 * period)) * (offset > stop + fall_time)
+    return time, leaf, plate
+
+
+def test_edge_tables_of_straight_edges():
+    period = 1 / model.FC
+    time, leaf, plate = trapezoids(period, 200e-12, 100e-12, 220e-12, 80e-12)
+    reference = (0.1 * period, 0.6 * period)
+    rise, fall = blocks.edge_tables(time, plate, reference, 1.8, 2 * period, model.FC)
+    levels = np.array(blocks.EDGE_LEVELS)
+    assert np.array(rise) == pytest.approx(200e-12 + 100e-12 * levels, abs=0.3e-12)
+    assert np.array(fall) == pytest.approx(220e-12 + 80e-12 * levels, abs=0.3e-12)
+
+
+def test_edge_tables_refuse_a_plate_that_rings_through_a_level():
+    period = 1 / model.FC
+    time, leaf, plate = trapezoids(period, 200e-12, 100e-12, 220e-12, 80e-12, ring=0.2)
+    with pytest.raises((blocks.BlockRunError, ValueError)):
+        blocks.edge_tables(time, plate, (0.1 * period, 0.6 * period), 1.8, 2 * period, model.FC)
