@@ -265,7 +265,7 @@ The b0 plate lags the unary plate by far more than the 3 ps we aimed for (lsb_sk
 
 `model/sarcap_model.sv` maps the code lines (u and b) to the amplitude and phase of the fundamental at the 50-ohm load, with real numbers, and simulates in Icarus. It reads its parameters from a file (`+params=`), which the model bench writes at its own corner from the core's netlist and the two block runs below. It is built as we reason about the amplifier.
 
-- Each switching plate makes a pulse between vss and vddpa. Its fundamental is (2/pi) vdd sin(pi D), times the loss of a trapezoid's edges, at the phase of its two edges' mean time. D is the lone cell's plate duty, moved by the difference of the plate's rising and falling edges from the lone cell's.
+- Each switching plate makes a pulse between vss and vddpa. Its fundamental is (2/pi) vdd sin(pi D), times the loss of a trapezoid's edges, at the phase of the mean of its two edges' step times (below). D is the lone cell's plate duty, moved by the difference of the plate's rising and falling edges from the lone cell's.
 - A plate's edges follow its own load. It moves the charge on its unit less the part that the unit's node follows (rf for a unary plate, the series node for an LSB plate), on its final's junctions and its wiring, and on its coupling to every plate that is held. A coupling to a plate that switches with it carries no charge.
 - The lone plate's edges in the clock run give the edge at any other load. The block run times each edge from its leaf to 2, 4, ... 98% of the swing. Up to half the swing the final is saturated and its current is taken as a function of time alone, so a plate with k times the lone load reaches a fraction a of its swing when the lone plate reached k a. Beyond half the swing the final is a resistance, and the rest of the edge scales with the load. The plate's phase is that of the ideal step with the same fundamental, the mean of its crossing times over the swing.
 - The array sums the plates at rf through each cell's complex admittance. A switching plate is a source at its own node, because its final's resistance is already in its edges. A held plate reaches vss through its NMOS, rn, and carries the current of its couplings to the switching plates, so it moves with them and drives its unit as a small source of its own. The C-2C segment is reduced from its LSB end, each series node being a source behind its admittance to ground, seen one series capacitor further up. This is the nodal reduction of Azam, CMOS Digital Transmitters for Emerging Applications, section 2.4.2.4, with complex admittances, and the series-node resistors are left out because their conductance is under 1% of the nodes' admittance at fc. The b3 and termination finals are half size.
