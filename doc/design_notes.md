@@ -351,7 +351,9 @@ The model's EVM is within a factor of 1.5 of the transistors' at ss_hot and ff_h
 
 rf leads p0 by more than the formula at every corner. The held NMOS also carries p0's coupling to its plate (111 fF), which adds omega R_held 111 fF, 0.6 degree at tt and 0.9 at ss_hot. Term 4 adds or takes off 0.1 to 0.3 degree, and at the slow corners p0's own share of the load current's drop through its final moves p0 itself. With all three the model's rf against p0 is within 0.14 degree of the transistors' at every corner, so term 3 is taken from the formula and nothing in it is fitted.
 
-**Where the error is left.** Scratch runs of agree's stepped deck with every plate and leaf 0 saved (build/scratch/probe_CORNER, `build/scratch/probe.py`, on the block runs' corner files) split the transistors' phase into the leaf, p0 against its leaf, and rf against p0. The leaf's shift is the trunk delay of the block run within 0.11 degree at every corner, and rf against p0 is the model's within 0.14 degree as above. What is left is p0's own edge. Taking the final's current as a function of time predicts the half-swing crossings' shift from code 16 to 255 within +1.0 ps at tt, -2.6 at ss_cold, -2.3 at ss_hot and +2.9 ps at ff_hot (a mean of 25.1, 39.1, 39.3 and 18.6 ps in the transistors). At the fast corners the lightly loaded edges are slower than the lone edge's current gives, and at the slow corners their falling edge is faster. One block run cannot tell those apart, and a second point on the final's delay against its load (one core with every final switching, about a CPU-minute a corner) is the next step.
+**Where the error is left.** Scratch runs of agree's stepped deck with every plate and leaf 0 saved (build/scratch/probe_CORNER, `build/scratch/probe.py`, on the block runs' corner files) split the transistors' phase into the leaf, p0 against its leaf, and rf against p0. The leaf's shift is the trunk delay of the block run within 0.11 degree at every corner, and rf against p0 is the model's within 0.14 degree as above. What is left is p0's own edge. Taking the final's current as a function of time predicts the half-swing crossings' shift from code 16 to 255 within +1.0 ps at tt, -2.6 at ss_cold, -2.3 at ss_hot and +2.9 ps at ff_hot (a mean of 25.1, 39.1, 39.3 and 18.6 ps in the transistors).
+
+A scratch transient splits that further (build/scratch/full_CORNER, 25 s of CPU a corner, not committed). It holds two copies of the core, each gate driven by its own cell and each cell's clock by a kit buffer, with no tree, no trunk loads and no network (rf to vss through 1 Mohm). Only cell 0 switches in one copy and every cell but the dummy in the other. p0's half-swing crossings moved by 24.4, 34.2, 35.0 and 19.2 ps between the two copies at tt, ss_cold, ss_hot and ff_hot, so the current taken as a function of time over-predicts the bare final's shift by 1.7 to 2.3 ps at every corner. In the stepped transient the load moves p0 by 27.2, 43.1, 42.9 and 19.8 ps against its leaf, once the trunk loads' part (below) is added back. So with the network in place the full-code edges come a further 2.9, 8.9, 8.0 and 0.7 ps earlier. At full code rf swings by about 1.15 V beyond the plates' own step at ss_cold, and at the edges it still moves by 5 V/ns in the transient, against the 1.3 V/ns that its fundamental gives, so its harmonics matter there. The model's term 4 takes only the fundamental's slope, about 1 ps at the slow corners. The two errors cancel in part, which leaves the 1.1 degree at ss_cold and ff_hot. A block run of the core at full code with the network in place would measure what the model now has to estimate, and is the next step.
 
 The trunk loads also slow the leaf's edge, so in the clock run the plate moves more than the leaf when the loads switch on: by 2.1 ps at tt, 4.0 at ss_cold, 3.6 at ss_hot and 1.2 ps at ff_hot (mean of the rising and falling edges, from the agree runs' clock runs at commit 6864f85). The model takes the trunk delay at the leaf, as the block run defines it, so it leaves this out, and the p0 shifts above include it. With the trunk delay taken at the plate instead (a scratch evaluation on the same runs) the worst phase error would be 0.19, 2.35, 1.42 and 0.67 degrees. So the edges' error at the slow corners is about 1.3 degrees larger than the committed figures show, and the leaf's trunk delay hides that part of it.
 
