@@ -289,11 +289,11 @@ module sarcap_model (
             rise = step_time(1'b0, scale);
             fall = step_time(1'b1, scale);
             if (node(k) == RF) begin
-                // rf's slope at each edge, against the edge's own sense
+                // rf's swing over each edge, against the edge's own sense
                 centre = 0.5 * (rise + fall);
                 half = (duty0 + (fall - fall0 - rise + rise0) * fc) / (2.0 * fc);
-                rise -= edge_shift(1'b0, scale, unit(k) / size(k) * slope(omega, centre - half), load / size(k));
-                fall += edge_shift(1'b1, scale, unit(k) / size(k) * slope(omega, centre + half), load / size(k));
+                rise -= edge_shift(1'b0, scale, centre - half, unit(k) / size(k), load / size(k), omega);
+                fall += edge_shift(1'b1, scale, centre + half, unit(k) / size(k), load / size(k), omega);
             end
             ramp = 0.5 * (plate_at(1'b0, scale, 0.9) - plate_at(1'b0, scale, 0.1)
                           + plate_at(1'b1, scale, 0.9) - plate_at(1'b1, scale, 0.1));
@@ -318,19 +318,22 @@ module sarcap_model (
         end
     endtask
 
-    // Shift of a plate's half-swing crossing when its unit carries `current` from rf's swing
-    // between the edge's start and that crossing
-    function automatic real edge_shift(input logic falling, input real scale, input real current, input real load);
-        real start, middle, rate;
+    // Shift of a plate's half-swing crossing when rf's swing beyond the plates' steps moves its unit
+    // between the edge's start and that crossing. `at` is the edge's step time.
+    function automatic real edge_shift(input logic falling, input real scale, input real at,
+                                       input real capacitance, input real load, input real omega);
+        real step, start, middle, rate;
+        step = step_time(falling, scale);
         start = plate_at(falling, scale, 0.0);
         middle = plate_at(falling, scale, 0.5);
         rate = (plate_at(falling, scale, 0.5) - plate_at(falling, scale, 0.48)) / 0.02;
-        return current * (middle - start) * rate / (load * vdd);
+        return capacitance * (swell_at(omega, at + middle - step) - swell_at(omega, at + start - step))
+               * rate / (load * vdd);
     endfunction
 
-    // Slope of rf's swing beyond the plates' steps at time t, in V/s
-    function automatic real slope(input real omega, input real t);
-        return -omega * (swell_re * $sin(omega * t) + swell_im * $cos(omega * t));
+    // rf's swing beyond the plates' steps at time t
+    function automatic real swell_at(input real omega, input real t);
+        return swell_re * $cos(omega * t) - swell_im * $sin(omega * t);
     endfunction
 
     always @(u, b, loaded) begin
