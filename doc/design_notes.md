@@ -307,34 +307,34 @@ A full final's junctions and overlaps are cnode less cu and cplate of plate 0 (6
 
 ### Results
 
-From the agree and model benches of commit 6864f85 (`signoff sim signoff/sarcap.toml agree --corner C`, and the model bench at tt and ss_cold), on the extracted core. A term's share is its share of the phase at code 16 against code 255.
+From the agree and model benches of commit dc3f782 (`signoff sim signoff/sarcap.toml agree --corner C`, and the model bench at tt and ss_cold), on the extracted core. A term's share is its share of the phase at code 16 against code 255.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Worst phase error at the 16 codes (deg) | 0.555 | 1.111 | 0.308 | 1.031 |
+| Worst phase error at the 16 codes (deg) | 0.587 | 1.030 | 0.176 | 1.091 |
 | Worst amplitude error at the 16 codes (dB) | 0.021 | 0.041 | 0.041 | 0.015 |
-| Model AM-PM spread over the 16 codes (deg) | 1.04 | 2.82 | 2.59 | 0.55 |
+| Model AM-PM spread over the 16 codes (deg) | 1.10 | 2.90 | 2.72 | 0.61 |
 | Transistor AM-PM spread in agree's transient (deg) | 0.75 | 3.93 | 2.90 | 0.64 |
-| Term 1 share (deg) | -6.35 | -8.79 | -9.19 | -5.18 |
-| Term 2 share (deg) | -2.00 | -2.41 | -2.57 | -1.88 |
+| Term 1 share (deg) | -6.18 | -8.39 | -8.78 | -5.07 |
+| Term 2 share (deg) | -1.96 | -2.33 | -2.48 | -1.85 |
 | Term 3 share (deg) | +1.85 | +2.02 | +2.96 | +1.64 |
-| Term 4 share (deg) | -0.13 | -0.67 | -0.67 | +0.25 |
-| 16-QAM EVM, model (%) | 0.32 | 0.71 | 0.71 | 0.24 |
+| Term 4 share (deg) | -0.20 | -0.75 | -0.80 | +0.18 |
+| 16-QAM EVM, model (%) | 0.31 | 0.67 | 0.68 | 0.23 |
 | 16-QAM EVM, transistors' 16 codes interpolated (%) | 0.21 | 1.11 | 0.72 | 0.35 |
 | Model full-code power (dBm) | 11.87 | 10.70 | | |
 | Model full-code efficiency (%) | 28.5 | 28.5 | | |
 | Model 256-code INL (LSB) | 0.67 | 0.81 | | |
-| agree wall-clock time, two runs side by side (min:s) | 4:22 | 4:15 | 4:05 | 4:17 |
+| agree wall-clock time, two runs side by side (min:s) | 4:52 | 4:48 | 4:51 | 5:15 |
 
-The trunk loads give the opposite of terms 1 and 2, about +6.4 degrees at tt and +8.5 at ss_cold, which the table leaves out. The phase error is under 1 degree at tt and ss_hot and misses the project row by 0.11 degree at ss_cold and 0.03 at ff_hot (pending). The model's AM-PM against the code is steeper than the transistors' at tt and ff_hot and flatter at ss_cold.
+The trunk loads give the opposite of terms 1 and 2, about +6.4 degrees at tt and +8.5 at ss_cold, which the table leaves out. The phase error is under 1 degree at tt and ss_hot and misses the project row by 0.03 degree at ss_cold and 0.09 at ff_hot (pending). The model's AM-PM against the code is steeper than the transistors' at tt and ff_hot and flatter at ss_cold.
 
 The amplitude agrees within 0.05 dB at every corner and code, against the specification's 0.3 dB. The model now charges no coupling between two switching plates, which takes the plates' wiring at tt from 9.0 to 5.5 mW, so the model's efficiency at full code reads 28.5% at tt and ss_cold against the tx bench's 26.4 and 27.5%. At tt it splits 54.0 mW as 20.3 mW into the network and switches (15.4 mW of it reaching the load), 0.2 mW of charge sharing, 5.5 mW of plate wiring and 28.0 mW of drive. The 4.3 mW that the model now misses against the tx bench is not traced, and the finals' crowbar current, which the model does not have, is the first candidate.
 
-The model's EVM is within a factor of 1.5 of the transistors' at ss_hot and ff_hot, and 1.56 times off at tt (high) and at ss_cold (low). At these levels the EVM is almost all AM-PM, and the model's spread is 1.38 times the transistors' at tt and 0.72 times at ss_cold, which is the remaining error in the plates' edges below. The transistors' figure interpolates between 16 codes, so it is itself approximate.
+The model's EVM is within a factor of 1.5 of the transistors' at tt (1.49 times, high) and ss_hot, and low by 1.65 times at ss_cold and 1.54 times at ff_hot. At these levels the EVM is almost all AM-PM. At ss_cold the model's spread is 0.74 times the transistors'. At ff_hot the spreads agree (0.61 and 0.64 degrees), but the transistors' phase rises from code 16 to 143 and falls back by 255, while the model's rises all the way. Both are the remaining error in the plates' edges (below). The transistors' figure interpolates between 16 codes, so it is itself approximate.
 
 ### Terms 2 and 3 apart
 
-**Term 2.** A scratch agree run at ss_cold on a copy of the netlist in which each of the 153 plate-to-plate capacitors is replaced by one to vss at each end (`scripts/plate_couplings_to_vss.py`, run with `-D netlist=` into build/scratch/vss_ss_cold) gave the transistors' AM-PM spread as 2.28 degrees against 3.93 on the netlist as extracted, and the model's as 1.45 against 2.82. At code 16 against code 255 the couplings move the load phase by -1.62 degrees in the transistors and by -1.84 in the model, so the model has term 2's whole effect within 0.22 degree. It puts more of it into the plates, though. The couplings move p0's own phase by -3.11 degrees in the transistors and -3.96 in the model, and rf against p0 by +1.46 and +2.12 degrees, the held plates' share through their NMOS. Without the couplings the phase error is 1.33 degrees at code 16, nearly all in p0's edge, whose shift the model gives 1.9 degrees short. The run took 4:19 (wall clock) and is not part of CI.
+**Term 2.** A scratch agree run at ss_cold on a copy of the netlist in which each of the 153 plate-to-plate capacitors is replaced by one to vss at each end (`scripts/plate_couplings_to_vss.py`, run with `-D netlist=` into build/scratch/vss_ss_cold) gave the transistors' AM-PM spread as 2.28 degrees against 3.93 on the netlist as extracted, and the model's (commit 6864f85) as 1.45 against 2.82. At code 16 against code 255 the couplings move the load phase by -1.62 degrees in the transistors and by -1.84 in the model, so the model has term 2's whole effect within 0.22 degree. It puts more of it into the plates, though. The couplings move p0's own phase by -3.11 degrees in the transistors and -3.96 in the model, and rf against p0 by +1.46 and +2.12 degrees, the held plates' share through their NMOS. Without the couplings the phase error is 1.33 degrees at code 16, nearly all in p0's edge, whose shift the model gives 1.9 degrees short. The run took 4:19 (wall clock) and is not part of CI.
 
 **Term 3.** The agree bench also prints the phase of rf against p0 in the transistors' stepped run, against code 255, beside the formula omega Cu R_held (1 - n/16) with the block runs' rn and the netlist's Cu. At ss_cold, for example:
 
@@ -353,22 +353,23 @@ rf leads p0 by more than the formula at every corner. The held NMOS also carries
 
 **Where the error is left.** Scratch runs of agree's stepped deck with every plate and leaf 0 saved (build/scratch/probe_CORNER, `build/scratch/probe.py`, on the block runs' corner files) split the transistors' phase into the leaf, p0 against its leaf, and rf against p0. The leaf's shift is the trunk delay of the block run within 0.11 degree at every corner, and rf against p0 is the model's within 0.14 degree as above. What is left is p0's own edge. Taking the final's current as a function of time predicts the half-swing crossings' shift from code 16 to 255 within +1.0 ps at tt, -2.6 at ss_cold, -2.3 at ss_hot and +2.9 ps at ff_hot (a mean of 25.1, 39.1, 39.3 and 18.6 ps in the transistors).
 
-A scratch transient splits that further (build/scratch/full_CORNER, 25 s of CPU a corner, not committed). It holds two copies of the core, each gate driven by its own cell and each cell's clock by a kit buffer, with no tree, no trunk loads and no network (rf to vss through 1 Mohm). Only cell 0 switches in one copy and every cell but the dummy in the other. p0's half-swing crossings moved by 24.4, 34.2, 35.0 and 19.2 ps between the two copies at tt, ss_cold, ss_hot and ff_hot, so the current taken as a function of time over-predicts the bare final's shift by 1.7 to 2.3 ps at every corner. In the stepped transient the load moves p0 by 27.2, 43.1, 42.9 and 19.8 ps against its leaf, once the trunk loads' part (below) is added back. So with the network in place the full-code edges come a further 2.9, 8.9, 8.0 and 0.7 ps earlier. At full code rf swings by about 1.15 V beyond the plates' own step at ss_cold, and at the edges it still moves by 5 V/ns in the transient, against the 1.3 V/ns that its fundamental gives, so its harmonics matter there. The model's term 4 takes only the fundamental's slope, about 1 ps at the slow corners. The two errors cancel in part, which leaves the 1.1 degree at ss_cold and ff_hot. A block run of the core at full code with the network in place would measure what the model now has to estimate, and is the next step.
+A scratch transient splits that further (build/scratch/full_CORNER, 25 s of CPU a corner, not committed). It holds two copies of the core, each gate driven by its own cell and each cell's clock by a kit buffer, with no tree, no trunk loads and no network (rf to vss through 1 Mohm). Only cell 0 switches in one copy and every cell but the dummy in the other. p0's half-swing crossings moved by 24.4, 34.2, 35.0 and 19.2 ps between the two copies at tt, ss_cold, ss_hot and ff_hot, so the current taken as a function of time over-predicts the bare final's shift by 1.7 to 2.3 ps at every corner. In the stepped transient the load moves p0 by 27.2, 43.1, 42.9 and 19.8 ps against its leaf, once the trunk loads' part (below) is added back. So with the network in place the full-code edges come a further 2.9, 8.9, 8.0 and 0.7 ps earlier. At full code rf swings by about 1.15 V beyond the plates' own step at ss_cold, and its fundamental describes that swing well: 85 ps before p0's half-swing crossing rf moves by 4.3 V/ns in the transient and in its fundamental alike, and at the crossing by 1.5 V/ns. The model moves each edge by rf's swing over the edge's first half, which gives about 1.5 ps at the slow corners, so most of the 8 to 9 ps is not explained yet. The two errors cancel in part, which leaves about 1.1 degrees at ss_cold and ff_hot. A block run of the core at full code with the network in place would measure what the model now has to estimate, and is the next step.
 
-The trunk loads also slow the leaf's edge, so in the clock run the plate moves more than the leaf when the loads switch on: by 2.1 ps at tt, 4.0 at ss_cold, 3.6 at ss_hot and 1.2 ps at ff_hot (mean of the rising and falling edges, from the agree runs' clock runs at commit 6864f85). The model takes the trunk delay at the leaf, as the block run defines it, so it leaves this out, and the p0 shifts above include it. With the trunk delay taken at the plate instead (a scratch evaluation on the same runs) the worst phase error would be 0.19, 2.35, 1.42 and 0.67 degrees. So the edges' error at the slow corners is about 1.3 degrees larger than the committed figures show, and the leaf's trunk delay hides that part of it.
+The trunk loads also slow the leaf's edge, so in the clock run the plate moves more than the leaf when the loads switch on: by 2.1 ps at tt, 4.0 at ss_cold, 3.6 at ss_hot and 1.2 ps at ff_hot (mean of the rising and falling edges, from the agree runs' clock runs at commit 6864f85). The model takes the trunk delay at the leaf, as the block run defines it, so it leaves this out, and the p0 shifts above include it. With the trunk delay taken at the plate instead (a scratch evaluation of the model of commit dc3f782 on the same runs) the worst phase error would be 0.17, 2.27, 1.29 and 0.73 degrees. So the edges' error at the slow corners is about 1.2 degrees larger than the committed figures show, and the leaf's trunk delay hides that part of it.
 
 ### Attempts at the 1-degree row
 
-Every attempt below carries terms 2, 3 and 4 as above and changes only how a plate's edge follows its load (term 1 and the coupling part of term 2). The figures are the worst phase error at the 16 codes. The first attempt's ss_hot and ff_hot figures come from agree runs of the working tree before commit 6864f85. The others come from a scratch script that runs the model on the block runs and stepped transients of those runs and of agree runs of commit ecadfa0 (tt and ss_cold), which gave the committed model's figures to the printed digit.
+Every attempt below carries terms 2, 3 and 4 as above and changes only how a plate's edge follows its load (term 1 and the coupling part of term 2). The figures are the worst phase error at the 16 codes. The third and fourth rows come from agree runs of commits 6864f85 and dc3f782, and the first row's ss_hot and ff_hot figures from agree runs of the working tree before commit 6864f85. The others come from a scratch script that runs the model on the block runs and stepped transients of those runs and of agree runs of commit ecadfa0 (tt and ss_cold), which gave the agree runs' figures to the printed digit.
 
 | Edge against load | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | Constant edge current, the lone plate's load times 0.8 vdd over its 10 to 90% time | 0.76 | 0.91 | 0.38 | 1.29 |
 | Current as a function of time over the whole edge | 0.63 | 1.48 | 0.84 | 1.11 |
-| Current as a function of time to half swing, the rest scaled with the load (committed) | 0.56 | 1.11 | 0.31 | 1.03 |
-| The same, with the trunk delay taken at the plate instead of the leaf | 0.19 | 2.35 | 1.42 | 0.67 |
+| Current as a function of time to half swing, the rest scaled with the load, rf's slope at the half-swing crossing | 0.56 | 1.11 | 0.31 | 1.03 |
+| The same with rf's swing over the edge's first half (committed) | 0.59 | 1.03 | 0.18 | 1.09 |
+| The committed model with the trunk delay taken at the plate instead of the leaf | 0.17 | 2.27 | 1.29 | 0.73 |
 
-The constant current gives ss_cold best but misses by 1.3 degrees at ff_hot, because at light loads the finals' edges are limited by their gates. Taking the current as a function of time over the whole edge cuts the lone edge's slow tail off as soon as the load falls below the lone one, so the model's phase rose by 0.8 degree from code 16 to 32 at ss_cold, where the transistors' rises by 0.4. Scaling the tail with the load removed that jump. The last row is not a fix but shows the trunk delay's part (above). The best worst-corner figure is 1.11 degrees at ss_cold (committed model).
+The constant current gives ss_cold best but misses by 1.3 degrees at ff_hot, because at light loads the finals' edges are limited by their gates. Taking the current as a function of time over the whole edge cuts the lone edge's slow tail off as soon as the load falls below the lone one, so the model's phase rose by 0.8 degree from code 16 to 32 at ss_cold, where the transistors' rises by 0.4. Scaling the tail with the load removed that jump. Taking rf's swing over the edge instead of its slope at one instant moved 0.1 degree from ss_cold to ff_hot. The last row is not a fix but shows the trunk delay's part (above). The best worst-corner figure is 1.09 degrees at ff_hot (committed model, commit dc3f782).
 
 ### Against the ideal SCPA
 
@@ -421,7 +422,7 @@ Edge positions are taken with `measure.edge_phases`, the circular mean of a wave
 
 The edge tables are refused unless the times rise with the level, so a plate that rings back through a level or never reaches it stops the model bench. At ss_cold the rising edge takes 4.0 ps from 2 to 4% of the swing, 2.3 ps for each 2% through the middle and 22 ps from 96 to 98%, so the lone edge starts on its gate's ramp and ends on the final's resistance (clock run of the agree bench at commit 6864f85).
 
-The agree bench runs ampm's deck with 6 periods a code (`stepped_deck`), and also saves rf, so that it can print rf against p0. At commit 6864f85 an agree run took 4:05 to 4:22 (wall clock, 244 to 260 s of CPU) and a model run 1:08 to 1:10 (67 to 69 s), with one other run beside it on the shared machine. The five extra Icarus runs for the term breakdown take about 25 s of that.
+The agree bench runs ampm's deck with 6 periods a code (`stepped_deck`), and also saves rf, so that it can print rf against p0. At commit dc3f782 an agree run took 4:48 to 5:15 (wall clock, 284 to 312 s of CPU) and a model run 1:15 to 1:16 (73 to 75 s), two runs side by side on the shared machine, whose load varied. The same benches at commit 6864f85 took 4:05 to 4:22 (244 to 260 s) and 1:08 to 1:10 (67 to 69 s). The five extra Icarus runs for the term breakdown take about 25 s of that.
 
 The leaf duty still drifts for about 15 periods after the clock starts (48.5 to 48.75% at ss_cold), so a window that ended after 16 periods read the plate duty 0.2 points low. With the step after 26 periods, a scratch run at ss_cold with the step after 34 periods changed duty by 0.02 points and trunk_delay_s by 0.2 ps. The edges settle within two periods of the step.
 
