@@ -353,7 +353,7 @@ rf leads p0 by more than the formula at every corner. The held NMOS also carries
 
 **Where the error is left.** Scratch runs of agree's stepped deck with every plate and leaf 0 saved (build/scratch/probe_CORNER, `build/scratch/probe.py`, on the block runs' corner files) split the transistors' phase into the leaf, p0 against its leaf, and rf against p0. The leaf's shift is the trunk delay of the block run within 0.11 degree at every corner, and rf against p0 is the model's within 0.14 degree as above. What is left is p0's own edge. Taking the final's current as a function of time predicts the half-swing crossings' shift from code 16 to 255 within +1.0 ps at tt, -2.6 at ss_cold, -2.3 at ss_hot and +2.9 ps at ff_hot (a mean of 25.1, 39.1, 39.3 and 18.6 ps in the transistors).
 
-A scratch transient splits that further (build/scratch/full_CORNER, 25 s of CPU a corner, not committed). It holds two copies of the core, each gate driven by its own cell and each cell's clock by a kit buffer, with no tree, no trunk loads and no network (rf to vss through 1 Mohm). Only cell 0 switches in one copy and every cell but the dummy in the other. p0's half-swing crossings moved by 24.4, 34.2, 35.0 and 19.2 ps between the two copies at tt, ss_cold, ss_hot and ff_hot, so the current taken as a function of time over-predicts the bare final's shift by 1.7 to 2.3 ps at every corner. In the stepped transient the load moves p0 by 27.2, 43.1, 42.9 and 19.8 ps against its leaf, once the trunk loads' part (below) is added back. So with the network in place the full-code edges come a further 2.9, 8.9, 8.0 and 0.7 ps earlier. At full code rf swings by about 1.15 V beyond the plates' own step at ss_cold, and its fundamental describes that swing well: 85 ps before p0's half-swing crossing rf moves by 4.3 V/ns in the transient and in its fundamental alike, and at the crossing by 1.5 V/ns. The model moves each edge by rf's swing over the edge's first half, which gives about 1.5 ps at the slow corners, so most of the 8 to 9 ps is not explained yet. The two errors cancel in part, which leaves about 1.1 degrees at ss_cold and ff_hot. A block run of the core at full code with the network in place would measure what the model now has to estimate, and is the next step.
+A scratch transient splits that further (build/scratch/full_CORNER, 25 s of CPU a corner, not committed). It holds two copies of the core, each gate driven by its own cell and each cell's clock by a kit buffer, with no tree, no trunk loads and no network (rf to vss through 1 Mohm). Only cell 0 switches in one copy and every cell but the dummy in the other. p0's half-swing crossings moved by 24.4, 34.2, 35.0 and 19.2 ps between the two copies at tt, ss_cold, ss_hot and ff_hot, so the current taken as a function of time over-predicts the bare final's shift by 1.7 to 2.3 ps at every corner. In the stepped transient the load moves p0 by 27.2, 43.1, 42.9 and 19.8 ps against its leaf, once the trunk loads' part (below) is added back. So with the network in place the full-code edges come a further 2.9, 8.9, 8.0 and 0.7 ps earlier. At full code rf swings by about 1.15 V beyond the plates' own step at ss_cold, and its fundamental describes that swing well: 85 ps before p0's half-swing crossing rf moves by 4.3 V/ns in the transient and in its fundamental alike, and at the crossing by 1.5 V/ns. The model moves each edge by rf's swing over the edge's first half, which gives about 1.5 ps at the slow corners, so most of the 8 to 9 ps is not explained yet. We think the rest is the load current that each unit carries into its plate before the edge: as the outgoing device turns off, that current starts the plate moving before the incoming one conducts, and the lone plate, which carries a sixteenth of it, does not show this. The two errors cancel in part, which leaves about 1.1 degrees at ss_cold and ff_hot. A block run of the core at full code with the network in place would measure what the model now has to estimate, and is the next step.
 
 The trunk loads also slow the leaf's edge, so in the clock run the plate moves more than the leaf when the loads switch on: by 2.1 ps at tt, 4.0 at ss_cold, 3.6 at ss_hot and 1.2 ps at ff_hot (mean of the rising and falling edges, from the agree runs' clock runs at commit 6864f85). The model takes the trunk delay at the leaf, as the block run defines it, so it leaves this out, and the p0 shifts above include it. With the trunk delay taken at the plate instead (a scratch evaluation of the model of commit dc3f782 on the same runs) the worst phase error would be 0.17, 2.27, 1.29 and 0.73 degrees. So the edges' error at the slow corners is about 1.2 degrees larger than the committed figures show, and the leaf's trunk delay hides that part of it.
 
