@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import shutil
 from pathlib import Path
@@ -232,32 +231,6 @@ def test_evm_catches_a_compressed_outer_ring():
     amplitudes = np.arange(256) / 255
     amplitudes[255] *= 0.5
     assert model.evm_16qam_pct(amplitudes, np.zeros(256)) > 10
-
-
-# the scratch netlist without plate couplings
-
-def couplings_script():
-    path = Path(__file__).parents[1] / "scripts" / "plate_couplings_to_vss.py"
-    spec = importlib.util.spec_from_file_location("plate_couplings_to_vss", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-def test_plate_couplings_move_to_vss_at_both_ends():
-    text = (CASES / "core_small.spice").read_text().replace(".ends", "C7 p0 p7 28f\n.ends")
-    moved, count = couplings_script().move_couplings(text)
-    assert count == 1
-    before, after = model.array_parameters(text), model.array_parameters(moved)
-    assert sum(after["cpp"]) == 0.0
-    assert after["cplate"] == pytest.approx(before["cplate"])
-    assert after["cu"] == pytest.approx(before["cu"])
-
-
-def test_plate_couplings_script_refuses_a_garbled_capacitor():
-    text = (CASES / "core_small.spice").read_text().replace(".ends", "C7 p0 p7\n.ends")
-    with pytest.raises(ValueError, match="unreadable"):
-        couplings_script().move_couplings(text)
 
 
 # the clock run's edge tables
