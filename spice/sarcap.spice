@@ -63,6 +63,9 @@ xpa lo_p lo_n rx_en u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 b0 b1 b2 b
 xdiv dt dc rx_en sclk vdd vss div
 xctrl sclk rst_n en code0 code1 code2 code3 code4 code5 code6 code7 u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 b0 b1 b2 b3 rx_en ready vdd vss sarcap_ctrl
 
+* decoupling on vdd and vddpa
+xdecap vdd vddpa vss decap
+
 * estimated: sclk runs to the control block's clock pins and the pin
 cw_sclk sclk vss 20f
 * estimated: rx_en runs to the receiver and the divider
