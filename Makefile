@@ -6,7 +6,7 @@ export TMPDIR := /tmp
 
 .DELETE_ON_ERROR:
 
-.PHONY: all ctrl tables layout extracted test tx flow signoff check crossed yield plots clean
+.PHONY: all ctrl tables layout extracted test tx flow signoff check crossed yield mismatch plots clean
 
 all: ctrl tables extracted
 
@@ -67,6 +67,14 @@ yield: all
 	signoff sim signoff/sarcap.toml model --corner tt --at vdd=1.62 --out build/yield_model
 	$(PYTHON) scripts/model_yield.py build/yield_model/spec/model/tt_vdd_1.62/model/model.params \
 	  --samples 200 --seed 1 --out build/yield --record doc/model_yield.md
+
+# AM-PM of the full ampm bench over 5 fixed-seed mismatch samples at ss_cold, outside CI, recorded in
+# doc/ampm_mismatch.md with every sample, failures included
+MISMATCH := signoff sim benches/mismatch.toml ampm --corner ss_cold -j 2 --out build/mismatch
+mismatch: all
+	start=$$(date +%s); $(MISMATCH) > build/mismatch.log 2>&1; status=$$?; cat build/mismatch.log; \
+	$(PYTHON) scripts/ampm_mismatch.py build/mismatch/spec/values.csv --command "$(MISMATCH)" --status $$status \
+	  --seconds $$(( $$(date +%s) - start )) --record doc/ampm_mismatch.md
 
 # datasheet plots from the typical runs of the last sign-off
 RUNS := build/signoff/sarcap/spec

@@ -65,36 +65,36 @@ xen ena vss vss vdd vdd en sky130_fd_sc_hd__buf_2
 xa loa_p loa_n en sclka cka l0a l19a dta dca vdd vss chain
 xb lob_p lob_n en sclkb ckb l0b l19b dtb dcb vdd vss chain
 
-.tran 5p 115n
+.tran 5p 55.5n
 
 .control
 save v(sclka) v(sclkb) v(l0a) v(l19a)
 run
 
-* Rising sclk crossings of vdd/2 are counted over 64 carrier cycles from 40 ns.
-* A stopped or wrong divider gives a count other than 16.
-let t0 = 40e-9
+* Rising sclk crossings of vdd/2 over 32 carrier cycles from 20 ns, which the run only just holds
+* at fc. A divider that stops, divides wrongly or starts after 20 ns gives a count other than 8.
+let t0 = 20e-9
 let sa = v(sclka) gt half
 let sb = v(sclkb) gt half
 let n = length(sa)
-let wa = (time ge t0) * (time lt t0 + 64 / fc)
-let wb = (time ge t0) * (time lt t0 + 64 / fh)
+let wa = (time ge t0) * (time lt t0 + 32 / fc)
+let wb = (time ge t0) * (time lt t0 + 32 / fh)
 let ea = sa[1,n-1] * (1 - sa[0,n-2]) * wa[1,n-1]
 let eb = sb[1,n-1] * (1 - sb[0,n-2]) * wb[1,n-1]
 let counta = mean(ea) * length(ea)
 let countb = mean(eb) * length(eb)
-echo "sclk edges in 64 carrier cycles: $&counta at fc, $&countb at 1.3 fc"
-let err = abs(counta - 16)
-if abs(countb - 16) > err
-  let err = abs(countb - 16)
+echo "sclk edges in 32 carrier cycles: $&counta at fc, $&countb at 1.3 fc"
+let err = abs(counta - 8)
+if abs(countb - 8) > err
+  let err = abs(countb - 8)
 end
 echo "ratio_error = $&err"
 
 * leaf duty cycle and skew at fc, for the design notes
-meas tran lr1 when v(l0a)=half rise=40
-meas tran lf1 when v(l0a)=half fall=40
-meas tran lr2 when v(l0a)=half rise=41
-meas tran kr1 when v(l19a)=half rise=40
+meas tran lr1 when v(l0a)=half rise=30
+meas tran lf1 when v(l0a)=half fall=30
+meas tran lr2 when v(l0a)=half rise=31
+meas tran kr1 when v(l19a)=half rise=30
 let duty = (lf1 - lr1) / (lr2 - lr1)
 let skew = (kr1 - lr1) * 1e12
 echo "leaf l0 duty $&duty, l19 against l0 $&skew ps"

@@ -33,7 +33,7 @@ xthigh ckhigh l0b l1b l2b l3b l4b l5b l6b l7b l8b l9b l10b l11b l12b l13b l14b l
 .ic v(xlow.bias)=0
 .ic v(biash)={vdd}
 
-.tran 5p 150n
+.tran 5p 45n
 
 .control
 save v(en) v(cklow) v(ckhigh)
@@ -43,6 +43,8 @@ run
 * receiver output after which every period is within 5% of 1/fc and every duty
 * cycle is within 0.05 of the final duty (mean of the last 10 cycles). Edges are
 * counted first, so every measure below refers to an edge that exists.
+* The run ends 40 ns after en. A receiver still disturbed within the last 10 cycles
+* gives no figure, so a start-up beyond about 25 ns fails instead of passing late.
 meas tran ten when v(en)=half rise=1
 let worst = 0
 let settled = 1
@@ -51,7 +53,7 @@ foreach side cklow ckhigh
   let n = length(s)
   let edges = s[1,n-1] * (1 - s[0,n-2])
   let nrise = mean(edges) * length(edges)
-  if nrise < 40
+  if nrise < 20
     echo "$side: only $&nrise rising edges, receiver not running"
     let settled = 0
   else
@@ -87,8 +89,9 @@ foreach side cklow ckhigh
     end
     let tstart = (tgood - ten) * 1e9
     echo "$side: start-up $&tstart ns, final duty $&dfinal"
-    if tgood > 130e-9
-      echo "$side: last disturbed cycle within 20 ns of the end, not settled"
+    meas tran tfinal when v($side)=half rise=$&first
+    if tgood >= tfinal
+      echo "$side: disturbed within the last 10 cycles, not settled"
       let settled = 0
     end
     if tstart > worst

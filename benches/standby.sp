@@ -1,10 +1,14 @@
 * standby: power-down current of the whole circuit after two entries, worse of the two
 * Copy a enters power-down by rst_n falling with the LO running. Copy b runs at code 255, then en falls
-* and its LO stops 5 ns later. Each is measured over 20 ns, 100 ns after its entry at tentry = 120 ns;
-* the windows in .control are written out, since .param values do not reach it.
+* and its LO stops 5 ns later. Both enter at 100 ns, once ready has risen and the code has reached the
+* cells (ready rose at 88.4 ns at ff_hot). The current is averaged over two windows of 9 carrier periods
+* from 30 ns after entry, so copy a's LO coupling averages out, and the two must agree.
 .include ../spice/sarcap.spice
 
-.param fc=915meg tentry=120n tstop={tentry+120n}
+.param fc=915meg tentry=100n twait=30n tstop={tentry+twait+18/fc+0.1n}
+.csparam tentry={tentry}
+.csparam twait={twait}
+.csparam fc={fc}
 * LO of copy b stops at the first zero crossing 5 ns after entry
 .param tlostop={ceil((tentry+5n)*2*fc)/(2*fc)}
 
@@ -72,32 +76,60 @@ rload_b load_b 0 50
 .control
 save i(vvdd_a) i(vvddpa_a) i(vvdd_b) i(vvddpa_b) v(ready_a) v(ready_b)
 run
-* both copies must reach Run before their entry at 120 ns
+
+* both copies must be in Run at code 255 at their entry: ready, then one sclk period for the code
 meas tran t_ready_a when v(ready_a)=0.9 rise=1
 meas tran t_ready_b when v(ready_b)=0.9 rise=1
-* window 100 ns to 120 ns after entry
-meas tran idd_a avg i(vvdd_a) from=220n to=240n
-meas tran iddpa_a avg i(vvddpa_a) from=220n to=240n
-meas tran idd_b avg i(vvdd_b) from=220n to=240n
-meas tran iddpa_b avg i(vvddpa_b) from=220n to=240n
-let idd_a_ua = -1e6*(idd_a + iddpa_a)
-let idd_b_ua = -1e6*(idd_b + iddpa_b)
+let tlatest = tentry - 5.5e-9
+let reached = 1
+if t_ready_a > tlatest
+  let reached = 0
+end
+if t_ready_b > tlatest
+  let reached = 0
+end
+
+* two windows of 9 carrier periods each
+let ta = tentry + twait
+let tb = ta + 9 / fc
+let tc = tb + 9 / fc
+meas tran idd_a1 avg i(vvdd_a) from=$&ta to=$&tb
+meas tran iddpa_a1 avg i(vvddpa_a) from=$&ta to=$&tb
+meas tran idd_b1 avg i(vvdd_b) from=$&ta to=$&tb
+meas tran iddpa_b1 avg i(vvddpa_b) from=$&ta to=$&tb
+meas tran idd_a2 avg i(vvdd_a) from=$&tb to=$&tc
+meas tran iddpa_a2 avg i(vvddpa_a) from=$&tb to=$&tc
+meas tran idd_b2 avg i(vvdd_b) from=$&tb to=$&tc
+meas tran iddpa_b2 avg i(vvddpa_b) from=$&tb to=$&tc
+let a1 = -1e6*(idd_a1 + iddpa_a1)
+let a2 = -1e6*(idd_a2 + iddpa_a2)
+let b1 = -1e6*(idd_b1 + iddpa_b1)
+let b2 = -1e6*(idd_b2 + iddpa_b2)
+let idd_a_ua = (a1 + a2) / 2
+let idd_b_ua = (b1 + b2) / 2
+print a1 a2 b1 b2 idd_a_ua idd_b_ua
+
+* A current still moving by more than 5% (or 20 nA) between the windows has not settled, and a longer
+* wait would give another figure, so the run gives none.
+let settled = 1
+if abs(a2 - a1) > 0.05 * abs(a2) + 0.02
+  let settled = 0
+end
+if abs(b2 - b1) > 0.05 * abs(b2) + 0.02
+  let settled = 0
+end
+
 let idd_ua = idd_a_ua
 if idd_b_ua > idd_a_ua
   let idd_ua = idd_b_ua
 end
-print idd_a_ua idd_b_ua
-* no figure unless both copies reached Run before their entry
-let reached = 1
-if t_ready_a > 120e-9
-  let reached = 0
-end
-if t_ready_b > 120e-9
-  let reached = 0
-end
-if reached > 0.5
-  print idd_ua
+if reached < 0.5
+  echo standby: a copy was not in Run at code 255 at its entry
 else
-  echo standby: a copy was not in Run at its entry
+  if settled < 0.5
+    echo standby: the current had not settled 30 ns after entry
+  else
+    print idd_ua
+  end
 end
 .endc

@@ -1,0 +1,91 @@
+* supply: ampm's stepped transient behind a package model of vdd, vddpa and vss, with the macro's decoupling
+* The timing is ampm's, because benches/supply_post.py measures with ampm's post code.
+.include ../spice/sarcap.spice
+.include network.spice
+
+.param fc=915meg tstart={37/fc} tseg={12/fc} tedge=100p
+
+* board supplies
+vvdd vdd_board 0 {vdd}
+vvddpa vddpa_board 0 {vdd}
+
+* package: one bond wire of 1 nH and 0.1 ohm on each supply and on ground
+lvdd vdd_board vdd_wire 1n
+rvdd vdd_wire vdd 0.1
+lvddpa vddpa_board vddpa_wire 1n
+rvddpa vddpa_wire vddpa 0.1
+lvss 0 vss_wire 1n
+rvss vss_wire vss 0.1
+
+* the macro's decoupling, inside the package
+xdecap vdd vddpa vss decap
+
+* LO: 250 mV a side from 50 ohm
+vlop srcp 0 sin(0 0.25 {fc} 0 0 0)
+vlon srcn 0 sin(0 0.25 {fc} 0 0 180)
+rlop srcp lo_p 50
+rlon srcn lo_n 50
+
+* receiver enabled at 1 ns
+ven en_src 0 pwl(0 0 1n 0 1.1n {vdd})
+xben en_src vss vss vdd vdd en sky130_fd_sc_hd__buf_2
+
+* data lines through kit buffers on the macro's rails, as from the control block, each rising at the
+* start of its first code
+
+vu0 u0_src 0 pwl(0 0 {tstart+0*tseg} 0 {tstart+0*tseg+tedge} {vdd})
+xbu0 u0_src vss vss vdd vdd u0 sky130_fd_sc_hd__buf_2
+vu1 u1_src 0 pwl(0 0 {tstart+1*tseg} 0 {tstart+1*tseg+tedge} {vdd})
+xbu1 u1_src vss vss vdd vdd u1 sky130_fd_sc_hd__buf_2
+vu2 u2_src 0 pwl(0 0 {tstart+2*tseg} 0 {tstart+2*tseg+tedge} {vdd})
+xbu2 u2_src vss vss vdd vdd u2 sky130_fd_sc_hd__buf_2
+vu3 u3_src 0 pwl(0 0 {tstart+3*tseg} 0 {tstart+3*tseg+tedge} {vdd})
+xbu3 u3_src vss vss vdd vdd u3 sky130_fd_sc_hd__buf_2
+vu4 u4_src 0 pwl(0 0 {tstart+4*tseg} 0 {tstart+4*tseg+tedge} {vdd})
+xbu4 u4_src vss vss vdd vdd u4 sky130_fd_sc_hd__buf_2
+vu5 u5_src 0 pwl(0 0 {tstart+5*tseg} 0 {tstart+5*tseg+tedge} {vdd})
+xbu5 u5_src vss vss vdd vdd u5 sky130_fd_sc_hd__buf_2
+vu6 u6_src 0 pwl(0 0 {tstart+6*tseg} 0 {tstart+6*tseg+tedge} {vdd})
+xbu6 u6_src vss vss vdd vdd u6 sky130_fd_sc_hd__buf_2
+vu7 u7_src 0 pwl(0 0 {tstart+7*tseg} 0 {tstart+7*tseg+tedge} {vdd})
+xbu7 u7_src vss vss vdd vdd u7 sky130_fd_sc_hd__buf_2
+vu8 u8_src 0 pwl(0 0 {tstart+9*tseg} 0 {tstart+9*tseg+tedge} {vdd})
+xbu8 u8_src vss vss vdd vdd u8 sky130_fd_sc_hd__buf_2
+vu9 u9_src 0 pwl(0 0 {tstart+10*tseg} 0 {tstart+10*tseg+tedge} {vdd})
+xbu9 u9_src vss vss vdd vdd u9 sky130_fd_sc_hd__buf_2
+vu10 u10_src 0 pwl(0 0 {tstart+11*tseg} 0 {tstart+11*tseg+tedge} {vdd})
+xbu10 u10_src vss vss vdd vdd u10 sky130_fd_sc_hd__buf_2
+vu11 u11_src 0 pwl(0 0 {tstart+12*tseg} 0 {tstart+12*tseg+tedge} {vdd})
+xbu11 u11_src vss vss vdd vdd u11 sky130_fd_sc_hd__buf_2
+vu12 u12_src 0 pwl(0 0 {tstart+13*tseg} 0 {tstart+13*tseg+tedge} {vdd})
+xbu12 u12_src vss vss vdd vdd u12 sky130_fd_sc_hd__buf_2
+vu13 u13_src 0 pwl(0 0 {tstart+14*tseg} 0 {tstart+14*tseg+tedge} {vdd})
+xbu13 u13_src vss vss vdd vdd u13 sky130_fd_sc_hd__buf_2
+vu14 u14_src 0 pwl(0 0 {tstart+15*tseg} 0 {tstart+15*tseg+tedge} {vdd})
+xbu14 u14_src vss vss vdd vdd u14 sky130_fd_sc_hd__buf_2
+vb0 b0_src 0 pwl(0 0 {tstart+8*tseg} 0 {tstart+8*tseg+tedge} {vdd})
+xbb0 b0_src vss vss vdd vdd b0 sky130_fd_sc_hd__buf_2
+vb1 b1_src 0 pwl(0 0 {tstart+8*tseg} 0 {tstart+8*tseg+tedge} {vdd})
+xbb1 b1_src vss vss vdd vdd b1 sky130_fd_sc_hd__buf_2
+vb2 b2_src 0 pwl(0 0 {tstart+8*tseg} 0 {tstart+8*tseg+tedge} {vdd})
+xbb2 b2_src vss vss vdd vdd b2 sky130_fd_sc_hd__buf_2
+vb3 b3_src 0 pwl(0 0 {tstart+8*tseg} 0 {tstart+8*tseg+tedge} {vdd})
+xbb3 b3_src vss vss vdd vdd b3 sky130_fd_sc_hd__buf_2
+
+* receiver, tree, cells and core
+xpa lo_p lo_n en u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 b0 b1 b2 b3 dt dc rf vddpa vdd vss pa
+* divider taps loaded as by the divider's first latch pair (estimate)
+cdt dt vss 6f
+cdc dc vss 6f
+
+* network and load on the board
+xnet rf load 0 network
+rload load 0 50
+
+.tran 2p {tstart+16*tseg} 0 10p
+.control
+save v(load) v(srcp) v(srcn) v(vddpa) v(vdd) v(vss) v(xpa.xcore.p0) v(xpa.xcore.p15) v(xpa.xcore.p18)
+run
+write supply.raw v(load) v(srcp) v(srcn) v(vddpa) v(vdd) v(vss) v(xpa.xcore.p0) v(xpa.xcore.p15) v(xpa.xcore.p18)
+.endc
+
