@@ -1,11 +1,12 @@
 * standby: power-down current of the whole circuit after two entries, worse of the two
 * Copy a enters power-down by rst_n falling with the LO running. Copy b runs at code 255, then en falls
-* and its LO stops 5 ns later. Both enter at 100 ns, once ready has risen and the code has reached the
-* cells (ready rose at 88.4 ns at ff_hot). The current is averaged over two windows of 9 carrier periods
-* from 30 ns after entry, so copy a's LO coupling averages out, and the two must agree.
+* and its LO stops 5 ns later. en rises at 6 ns, and both enter at 96 ns, once ready has risen and the
+* code has reached the cells (ready rose 78.4 ns after en at ff_hot). The current is averaged over two
+* windows of 9 carrier periods from 60 ns after entry, so copy a's LO coupling averages out, and the two
+* must agree.
 .include ../spice/sarcap.spice
 
-.param fc=915meg tentry=100n twait=30n tstop={tentry+twait+18/fc+0.1n}
+.param fc=915meg tentry=96n twait=60n tstop={tentry+twait+18/fc+0.1n}
 .csparam tentry={tentry}
 .csparam twait={twait}
 .csparam fc={fc}
@@ -24,7 +25,7 @@ rlop_a srcp_a lo_p_a 50
 rlon_a srcn_a lo_n_a 50
 * copy a: control lines through kit buffers
 vrst_a rst_src_a 0 pwl(0 0 5n 0 5.1n {vdd} {tentry} {vdd} {tentry+0.1n} 0)
-ven_a en_src_a 0 pwl(0 0 10n 0 10.1n {vdd})
+ven_a en_src_a 0 pwl(0 0 6n 0 6.1n {vdd})
 xbrst_a rst_src_a 0 0 vbuf vbuf rst_n_a sky130_fd_sc_hd__buf_2
 xben_a en_src_a 0 0 vbuf vbuf en_a sky130_fd_sc_hd__buf_2
 vcode_a code_src_a 0 {vdd}
@@ -52,7 +53,7 @@ rlop_b srcp_b lo_p_b 50
 rlon_b srcn_b lo_n_b 50
 * copy b: control lines through kit buffers
 vrst_b rst_src_b 0 pwl(0 0 5n 0 5.1n {vdd})
-ven_b en_src_b 0 pwl(0 0 10n 0 10.1n {vdd} {tentry} {vdd} {tentry+0.1n} 0)
+ven_b en_src_b 0 pwl(0 0 6n 0 6.1n {vdd} {tentry} {vdd} {tentry+0.1n} 0)
 xbrst_b rst_src_b 0 0 vbuf vbuf rst_n_b sky130_fd_sc_hd__buf_2
 xben_b en_src_b 0 0 vbuf vbuf en_b sky130_fd_sc_hd__buf_2
 vcode_b code_src_b 0 {vdd}
@@ -110,7 +111,7 @@ let idd_b_ua = (b1 + b2) / 2
 print a1 a2 b1 b2 idd_a_ua idd_b_ua
 
 * A current still moving by more than 5% (or 20 nA) between the windows has not settled, and a longer
-* wait would give another figure, so the run gives none.
+* wait would give another figure, so the run gives none. 30 ns after entry vdd still fell by 8% a window.
 let settled = 1
 if abs(a2 - a1) > 0.05 * abs(a2) + 0.02
   let settled = 0
@@ -127,7 +128,7 @@ if reached < 0.5
   echo standby: a copy was not in Run at code 255 at its entry
 else
   if settled < 0.5
-    echo standby: the current had not settled 30 ns after entry
+    echo standby: the current had not settled 60 ns after entry
   else
     print idd_ua
   end
