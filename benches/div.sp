@@ -72,7 +72,7 @@ save v(sclka) v(sclkb) v(l0a) v(l19a)
 run
 
 * Rising sclk crossings of vdd/2 over 32 carrier cycles from 20 ns, which the run only just holds
-* at fc. A divider that stops, divides wrongly or starts after 20 ns gives a count other than 8.
+* at fc. A divider that stops, divides wrongly or starts an sclk period late gives a count other than 8.
 let t0 = 20e-9
 let sa = v(sclka) gt half
 let sb = v(sclkb) gt half

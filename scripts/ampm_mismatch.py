@@ -46,7 +46,7 @@ def read_values(path):
 
 def sample_number(where):
     """Sample number of a values.csv place such as 'ss_cold sample 3', or None for the corner itself."""
-    match = re.search(r"sample (\d+)", where)
+    match = re.search(r"sample[ _](\d+)", where)
     return int(match.group(1)) if match else None
 
 
@@ -98,10 +98,11 @@ def main():
     rows, failed = lines(table, args.samples)
 
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", f":!{args.record}"],
+    # documents do not change what is simulated
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc"],
                              capture_output=True, text=True).stdout.strip()
     date = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    tree = f"commit {commit}" + (" with uncommitted changes" if changed else "")
+    tree = f"commit {commit}" + (" with uncommitted changes outside doc/" if changed else "")
     took = f" in {args.seconds / 60:.1f} minutes" if args.seconds else ""
     text = [
         "# AM-PM under mismatch",
