@@ -70,7 +70,7 @@ yield: all
 
 # AM-PM of the full ampm bench over 5 fixed-seed mismatch samples at ss_cold, outside CI, recorded in
 # doc/ampm_mismatch.md with every sample, failures included
-MISMATCH := signoff sim benches/mismatch.toml ampm --corner ss_cold -j 2 --out build/mismatch
+MISMATCH := signoff sim benches/mismatch.toml ampm_full --corner ss_cold -j 2 --out build/mismatch
 mismatch: all
 	start=$$(date +%s); $(MISMATCH) > build/mismatch.log 2>&1; status=$$?; cat build/mismatch.log; \
 	$(PYTHON) scripts/ampm_mismatch.py build/mismatch/spec/values.csv --command "$(MISMATCH)" --status $$status \

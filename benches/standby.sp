@@ -1,7 +1,7 @@
 * standby: power-down current of the whole circuit after two entries, worse of the two
 * Copy a enters power-down by rst_n falling with the LO running. Copy b runs at code 255, then en falls
 * and its LO stops 5 ns later. en rises at 6 ns, and both enter at 96 ns, once ready has risen and the
-* code has reached the cells (ready rose 78.4 ns after en at ff_hot). The current is averaged over two
+* code has reached the cells (ready rose about 78 ns after en at ff_hot). The current is averaged over two
 * windows of 9 carrier periods from 60 ns after entry, so copy a's LO coupling averages out, and the two
 * must agree.
 .include ../spice/sarcap.spice

@@ -14,8 +14,9 @@ ROWS = {
     "plate_duty_samples": ("Plate duty error (points)", 2.0, "max"),
     "pout_samples": ("pout at code 255 (dBm)", 10.0, "min"),
 }
-# the same figures at the corner without mismatch, from the locked rows of the same run
-NOMINAL = {"ampm_spread": "ampm_spread_samples", "plate_duty": "plate_duty_samples", "pout_full_slow": "pout_samples"}
+# the same figures at the corner without mismatch, from the same run
+NOMINAL = {"ampm_spread_nominal": "ampm_spread_samples", "plate_duty_nominal": "plate_duty_samples",
+           "pout_nominal": "pout_samples"}
 
 
 class RecordError(ValueError):
