@@ -72,9 +72,11 @@ yield: all
 # doc/ampm_mismatch.md with every sample, failures included
 MISMATCH := signoff sim benches/mismatch.toml ampm_full --corner ss_cold -j 2 --out build/mismatch
 mismatch: all
-	start=$$(date +%s); $(MISMATCH) > build/mismatch.log 2>&1; status=$$?; cat build/mismatch.log; \
+	start=$$(date +%s); commit=$$(git rev-parse --short HEAD); \
+	changed=$$(git status --porcelain --untracked-files=no -- . ':!doc' | tr '\n' ' '); \
+	$(MISMATCH) > build/mismatch.log 2>&1; status=$$?; cat build/mismatch.log; \
 	$(PYTHON) scripts/ampm_mismatch.py build/mismatch/spec/values.csv --command "$(MISMATCH)" --status $$status \
-	  --seconds $$(( $$(date +%s) - start )) --record doc/ampm_mismatch.md
+	  --seconds $$(( $$(date +%s) - start )) --commit $$commit --changed "$$changed" --record doc/ampm_mismatch.md
 
 # datasheet plots from the typical runs of the last sign-off
 RUNS := build/signoff/sarcap/spec

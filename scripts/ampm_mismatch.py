@@ -89,6 +89,8 @@ def main():
     parser.add_argument("--status", type=int, required=True, help="its exit status")
     parser.add_argument("--samples", type=int, default=5)
     parser.add_argument("--seconds", type=float, help="its wall time")
+    parser.add_argument("--commit", help="the commit it ran on (default: the checkout's)")
+    parser.add_argument("--changed", help="files changed outside doc/ when it started (default: the checkout's now)")
     parser.add_argument("--record", required=True)
     args = parser.parse_args()
 
@@ -98,10 +100,11 @@ def main():
         sys.exit(f"ampm_mismatch: {error}")
     rows, failed = lines(table, args.samples)
 
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    commit = args.commit or subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                                           text=True).stdout.strip()
     # documents do not change what is simulated
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc"],
-                             capture_output=True, text=True).stdout.strip()
+    changed = args.changed.strip() if args.changed is not None else subprocess.run(
+        ["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc"], capture_output=True, text=True).stdout.strip()
     date = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     tree = f"commit {commit}" + (" with uncommitted changes outside doc/" if changed else "")
     took = f" in {args.seconds / 60:.1f} minutes" if args.seconds else ""
