@@ -95,7 +95,9 @@ We hold the model against the ideal SCPA of Azam, CMOS Digital Transmitters for 
 
 ## Integration
 
-**Supplies.** vdd and vddpa must be at the same voltage, 1.62 to 1.98 V. At full code and typical conditions the macro draws 58.3 mW in all (tx bench). The model splits it into about 16 mA from vddpa (the array's load and network current, and the plates' own wiring) and 16 mA from vdd (receiver, tree, pre-drivers and the finals' gates). vddpa's charge for a whole period, about 18 pC at tt, is drawn within the plates' rising edges of 40 to 80 ps, so its current peaks at a few hundred mA. Every bench here uses ideal supplies. As an estimate from those figures, keeping vddpa within 2% over one edge needs about 0.5 nF right at the core, so we suggest at least 1 nF of on-chip decoupling between vddpa and vss beside the finals' row and the same on vdd, with the pins' bond wires and the package's planes kept short.
+**Supplies.** vdd and vddpa must be at the same voltage, 1.62 to 1.98 V. At full code and typical conditions the macro draws 58.3 mW in all (tx bench). The model splits it into about 16 mA from vddpa (the array's load and network current, and the plates' own wiring) and 16 mA from vdd (receiver, tree, pre-drivers and the finals' gates). vddpa's charge for a whole period, about 18 pC at tt, is drawn within the plates' rising edges of 40 to 80 ps, so its current peaks at a few hundred mA. The macro holds its own MOS decoupling, 220 pF on vddpa and 200 pF on vdd, which keeps each rail within 5% over a carrier period at full code.
+
+**Supply impedance.** Beyond the macro's decoupling, each of vdd, vddpa and vss should reach a stiff supply through no more than 1 nH and 0.1 ohm, about one short bond wire each. That is what the supply bench assumes, with an ideal supply on the board side. There, at ss, -40 C and 1.62 V, the macro still gave 10.48 dBm at full code and 1.76 degrees of AM-PM, and each rail moved by at most 34 mV against the macro's own ground. The array's return current flows through vss, so the macro's ground moved by up to 84 mV at the carrier against the board's. A second vss bond wire or a downbond would lower that bounce (not simulated).
 
 **LO drive.** Each of lo_p and lo_n needs a sine of at least 250 mV amplitude from a 50-ohm source at 915 MHz. The inputs are AC-coupled through 0.52 pF MIM capacitors and biased at the receiver's own trip point, so no external bias is needed. The receiver starts in under 7 ns at every corner.
 
@@ -103,7 +105,7 @@ We hold the model against the ideal SCPA of Azam, CMOS Digital Transmitters for 
 
 **Code interface.** The baseband drives code[7:0] from sclk, which the macro generates (fc/4, 4.37 ns). The control block was routed for a code that arrives up to 30% of a period (1.31 ns) after the sclk edge at the macro's port and stays for at least 10% of it (0.44 ns), with the u and b lines settled within half a period (design notes, section Control block flow). The code is held at zero until ready, so the baseband can start sending at any time after en.
 
-**Power-down entry.** Drop en (or rst_n). The code path and the receiver turn off asynchronously, so the LO may stop at the same time or before. Power-down current is leakage only, 0.53 uA at ff, 1.98 V and 85 C. Every bench that holds the control block keeps rst_n low for its first 5 ns, and an integrator should do the same at power-up.
+**Power-down entry.** Drop en (or rst_n). The code path and the receiver turn off asynchronously, so the LO may stop at the same time or before. Power-down current is leakage only, 0.59 uA at ff, 1.98 V and 85 C (standby bench, 60 to 80 ns after entry). The models carry no gate current, so the decoupling's gate leakage comes on top, by hand estimate at most 0.53 uA. Every bench that holds the control block keeps rst_n low for its first 5 ns, and an integrator should do the same at power-up.
 
 ## Curves
 

@@ -422,6 +422,98 @@ The divider divided by exactly 4 at fc and 1.3 fc at all seven. The standby benc
 
 **Cycles a code.** ampm at tt with 40 carrier periods a code, the last 8 measured, gave spread_deg 0.685 degrees against 0.694 with 12 periods, so 12 periods are enough.
 
+## Decoupling
+
+The macro carries its own MOS decoupling (`spice/decap.spice`, instance `xdecap` of the `sarcap` level): thin-oxide nfet_01v8 with the gate on the rail and drain, source and body on vss. Fingers are 6 by 4 um. A gate length of 4 um keeps the channel's series resistance well below the capacitor's reactance at fc while the gate still carries 7.9 fF/um² (AC run at 915 MHz and 1.8 V). Each rail has four pieces, one for each free corner beside the array and the finals' row, and each piece is three copies of 88 or 96 fingers.
+
+| Rail | Size | Sized for | Capacitance at 1.8 V, tt / ss / ff (AC run) | Gate area |
+|---|---|---|---|---|
+| vddpa | 12 x 576/4 um | 18 pC a period within the plates' rising edges, 5% droop at 1.62 V | 219.2 / 219.0 / 219.4 pF | 27,650 um² |
+| vdd | 12 x 528/4 um | 16 pC a period for the receiver, tree, pre-drivers and the finals' gates, 5% droop at 1.62 V | 200.9 / 200.7 / 201.1 pF | 25,340 um² |
+
+As a plan for the macro, the 0.053 mm² of gate takes about 0.066 mm² once diffusion contacts, spacing and guard rings are added (25%, our estimate), somewhat less than the drawn core's own 0.075 mm² (394 by 190 um). The plan places it where no device sits, in the corners beside the array and under the supply straps of the finals' row.
+
+**Gate leakage.** The kit's nfet_01v8 models no gate current (igcmod = 0), so no bench can show it, and we estimate it by hand. The oxide is 4.15 nm (toxe of the model card), and the kit gives no gate current density for it. We take 1e-3 A/cm² at 1.98 V in inversion as a bound, which we believe is generous for direct tunnelling through an oxide that thick. The 5.3e-4 cm² of gate then leaks at most 0.53 uA at ff, 1.98 V and 85 C, and likely far less. Drain, source and body sit at vss, so the decoupling adds no junction leakage.
+
+| Power-down current at ff, 1.98 V, 85 C | uA |
+|---|---|
+| standby bench with the decoupling in, worse copy (reset with the LO running) | 0.59 |
+| Decoupling gate leakage, hand estimate (bound) | 0.53 |
+| Total | 1.12 (limit 25, target 5) |
+
+The standby figure is from `signoff sim signoff/sarcap.toml standby --corner ff_hot` at commit 91412c7, 60 to 80 ns after entry. It is higher than the 0.525 uA that the old bench read 100 ns after entry, because vdd's current is still falling slowly (by 4.5% between its two windows).
+
+### Failures met
+
+**No model for a 347-finger device.** A single device of 1735 um in 347 fingers of 5 um stopped ngspice with "could not find a valid modelname". In single-device AC runs every device of 200 fingers or more failed, with 5 or 6 um fingers, while 110 fingers of 6 um worked. Fingers are now 6 um wide, and each piece is three copies (`m = 3`) of at most 96 fingers.
+
+## Supply bench
+
+The supply bench (`benches/supply.sp`, `benches/supply_post.py`) runs ampm's stepped transient behind a package model. Each of vdd, vddpa and vss reaches the board through one bond wire of 1 nH and 0.1 ohm, and the macro's decoupling sits inside it. The receiver, tree, cells and core are the `pa` level, the network and load sit on the board, and u, b and en come through sky130_fd_sc_hd__buf_2 on the rails inside the package, as they would from the control block. The timing is ampm's, so the post script takes pout, AM-PM and the plate duty with ampm's own code and adds the peak-to-peak of each rail against vss inside the package over every step's measured periods.
+
+At ss_cold (`signoff sim signoff/sarcap.toml supply --corner ss_cold`, commit 754a568) against ampm with ideal supplies on the same circuit (the run without mismatch of `make mismatch`, commit cf22cf1):
+
+| Figure | Ideal supplies (ampm) | Behind the package (supply) |
+|---|---|---|
+| pout at code 255 | 10.688 dBm | 10.478 dBm |
+| AM-PM over the 16 codes | 4.006 deg | 1.761 deg |
+| Plate duty at code 255, worst distance from 50% | 0.871 points | 0.368 points |
+| vddpa ripple, worst step (code 143) | | 34.2 mV |
+| vdd ripple, worst step | | 29.9 mV |
+
+The waveforms at ss_cold show what sets these. At code 255 vddpa inside the package dips by about 25 mV at each rising plate edge and recovers within the period, 1.5% of 1.62 V, and its mean is 4 mV below the board supply. The plates still swing from rail to rail with clean edges (p0 at 49.66% duty). The largest ripple, 34 mV, follows the step from code 128 to 143, where the LSB cells join. Averaged over a carrier period, the rails then ring at the bond wires' resonance with the decoupling (about 240 MHz, 4 ns) by a few mV and settle within about 15 ns. The ground inside the package moves by -71 to +84 mV at the carrier, more than either supply against it, because the array's return current flows through the vss bond wire. pout is 0.21 dB below the ideal-supply run. We have not separated the ground bounce's share of that from the supplies' droop. AM-PM is lower behind the package (1.76 against 4.01 degrees). With ideal supplies the phase rises steadily over the codes. Behind the package it rises by 1.8 degrees from code 16 to 143 (2.7 with ideal supplies) and then stays within 0.3 degree, and the whole curve lags by about 3.4 degrees. The larger ripple at the high codes seems to delay the plates' edges there, which works against the finals' early edges, but we have not checked that apart. We take that as luck of this package model, not as a design margin.
+
+### Failures met
+
+**Last ripple window outside the run.** The last step's measured periods end on the run's last time point, and rounding put the window's end a few attoseconds past it, so the post script refused the run. The window check now allows a part in 1e9 of the run.
+
+## AM-PM under mismatch
+
+AM-PM has its least margin at ss_cold, and one of three mismatch samples of the full ampm bench gave 5.11 degrees there, so CI now holds a mismatch row. To fit the CI time, the ampm_short command bench runs ampm's deck with agree's shorter steps (6 carrier periods a code, 4 settling and 2 measured, `blocks.stepped_deck`) through the header and netlist that signoff gives each sample, and takes the spread with `measure.spread_deg`. The row ampm_mismatch holds it at ss_cold over 3 fixed-seed samples (max 6 degrees). The bench lists the leaf cells that `pa` holds (rx, clktree, cell and core), so any leaf added to `pa` must be added to its `cell` list too.
+
+`make mismatch` runs the full ampm bench at ss_cold without mismatch and over 5 fixed-seed samples, judges spread, plate duty and pout in each, and records every sample, failures included, in the AM-PM under mismatch record (`doc/ampm_mismatch.md`).
+
+| Sample at ss_cold | ampm_short spread (deg) | ampm_short pout (dBm) | Full ampm spread (deg) | Full ampm plate duty error (points) | Full ampm pout (dBm) |
+|---|---|---|---|---|---|
+| none | | | 4.006 | 0.871 | 10.688 |
+| 1 | 3.775 | 10.689 | 3.848 | 0.394 | 10.689 |
+| 2 | 5.041 | 10.678 | 5.114 | 1.251 | 10.678 |
+| 3 | 3.825 | 10.676 | 3.846 | 2.441 | 10.676 |
+| 4 | | | 4.223 | 3.587 | 10.648 |
+| 5 | | | 4.106 | 2.427 | 10.677 |
+
+ampm_short is from `signoff sim signoff/sarcap.toml ampm_short --corner ss_cold` at commit 91412c7, and the full bench from `make mismatch` at commit cf22cf1. The samples of the same number share their seed, and the short deck reads 0.02 to 0.07 degrees less than the full one, with the same pout within 0.001 dB. The spread stays under 6 degrees in all five samples (5.11 at worst), but the plate duty at code 255 is more than 2 points from 50% in three of them (3.59 at worst). The plate_duty row holds only the nominal corners, so this adds to the open item on plate duty under mismatch.
+
+### Failures met
+
+**Duplicate run in the first `make mismatch`.** The first version judged the locked ampm rows alongside the sample rows. With `--corner ss_cold` in place of each row's corners, pout_full (held at 1.62 V) added a run at ss_cold and 1.62 V, which repeats the corner's own run. The mismatch configuration now runs ampm's deck under its own bench name (ampm_full) with its own rows, so it makes exactly one run without mismatch and one a sample.
+
+## Bench run times
+
+A whole CI run took 175 to 177 CPU-minutes. To make room for the supply, mismatch and retime benches, the standby, div and rxstart runs now end once their rows are decided. Each ends in a way that fails, or gives no figure, when its event falls outside the window, so a run never passes only because it stopped early.
+
+**standby.** en rises at 6 ns, and both copies enter power-down at 96 ns, as soon as they are in Run at code 255 (ready rose at 84.1 ns at ff_hot, and the code reaches the cells one sclk period later). The deck refuses a figure if ready rose later than 5.5 ns before entry. The current is averaged over two windows of 9 carrier periods from 60 ns after entry, whole periods so that the LO coupling of the copy that keeps its LO averages out. If the two windows differ by more than 5% (or 20 nA), the current has not settled and the run gives no figure. The run ends at 176 ns instead of 240 ns. Most of its time goes to the wake-up of the two copies with their control blocks, which the entries from Run cannot avoid.
+
+**div.** The rising sclk edges are counted over 32 carrier periods from 20 ns at fc and at 1.3 fc (8 expected), and the run ends 55.5 ns into the transient, just after the window at fc. A divider that stops, divides wrongly or starts an sclk period late gives another count.
+
+**rxstart.** The run ends 40 ns after en. Start-up is still taken against the mean duty of the last 10 cycles, and a receiver that is disturbed within those cycles gives no figure, so a start-up beyond about 25 ns fails. The figures are unchanged (2.48, 3.62, 4.73 and 6.92 ns at ff_hot, tt, ss_hot and ss_cold).
+
+Each bench below ran once, alone among our runs, with `signoff sim ... -j 1` (1 to 4 other ngspice runs of other work were on the 8 cores, load 2.3 to 5.9). Minutes are from the run folders' file times, and the commit is the one each ran on.
+
+| Bench | Runs in CI | Before, minutes a run (CI) | Now, minutes a run | Commit |
+|---|---|---|---|---|
+| standby | 1 (ff_hot) | 17.1 | 12.3 | 91412c7 |
+| div | 4 | 5.1 to 5.6 | 2.3 to 2.6 (9.9 in all) | 91412c7 |
+| rxstart | 4 | 3.0 to 3.9 | 1.05 to 1.15 (4.4 in all) | 91412c7 |
+| supply (new) | 1 (ss_cold) | | 6.3 | 754a568 |
+| ampm_short (new) | 3 samples at ss_cold | | 2.3 to 2.6 (7.8 in all) | 91412c7 |
+
+From the 177 CPU-minutes of the last clean-clone run, the duplicate slow-corner ampm runs save about 10, standby 4.8, div about 11.5 and rxstart about 9.4. Supply and ampm_short add 14.1, and the retime bench (two runs of about 4 minutes and its fault's rerun at both corners) about 16. That leaves about 161 CPU-minutes, 11 over the 150 aimed at, so the budget does not close with these benches alone. The longest remaining runs are tx (4 runs of 8.6 to 9.1 minutes), ampm (6 runs) and agree (4 runs of about 4 minutes). tx runs to 140 ns after en, about 50 ns past the slowest wake-up (90.7 ns at ss_cold), and ending it at 115 ns would still leave 20 carrier periods after it and save about 6 CPU-minutes. The supply bench on agree's 6-period steps would save about 3.5 more, though the rails ring for about 15 ns after a code step, longer than 4 settling periods. Neither change is made here, and no locked row is cut.
+
+### Failures met
+
+**Standby current still falling 30 ns after entry.** The first shortened run waited 30 ns. vdd's current then fell from 0.742 to 0.683 uA between the two windows, 8%, and the settling check refused the figure, so the wait is now 60 ns.
+
 ## Clock path
 
 **Receiver tails with no headroom at ss, -40 C.** Regular-threshold tails on the shared bias node need about 1.74 V of threshold sum, more than the 1.62 V supply, so the branch current collapsed. The tails are now lvt devices on the bias node, with regular-threshold series switches that cut them off the rails in power-down.
