@@ -498,6 +498,8 @@ A whole CI run took 175 to 177 CPU-minutes. To make room for the supply, mismatc
 
 **rxstart.** The run ends 40 ns after en. Start-up is still taken against the mean duty of the last 10 cycles, and a receiver that is disturbed within those cycles gives no figure, so a start-up beyond about 25 ns fails. The figures are unchanged (2.48, 3.62, 4.73 and 6.92 ns at ff_hot, tt, ss_hot and ss_cold).
 
+Scratch copies checked the failing side. rxstart ended 11 ns after en gave no figure at ss_cold (6 and 9 rising edges), div with en delayed to 22 ns counted 7 sclk edges at both frequencies at tt (ratio_error = 1), and standby with a 30 ns wait refused its figure (below).
+
 Each bench below ran once, alone among our runs, with `signoff sim ... -j 1` (1 to 4 other ngspice runs of other work were on the 8 cores, load 2.3 to 5.9). Minutes are from the run folders' file times, and the commit is the one each ran on.
 
 | Bench | Runs in CI | Before, minutes a run (CI) | Now, minutes a run | Commit |
