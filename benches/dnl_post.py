@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 from sarcap import measure  # noqa: E402
 
 # timing and code sequence of benches/dnl.sp: the clock rises at START + i PERIOD and falls HIGH later
-START, PERIOD, HIGH = 5.5e-9, 2.3e-9, 1.2e-9
+START, PERIOD, HIGH = 5.5e-9, 3.0e-9, 1.5e-9
 CODES = [1, 2, 4, 8, 255] + [code for k in range(1, 16) for code in (16 * k - 1, 16 * k)]
 UNARY, PLATES = 15, 19
 
