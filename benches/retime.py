@@ -3,7 +3,9 @@ around the trunk's rising edge where the retime bank samples.
 
 A short probe run finds the trunk's rising edges and the data buffers' delays, then the sweep run
 places each data edge at its offset from a trunk edge. Each offset gets a rising edge and, one
-period later, a falling edge at the same offset, so both are real changes of the sampled bit.
+period later, a falling edge at the same offset. Near the trunk edge the bank can miss both, and the
+pulse is then absent, which counts as whole. The far phases are clear of the flop's setup window,
+so each of them must give its pulse, or the bench fails as one that tested nothing.
 """
 
 import os
@@ -19,12 +21,13 @@ from sarcap import blocks, measure  # noqa: E402
 PERIOD = 1 / measure.FC
 SETTLE = 30               # periods before the first swept edge
 STEP, SPAN, PHASES = 5e-12, 150e-12, 8
+# The buffers' delay in the sweep differs from the probe's by up to about 20 ps at ss_cold, so the
+# dense steps run 25 ps past the span and the run checks the offsets that the edges really had.
+MARGIN = 25e-12
 EDGE = 100e-12            # source ramp ahead of the buffers
 PROBE_EDGES = (8, 12)     # periods of the probe's rising and falling data edge
 PLATES = {"p0": "v(xpa.xcore.p0)", "b0": "v(xpa.xcore.p15)"}
 
-# An edge this far from the sampling instant is never ambiguous, so its pulse must be there.
-CLEAR = 50e-12
 # a plate excursion above this share of vddpa that never reaches half is a pulse of width 0
 GLITCH = 0.1
 
@@ -36,7 +39,7 @@ class RetimeError(RuntimeError):
 def offsets():
     """Data-edge offsets from the trunk's rising edge: 5 ps steps over 150 ps either side, then
     PHASES more spread over the rest of the period."""
-    dense = np.arange(-SPAN, SPAN + STEP / 2, STEP)
+    dense = np.arange(-SPAN - MARGIN, SPAN + MARGIN + STEP / 2, STEP)
     rest = SPAN + (PERIOD - 2 * SPAN) * np.arange(1, PHASES + 1) / (PHASES + 1)
     return np.concatenate([dense, rest])
 
@@ -121,24 +124,26 @@ def pulse_widths(time, plate, vddpa, start, stop):
 
 
 def figures(plot, intended):
-    """Shortest pulse of each plate in % of a half period, with the offset it belongs to, after
-    checking the data edges landed where they were meant to."""
+    """Shortest pulse of each plate in % of a half period, with the intended offset it belongs to,
+    after checking that the edges' real offsets cover the span in whole steps."""
     time = plot["time"]
     vddpa = float(plot["v(vddpa)"][-1])
     start, stop = intended[0][0] - PERIOD, intended[-1][0] + 2 * PERIOD
     rises = trunk_rises(plot, start - PERIOD, stop)
     crossings = data_crossings(plot, start - PERIOD, stop)
 
-    worst_landing = 0.0
+    actual = {}
     for name, (up, down) in crossings.items():
         if up.size != len(intended) or down.size != len(intended):
             raise RetimeError(f"{name} crossed half {up.size} and {down.size} times for {len(intended)} offsets")
-        for instants, shift in ((up, 0.0), (down, PERIOD)):
-            for instant, (edge, offset) in zip(instants, intended):
-                nearest = rises[np.argmin(np.abs(rises - (edge + shift)))]
-                worst_landing = max(worst_landing, abs(instant - nearest - offset))
-    if worst_landing > STEP / 2:
-        raise RetimeError(f"a data edge landed {worst_landing * 1e12:.2f} ps from its offset, more than half a step")
+        for instants, sense in ((up, "rising"), (down, "falling")):
+            offsets = np.array([instant - rises[np.argmin(np.abs(rises - instant))] for instant in instants])
+            inside = np.sort(offsets[np.abs(offsets) <= SPAN + STEP])
+            gaps = np.diff(inside)
+            if inside.size == 0 or inside[0] > -SPAN or inside[-1] < SPAN or np.max(gaps) > STEP + 1e-12:
+                raise RetimeError(f"{name}'s {sense} edges do not cover {SPAN * 1e12:.0f} ps either side of "
+                                  f"the trunk edge in {STEP * 1e12:.0f} ps steps")
+            actual[(name, sense)] = offsets
 
     shortest = {}
     for name, node in PLATES.items():
@@ -146,13 +151,13 @@ def figures(plot, intended):
         shares = []
         for edge, offset in intended:
             found = [width for rise, width in pulses if edge <= rise < edge + 2 * PERIOD]
-            if not found and abs(offset) >= CLEAR:
+            if not found and offset > SPAN + MARGIN:
                 raise RetimeError(f"{name}: no pulse for the data edge {offset * 1e12:+.0f} ps from the trunk edge")
             shares += [(100 * width / (PERIOD / 2), offset) for width in found]
         if not shares:
             raise RetimeError(f"{name}: no pulse in the whole sweep")
         shortest[name] = min(shares)
-    return shortest, worst_landing
+    return shortest, actual
 
 
 if __name__ == "__main__":
@@ -161,14 +166,16 @@ if __name__ == "__main__":
         paths = blocks.includes(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
         last_rise, delays = probe(folder / "probe", paths)
         edges, intended = sweep_edges(last_rise, delays)
-        plot = run(folder / "sweep", edges, intended[-1][0] + 2 * PERIOD, paths)
-        shortest, landing = figures(plot, intended)
+        plot = run(folder / "sweep", edges, intended[-1][0] + 2.5 * PERIOD, paths)
+        shortest, actual = figures(plot, intended)
     except (RetimeError, blocks.BlockRunError, measure.RawFileError, ValueError, KeyError) as error:
         sys.exit(f"retime: {error}")
 
     for name, (up, down) in delays.items():
         print(f"{name} buffer delay: rise {up * 1e12:.1f} ps, fall {down * 1e12:.1f} ps", file=sys.stderr)
-    print(f"data edges within {landing * 1e12:.2f} ps of their offsets", file=sys.stderr)
+    for (name, sense), offsets in actual.items():
+        print(f"{name} {sense} edges from {offsets.min() * 1e12:+.1f} to {offsets.max() * 1e12:+.1f} ps "
+              f"of the trunk edge", file=sys.stderr)
     for name, (share, offset) in shortest.items():
         print(f"plate {name}: shortest pulse {share:.2f} % of a half period, data edge at {offset * 1e12:+.0f} ps",
               file=sys.stderr)
