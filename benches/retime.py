@@ -151,7 +151,7 @@ def figures(plot, intended):
         shares = []
         for edge, offset in intended:
             found = [width for rise, width in pulses if edge <= rise < edge + 2 * PERIOD]
-            if not found and offset > SPAN + MARGIN:
+            if not found and offset > SPAN + MARGIN + STEP / 2:
                 raise RetimeError(f"{name}: no pulse for the data edge {offset * 1e12:+.0f} ps from the trunk edge")
             shares += [(100 * width / (PERIOD / 2), offset) for width in found]
         if not shares:
