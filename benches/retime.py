@@ -24,6 +24,8 @@ STEP, SPAN, PHASES = 5e-12, 150e-12, 8
 # The buffers' delay in the sweep differs from the probe's by up to about 20 ps at ss_cold, so the
 # dense steps run 25 ps past the span and the run checks the offsets that the edges really had.
 MARGIN = 25e-12
+# The trunk load on u0 moves the trunk edge by about 2 ps, so the real steps are 5 +- 2 ps.
+JITTER = 2.5e-12
 EDGE = 100e-12            # source ramp ahead of the buffers
 PROBE_EDGES = (8, 12)     # periods of the probe's rising and falling data edge
 PLATES = {"p0": "v(xpa.xcore.p0)", "b0": "v(xpa.xcore.p15)"}
@@ -107,8 +109,11 @@ def sweep_edges(last_rise, delays):
 def pulse_widths(time, plate, vddpa, start, stop):
     """(rising instant, width) of every plate pulse between start and stop; an excursion that stays
     under half of vddpa has width 0."""
-    rises, falls = measure.crossings(time, plate, 0.5 * vddpa, start, stop)
-    low_rises, low_falls = measure.crossings(time, plate, GLITCH * vddpa, start, stop)
+    end = float(time[-1]) - 1e-12
+    rises = measure.crossings(time, plate, 0.5 * vddpa, start, stop)[0]
+    falls = measure.crossings(time, plate, 0.5 * vddpa, start, end)[1]
+    low_rises = measure.crossings(time, plate, GLITCH * vddpa, start, stop)[0]
+    low_falls = measure.crossings(time, plate, GLITCH * vddpa, start, end)[1]
     pulses = []
     for rise in rises:
         after = falls[falls > rise]
@@ -117,8 +122,7 @@ def pulse_widths(time, plate, vddpa, start, stop):
         pulses.append((float(rise), float(after[0] - rise)))
     for low_rise in low_rises:
         after = low_falls[low_falls > low_rise]
-        end = after[0] if after.size else stop
-        if not np.any((rises >= low_rise) & (rises < end)):
+        if not np.any((rises >= low_rise) & (rises < (after[0] if after.size else end))):
             pulses.append((float(low_rise), 0.0))
     return sorted(pulses)
 
@@ -140,7 +144,7 @@ def figures(plot, intended):
             offsets = np.array([instant - rises[np.argmin(np.abs(rises - instant))] for instant in instants])
             inside = np.sort(offsets[np.abs(offsets) <= SPAN + STEP])
             gaps = np.diff(inside)
-            if inside.size == 0 or inside[0] > -SPAN or inside[-1] < SPAN or np.max(gaps) > STEP + 1e-12:
+            if inside.size == 0 or inside[0] > -SPAN or inside[-1] < SPAN or np.max(gaps) > STEP + JITTER:
                 raise RetimeError(f"{name}'s {sense} edges do not cover {SPAN * 1e12:.0f} ps either side of "
                                   f"the trunk edge in {STEP * 1e12:.0f} ps steps")
             actual[(name, sense)] = offsets
