@@ -1,11 +1,11 @@
 * Retime bank: the data lines resampled on the rising edge of the trunk node
 
 * One flop: a clocked-inverter master and a transmission-gate slave, each held by a clocked inverter.
-* ckb lags ck by an inverter, so for about 60 ps after ck rises the master's NMOS stack is still on, and
-* it pulls m down hard, where a pass gate's NMOS would leave m halfway. The master's loop is full strength, so a data edge that
-* lands on the clock edge regenerates well inside the leaf-low half period. clr pulls the master low
-* in power-down, where ck stays high, so the slave passes q = 0 and no stale code reaches a cell
-* when the clock starts again.
+* ckb lags ck by an inverter, about 60 ps at ss_cold, and for that time after ck rises the master's
+* NMOS stack is still on. A bit rising then is still taken at this edge, and the stack pulls m down
+* hard, where a pass gate's NMOS would leave m halfway for the hold to fight. clr pulls mi low in
+* power-down, where ck stays high, so the slave passes q = 0 and no stale code reaches a cell when
+* the clock starts again.
 .subckt retime_flop d q ck ckb clr vdd vss
 
 * master, open while ck is low

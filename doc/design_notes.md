@@ -261,6 +261,89 @@ The b0 plate lags the unary plate by far more than the 3 ps we aimed for (lsb_sk
 
 **Trunk loads move the duty.** The loads delay the rising edge of x3 (PMOS) more than its falling edge, which raised the full-code plate duty at ss_cold by 0.36 points when we took them from 2 to 2.4 um squares. We centred the duty with the loads on, by trimming n2.
 
+## Retime bank and cell latch
+
+The control block changes u and b on sclk, and the lines settle anywhere within half an sclk period. A bit that changed while its leaf clock is high would start a plate pulse late or cut one short. Two stages stop that. A bank of 19 flops beside the trunk (`spice/retime.spice`) takes every line on the rising edge of x3, the trunk node that drives the leaves, and each cell holds its bit in a latch that is open while its leaf clock is low. A leaf is the complement of x3, so x3 rising ends the plate pulses, and the retimed lines then have the whole leaf-low half period (546 ps at 915 MHz) to reach the cells before the next pulse. The trunk loads switch on the retimed lines, so they switch while x3 is high, onto a MIM that was left at vdd.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | in | x3, which clktree now brings out as a port |
+| en | in | rx_en; low clears every flop |
+| d0 to d18 | in | u0 to u14 and b0 to b3 from the control block |
+| q0 to q18 | out | Retimed lines to the cells, and to the trunk loads on u0 to u14, b2 and b3 |
+
+### Flop
+
+Each flop has a clocked-inverter master, a transmission-gate slave, a clocked inverter holding each of them, and two output inverters. ck is x3 itself and ckb comes from one inverter in the bank (6/8 um). We first buffered ck through two more inverters to keep the flops' gates off x3, but each stage cost about 100 ps at ss_cold. The flops put about 30 um of gate on x3, which delays every leaf by the same time. The trunk loads' steps do not shrink, because a switched MIM delays the edge by its own charge.
+
+| Part | Sizes (NMOS/PMOS, um) | Reason |
+|---|---|---|
+| Master input | 0.64/0.84 stacks | Open while ck is low |
+| Master inverter | 0.64/1.26 | Drives the slave gate and s |
+| Holds | 0.42 stacks | Hold only |
+| Slave gate | 0.64/1.26 | The PMOS passes the rising s, the weak side at ss_cold |
+| Output inverters | 0.64/1.26, then 1.5/4 | About 25 fF of line, trunk-load gate and the cell's latch and NAND input |
+| Clear | 0.84 NMOS on the master inverter's output | Four times that inverter's PMOS |
+| ckb inverter | 6/8 | 19 flops' ckb gates and 15 fF of wire |
+
+ckb lags ck by its inverter, about 60 ps at ss_cold. For that time after ck rises the master's NMOS stack is still on, so a rising bit that lands just after the edge is still taken at it. The master's input is a clocked inverter, so that bit pulls the master node down hard. The first flop had a pass gate there, whose NMOS left the master node halfway while its hold pulled the other way, and the bit reached the cell late (see the failures below). On x3's falling edge the slave's and master's PMOS overlap in the same way. A bit that races through then reaches q after the leaf has risen, the cell's latch holds the old bit, and only the trunk load switches early, which moves the low x3 by about 50 mV.
+
+In power-down the receiver's output is low, so x3 stays high, the master holds and the slave is open. en low drives clr high, which pulls every master inverter's output low, and the master's hold then lifts its node, so every retimed line sits at 0. No stale code reaches a cell when the clock starts again. Every PMOS in the bank and the latch is pfet_01v8 at L = 0.18 um, and there is no lvt device.
+
+### Cell latch
+
+A transmission gate (0.84 um NMOS on clkb, 1.26 um PMOS on clk) passes the retimed bit straight to the NAND's data input (dl) while clk is low. A keeper of minimum devices holds dl while clk is high. The NAND kicks dl by a few tenths of a volt when it switches, and the keeper restores it within the pulse. The latch adds about 2.5 um of gate to each leaf.
+
+### Testbenches
+
+The **dnl** testbench held the clock high, which no longer passes a code through a latch. It now clocks the cells, one kit buffer a cell: low for 1.5 ns to load a code with every plate at vss, then high for 1.5 ns to apply it. Each read is then a step from code 0 on the top plate's kept charge, for codes 1, 2, 4, 8, 255 and both sides of every unary boundary (35 codes, 109 ns). The plates follow a clock edge by up to 0.63 ns at ss_cold and the read after a step needs 0.8 ns more, which set the 3 ns period. dnl_post stops on a full-scale step under 50 mV. The clock buffers of cells 1 to 19 come last in the deck, so that the devices of the clock-high deck draw the same mismatch samples.
+
+We ran both decks on the cells without the latch (`signoff sim signoff/sarcap.toml dnl -j 2 --corner tt,ss_cold,ss_hot,ff_hot --samples 0`, and `--corner ss_cold --samples 10` or `--samples 2`) in scratch copies of commit ecadfa0, one with the old deck and one with the deck as committed. Two runs at a time on the shared machine, a clocked run took about 2.4 minutes against 1.5 for the clock-high deck.
+
+| Run | dnl_max_lsb, clock held high | dnl_max_lsb, clocked | bit_error_lsb, clock held high | bit_error_lsb, clocked |
+|---|---|---|---|---|
+| tt | 0.1015 | 0.1027 | 0.0597 | 0.0595 |
+| ss_cold | 0.1181 | 0.1193 | 0.0517 | 0.0516 |
+| ss_hot | 0.1180 | 0.1209 | 0.0514 | 0.0514 |
+| ff_hot | 0.1497 | 0.1517 | 0.0721 | 0.0724 |
+| ss_cold, samples 1 and 2 | 0.1254, 0.1227 | 0.1261, 0.1228 | 0.0512, 0.0499 | |
+| ss_cold, worst of 10 | 0.1273 | | 0.0560 | |
+
+The two agree within 0.003 LSB, inside the 0.01 LSB we asked of them. The clocked deck reads each boundary as the difference of two steps from code 0 rather than as one step, and we have not traced the last 0.003 LSB further.
+
+The **retime** testbench is a command bench (`benches/retime.py` around `benches/retime.sp`), because the data edges are placed from the trunk edge's measured time. It holds `pa` (receiver, tree, bank, cells and core) and the network. A probe run of 30 periods finds x3's rising edges and the buffers' delays, and the sweep then drives u0 and b0 from one source through two kit buffers. Each offset gets a rising edge and, one period later, a falling edge at the same offset. The offsets run in 5 ps steps from 175 ps before to 175 ps after the trunk edge, then at 8 phases over the rest of the period. The buffers' delay in the sweep differs from the probe's by up to 20 ps, so the script checks that the edges' real offsets cover 150 ps either side in steps of at most 7.5 ps (the trunk load on u0 itself moves the edge by about 2 ps). The figure is the shortest pulse on p0 and on b0's plate, in % of a half period, counting an excursion that never reaches half of vddpa as a pulse of width 0. A bit that is high for one period can land in the flop's setup window on both edges, and its pulse is then absent, which counts as whole. Each of the 8 far phases must give its pulse, so a dead bank fails.
+
+### Results
+
+ampm and tx ran on the bank with the first flop's pass-gate master (commit a42a7b6, the same circuit as c566004), and retime on the flop described above (commit 1b86f92). The two flops differ only inside the bank, and x3 carries about 8 um more gate with the second. Run times are wall-clock minutes on the shared machine with two of our runs and other work beside them, not alone.
+
+| Bench, corner | Figures | Before the bank (README run) | Minutes |
+|---|---|---|---|
+| ampm, ss_cold | spread_deg 3.44, pout_dbm 10.686, duty_error_pct 1.202 (plates 51.01, 51.20 and 50.99%), lsb_skew_ps 10.96 | 4.01, 10.7, 0.871, 11.1 | 11.5 |
+| ampm, ss_hot | spread_deg 2.24, pout_dbm 10.624, duty_error_pct 0.478 (49.56, 49.73 and 49.52%), lsb_skew_ps 9.76 | 2.92, 10.62, 0.637, 9.8 | 12.5 |
+| tx, ss_cold | wakeup_ns 91.8, pout_dbm 10.686, efficiency_pct 27.12, supply_mw 43.19 | 90.7, 10.7, 27.5 | 15.0 |
+| retime, ss_cold | pulse_min_pct 98.24 (p0, at the first swept edge; b0's plate 100.12) | | 11.8 |
+| retime, ff_hot | pulse_min_pct 100.29 (p0; b0's plate 100.33) | | 12.0 |
+
+The retime row holds at both corners, with 0.24 points to spare at ss_cold. p0's ordinary pulses at code 17 are 99.0 to 99.3% of a half period there (a lone cell runs at about 49.6% duty), and the shortest one is the first pulse of the sweep. Every pulse at the other swept offsets is whole or absent, and no excursion stayed under half of vddpa. AM-PM improved at both slow corners, pout at ss_hot keeps its 10.62 dBm, and lsb_skew_ps stays at 10.96 and 9.76 ps against the 11.1 and 9.8 ps we had to keep.
+
+**Duty.** The latch puts about 2.5 um of gate on each leaf and the bank about 30 um on x3. At ss_cold the worst plate's distance from 50% at full code went from 0.87 to 1.20 points (51.2%). That is inside the 2-point plate_duty row but outside the 1-point target. ss_hot sits at 49.5%, so a trim of n1 that lowers the duty by about 0.3 points would centre both slow corners within 1 point. We did not make that trim, because its effect at tt and ff_hot has to be checked in the same pass.
+
+The planted fault tests/faults/predriver_half_width.patch applies to the new cell and still halves xp1. The model bench on a patched copy at tt (`signoff sim signoff/sarcap.toml model --corner tt --samples 0`) gave cell_duty_error_pct 6.69, so cell_duty catches it. tests/faults/latch_wrong_phase.patch swaps clk and clkb on the latch's gate and keeper, and its row, retime_pulse, was not run on it here.
+
+### Failures met
+
+**Bank clock buffered twice.** The first bank drove ck and ckb through two inverters of its own to keep the flops' gates off x3. At ss_cold those stages, a slave held against its own keeper until ck had risen, and a second latch stage in each cell put dl 680 ps after x3 rose, after the leaf's rising edge, so a bit waited a whole period (a scratch deck of one tree, the bank and one cell). ck is now x3, the cell's latch is a transmission gate, and the slave's PMOS is wider.
+
+**Pass-gate master took a late rising bit slowly.** With a transmission gate into the master, a bit rising within the ckb inverter's delay after x3 rose passed only through the gate's NMOS, to about vdd - Vt, while the master's hold already pulled down. The master resolved slowly, dl arrived close to the leaf's edge, and the retime sweep at ss_cold gave a p0 pulse of 97.89% at that offset (run at commit c566004, read afterwards from its raw files). A rising bit also had to arrive about 200 ps ahead of x3 to be taken at that edge, so a far phase gave no pulse and the bench stopped. A clocked-inverter master pulls its node down hard in that window, and the same sweep gives 98.24%.
+
+**Mismatch samples changed with the dnl deck.** The first clocked dnl deck had its 20 clock buffers ahead of the cells, and its 10 samples at ss_cold gave 0.1035 to 0.1323 LSB against 0.1061 to 0.1273 LSB for the clock-high deck, with single samples up to 0.022 LSB apart. The new devices had shifted every later device's mismatch draw. With the buffers of cells 1 to 19 at the end of the deck, samples 1 and 2 agree within 0.0007 LSB.
+
+**dnl reads cut short.** With 1.2 ns high and 1.1 ns low the plates' edges came too late for the reads (up to 0.63 ns after the clock's source edge at ss_cold), and dnl_post stopped at every corner. The clock now spends 1.5 ns in each phase.
+
+**Probe delay against sweep delay.** The kit buffers driving u0 and b0 took about 20 ps longer in the sweep than in the probe at ss_cold, so the first sweep's edges missed the span by that much. The sweep now runs 25 ps past the span and checks the real offsets.
+
+
 ## Model
 
 `model/sarcap_model.sv` maps the code lines (u and b) to the amplitude and phase of the fundamental at the 50-ohm load, with real numbers, and simulates in Icarus. It reads its parameters from a file (`+params=`), which the model bench writes at its own corner from the core's netlist and the two block runs below. It is built as we reason about the amplifier.
