@@ -315,17 +315,18 @@ The **retime** testbench is a command bench (`benches/retime.py` around `benches
 
 ### Results
 
-ampm and tx ran on the bank with the first flop's pass-gate master (commit a42a7b6, the same circuit as c566004), and retime on the flop described above (commit 1b86f92). The two flops differ only inside the bank, and x3 carries about 8 um more gate with the second. Run times are wall-clock minutes on the shared machine with two of our runs and other work beside them, not alone.
+ampm at ss_cold and ss_hot and tx ran on the bank with the first flop's pass-gate master (commit a42a7b6, the same circuit as c566004), and retime and ampm at tt on the flop described above (commit 1b86f92). The two flops differ only inside the bank, and x3 carries about 8 um more gate with the second. Run times are wall-clock minutes on the shared machine with two of our runs and other work beside them, not alone.
 
 | Bench, corner | Figures | Before the bank (README run) | Minutes |
 |---|---|---|---|
 | ampm, ss_cold | spread_deg 3.44, pout_dbm 10.686, duty_error_pct 1.202 (plates 51.01, 51.20 and 50.99%), lsb_skew_ps 10.96 | 4.01, 10.7, 0.871, 11.1 | 11.5 |
 | ampm, ss_hot | spread_deg 2.24, pout_dbm 10.624, duty_error_pct 0.478 (49.56, 49.73 and 49.52%), lsb_skew_ps 9.76 | 2.92, 10.62, 0.637, 9.8 | 12.5 |
+| ampm, tt (1.8 V only) | spread_deg 1.065, pout_dbm 11.874, duty_error_pct 0.254 (50.18, 50.25 and 50.14%), lsb_skew_ps 4.06 | 0.751, 11.9, 0.236 | 12.7 |
 | tx, ss_cold | wakeup_ns 91.8, pout_dbm 10.686, efficiency_pct 27.12, supply_mw 43.19 | 90.7, 10.7, 27.5 | 15.0 |
 | retime, ss_cold | pulse_min_pct 98.24 (p0, at the first swept edge; b0's plate 100.12) | | 11.8 |
 | retime, ff_hot | pulse_min_pct 100.29 (p0; b0's plate 100.33) | | 12.0 |
 
-The retime row holds at both corners, with 0.24 points to spare at ss_cold. p0's ordinary pulses at code 17 are 99.0 to 99.3% of a half period there (a lone cell runs at about 49.6% duty), and the shortest one is the first pulse of the sweep. Every pulse at the other swept offsets is whole or absent, and no excursion stayed under half of vddpa. AM-PM improved at both slow corners, pout at ss_hot keeps its 10.62 dBm, and lsb_skew_ps stays at 10.96 and 9.76 ps against the 11.1 and 9.8 ps we had to keep.
+The retime row holds at both corners, with 0.24 points to spare at ss_cold. p0's ordinary pulses at code 17 are 99.0 to 99.3% of a half period there (a lone cell runs at about 49.6% duty), and the shortest one is the first pulse of the sweep. Every pulse at the other swept offsets is whole or absent, and no excursion stayed under half of vddpa. AM-PM improved at both slow corners and grew at tt from 0.75 to 1.07 degrees, pout at ss_hot keeps its 10.62 dBm, and lsb_skew_ps stays at 10.96 and 9.76 ps against the 11.1 and 9.8 ps we had to keep.
 
 **Duty.** The latch puts about 2.5 um of gate on each leaf and the bank about 30 um on x3. At ss_cold the worst plate's distance from 50% at full code went from 0.87 to 1.20 points (51.2%). That is inside the 2-point plate_duty row but outside the 1-point target. ss_hot sits at 49.5%, so a trim of n1 that lowers the duty by about 0.3 points would centre both slow corners within 1 point. We did not make that trim, because its effect at tt and ff_hot has to be checked in the same pass.
 
