@@ -329,7 +329,7 @@ ampm at ss_cold and ss_hot and tx ran on the bank with the first flop's pass-gat
 
 The retime row holds at both corners, with 0.24 points to spare at ss_cold. p0's ordinary pulses at code 17 are 99.0 to 99.3% of a half period there (a lone cell runs at about 49.6% duty), and the shortest one is the first pulse of the sweep. Every pulse at the other swept offsets is whole or absent, and no excursion stayed under half of vddpa. AM-PM improved at both slow corners and grew at tt from 0.75 to 1.07 degrees, pout at ss_hot keeps its 10.62 dBm, and lsb_skew_ps stays at 10.96 and 9.76 ps against the 11.1 and 9.8 ps we had to keep.
 
-**Duty.** The latch puts about 2.5 um of gate on each leaf and the bank about 30 um on x3. At ss_cold the worst plate's distance from 50% at full code went from 0.87 to 1.20 points (51.2%). That is inside the 2-point plate_duty row but outside the 1-point target. ss_hot sits at 49.5%, so a trim of n1 that lowers the duty by about 0.3 points would centre both slow corners within 1 point. We did not make that trim, because its effect at tt and ff_hot has to be checked in the same pass.
+**Duty.** The latch puts about 2.5 um of gate on each leaf and the bank about 30 um on x3. At ss_cold the worst plate's distance from 50% at full code went from 0.87 to 1.20 points (51.2%). That is inside the 2-point plate_duty row but outside the 1-point target. The worst plates sit at 50.25% at tt, 49.5% at ss_hot and 49.8% at ff_hot, so a wider n1 that lowers the duty by about 0.3 points at every corner would bring all four within 1 point. We have not made that trim, because it needs ampm at the four corners again, and it stays open.
 
 The planted fault tests/faults/predriver_half_width.patch applies to the new cell and still halves xp1. The model bench on a patched copy at tt (`signoff sim signoff/sarcap.toml model --corner tt --samples 0`) gave cell_duty_error_pct 6.69, so cell_duty catches it. tests/faults/latch_wrong_phase.patch swaps clk and clkb on the latch's gate and keeper, and its row, retime_pulse, was not run on it here.
 
