@@ -315,7 +315,7 @@ The **retime** testbench is a command bench (`benches/retime.py` around `benches
 
 ### Results
 
-ampm at ss_cold and ss_hot and tx ran on the bank with the first flop's pass-gate master (commit a42a7b6, the same circuit as c566004), and retime and ampm at tt and ff_hot on the flop described above (commit 1b86f92). ampm at tt and ff_hot ran at their own supply only (`--at vdd=1.8` and `--at vdd=1.98`), so pout at 1.62 V there was not measured on the bank, and tx ran at ss_cold only. The two flops differ only inside the bank, and x3 carries about 8 um more gate with the second. Run times are wall-clock minutes on the shared machine with two of our runs and other work beside them, not alone.
+ampm at ss_cold and ss_hot and tx ran on the bank with the first flop's pass-gate master (commit a42a7b6, the same circuit as c566004), and retime, dnl at ss_cold and ampm at tt and ff_hot on the flop described above (commit 1b86f92). ampm at tt and ff_hot ran at their own supply only (`--at vdd=1.8` and `--at vdd=1.98`), so pout at 1.62 V there was not measured on the bank, and tx ran at ss_cold only. The two flops differ only inside the bank, and x3 carries about 8 um more gate with the second. Run times are wall-clock minutes on the shared machine with two of our runs and other work beside them, not alone.
 
 | Bench, corner | Figures | Before the bank (README run) | Minutes |
 |---|---|---|---|
@@ -324,6 +324,7 @@ ampm at ss_cold and ss_hot and tx ran on the bank with the first flop's pass-gat
 | ampm, ff_hot (1.98 V only) | spread_deg 0.452, pout_dbm 12.666, duty_error_pct 0.182 (49.87, 49.92 and 49.82%), lsb_skew_ps 1.38 | 0.607, 12.7, 0.112 | 11.9 |
 | ampm, tt (1.8 V only) | spread_deg 1.065, pout_dbm 11.874, duty_error_pct 0.254 (50.18, 50.25 and 50.14%), lsb_skew_ps 4.06 | 0.751, 11.9, 0.236 | 12.7 |
 | tx, ss_cold | wakeup_ns 91.8, pout_dbm 10.686, efficiency_pct 27.12, supply_mw 43.19 | 90.7, 10.7, 27.5 | 15.0 |
+| dnl, ss_cold | dnl_max_lsb 0.1197, bit_error_lsb 0.0517 (0.1193 and 0.0516 on the cells without the latch) | 0.1181, 0.0517 | 2.8 |
 | retime, ss_cold | pulse_min_pct 98.24 (p0, at the first swept edge; b0's plate 100.12) | | 11.8 |
 | retime, ff_hot | pulse_min_pct 100.29 (p0; b0's plate 100.33) | | 12.0 |
 
