@@ -332,7 +332,7 @@ The retime row holds at both corners, with 0.24 points to spare at ss_cold. p0's
 
 **Duty.** The latch puts about 2.5 um of gate on each leaf and the bank about 30 um on x3. At ss_cold the worst plate's distance from 50% at full code went from 0.87 to 1.20 points (51.2%). That is inside the 2-point plate_duty row but outside the 1-point target. The worst plates sit at 50.25% at tt, 49.5% at ss_hot and 49.8% at ff_hot, so a wider n1 that lowers the duty by about 0.3 points at every corner would bring all four within 1 point. We have not made that trim, because it needs ampm at the four corners again, and it stays open.
 
-The planted fault tests/faults/predriver_half_width.patch applies to the new cell and still halves xp1. The model bench on a patched copy at tt (`signoff sim signoff/sarcap.toml model --corner tt --samples 0`) gave cell_duty_error_pct 6.69, so cell_duty catches it. tests/faults/latch_wrong_phase.patch swaps clk and clkb on the latch's gate and keeper, and its row, retime_pulse, was not run on it here.
+The planted fault tests/faults/predriver_half_width.patch applies to the new cell and still halves xp1. The model bench on a patched copy at tt (`signoff sim signoff/sarcap.toml model --corner tt --samples 0`) gave cell_duty_error_pct 6.69, so cell_duty catches it. tests/faults/latch_wrong_phase.patch swaps clk and clkb on the latch's gate and keeper. The retime bench on a patched copy of commit 82a0af0 at ss_cold gave pulse_min_pct 61.53, so retime_pulse catches it there (ff_hot was not run on it).
 
 ### Failures met
 
