@@ -49,7 +49,7 @@ xblb3 line_src 0 0 vbuf vbuf line_b3 sky130_fd_sc_hd__buf_2
 
 * clock path
 xrx lo_p lo_n en ck vdd 0 rx
-xtree ck l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 l16 l17 l18 l19 dt dc x3 line_u0 line_u1 line_u2 line_u3 line_u4 line_u5 line_u6 line_u7 line_u8 line_u9 line_u10 line_u11 line_u12 line_u13 line_u14 line_b2 line_b3 vdd 0 clktree
+xtree ck l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 l16 l17 l18 l19 dt dc line_u0 line_u1 line_u2 line_u3 line_u4 line_u5 line_u6 line_u7 line_u8 line_u9 line_u10 line_u11 line_u12 line_u13 line_u14 line_b2 line_b3 vdd 0 clktree
 * divider taps loaded as by the divider's first latch pair (estimate)
 cdt dt 0 6f
 cdc dc 0 6f

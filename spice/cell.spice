@@ -1,4 +1,4 @@
-* unit cell: data latch, clock gate and pre-driver for one final inverter
+* unit cell: clock gate and pre-driver for one final inverter
 
 * Rise and fall are balanced over the whole path from the tree leaf to the bottom plate. Every PMOS
 * that sets a rising plate edge (p1, final) is paired with one that sets a falling plate edge (pc, p2),
@@ -7,26 +7,12 @@
 
 .subckt cell clk d g vdd vss
 
-* data latch, open while clk is low and holding while it is high
-* A transmission gate, so that the retimed bit reaches the NAND without another stage, with a keeper
-* that holds dl while clk is high. The NAND's switching kicks dl by a few tenths of a volt then.
-xkn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkp clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xtn d clkb dl vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xtp d clk dl vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xbn dlb dl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbp dlb dl vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xhp1 hp dlb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xhp2 dl clkb hp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xhn2 dl clk hn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhn1 hn dlb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
 * NAND2, clk on the output side of the stack
 * Twice the first cut's size, so its temperature-dependent skew (stacked NMOS against one PMOS) is halved.
 xnc gated_n clk stack vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xnd stack dl vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnd stack d vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xpc gated_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.18 nf=4 ad=1.74 as=1.74 pd=13.16 ps=13.16
-xpd gated_n dl vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.18 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ only holds gated_n high while dl is low
+xpd gated_n d vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.18 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ only holds gated_n high while d is low
 
 * first inverter
 * The NMOS is narrower than speed needs. Its slow falling edge on gated centres the plate duty cycle
