@@ -20,6 +20,10 @@ UNARY, PLATES = 15, 19
 BEFORE = 0.3e-9
 AFTER = (0.5e-9, 0.8e-9)
 
+# a full-scale step below this is a top plate that did not move, for example through a cell that
+# never passed its data
+LEAST_FULL_STEP = 0.05
+
 
 def code_steps(path):
     """Top-plate step in V for every code change of the run, keyed (code before, code after)."""
@@ -54,6 +58,8 @@ def code_steps(path):
 if __name__ == "__main__":
     steps = code_steps(Path(os.environ.get("SIGNOFF_DIR", ".")) / "dnl.raw")
     full = steps[(0, 255)]
+    if abs(full) < LEAST_FULL_STEP:
+        sys.exit(f"dnl_post: the full-scale step is {full * 1e3:.2f} mV, so rf did not follow the plates")
     boundaries = [steps[(16 * k - 1, 16 * k)] for k in range(1, 16)]
     bits = [steps[(0, 1 << k)] for k in range(5)]
     dnl = measure.weight_errors(boundaries, [1] * 15, full)
