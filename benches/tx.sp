@@ -2,9 +2,10 @@
 .include ../spice/sarcap.spice
 .include network.spice
 
-* The run ends 140 ns after en, which leaves 16 settled periods after a 91 ns wake-up. A wake-up later
-* than about 120 ns then settles inside the measured window, and tx_post fails the run rather than pass it.
-.param fc=915meg tstop=150n
+* The run ends 115 ns after en and its last 16 periods are measured, so a wake-up later than about
+* 97 ns settles inside the measured window and tx_post fails the run rather than pass it. The slowest
+* corner wakes in 91 ns. Ending at 140 ns gave the same figures at tt within 0.01%.
+.param fc=915meg tstop=125n
 
 * supplies at the pins, each measured
 vvdd vdd 0 {vdd}
