@@ -1,11 +1,11 @@
 * ampm: receiver, tree, cells, core and network, stepped through 16 codes from 16 to 255
-* Codes round(16 + 239 k / 15) in order, 12 carrier periods each (4 settling, 8 measured).
+* Codes round(16 + 239 k / 15) in order, 8 carrier periods each (4 settling, 4 measured).
 * Every data line rises once in that order, so each is one PWL edge; benches/ampm_post.py holds the same timing.
 * The agree bench runs this deck with shorter steps, by rewriting the timing line below.
 .include ../spice/sarcap.spice
 .include network.spice
 
-.param fc=915meg tstart={37/fc} tseg={12/fc} tedge=100p
+.param fc=915meg tstart={37/fc} tseg={8/fc} tedge=100p
 
 * supplies
 vvdd vdd 0 {vdd}

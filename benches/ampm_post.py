@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 from sarcap import measure  # noqa: E402
 
 # timing of benches/ampm.sp
-START_CYCLES, SEGMENT_CYCLES, SETTLING_CYCLES, MEASURED_CYCLES, CODES = 37, 12, 4, 8, 16
+START_CYCLES, SEGMENT_CYCLES, SETTLING_CYCLES, MEASURED_CYCLES, CODES = 37, 8, 4, 4, 16
 LOAD = 50.0
 
 # bottom plates: a unary cell, b0 and b3

@@ -3,7 +3,7 @@
 .include ../spice/sarcap.spice
 .include network.spice
 
-.param fc=915meg tstart={37/fc} tseg={12/fc} tedge=100p
+.param fc=915meg tstart={37/fc} tseg={8/fc} tedge=100p
 
 * board supplies
 vvdd vdd_board 0 {vdd}

@@ -111,7 +111,7 @@ def main():
     text = [
         "# AM-PM under mismatch",
         "",
-        "The full ampm bench (16 codes, 12 carrier periods each) at ss_cold, once without mismatch and over "
+        "The full ampm bench (16 codes, 8 carrier periods each) at ss_cold, once without mismatch and over "
         f"{args.samples} fixed-seed mismatch samples, on the extracted core. CI holds the same question on a shorter "
         "deck with 3 samples (row ampm_mismatch), and this record checks it on the full deck.",
         "",
