@@ -261,6 +261,43 @@ The b0 plate lags the unary plate by far more than the 3 ps we aimed for (lsb_sk
 
 **Trunk loads move the duty.** The loads delay the rising edge of x3 (PMOS) more than its falling edge, which raised the full-code plate duty at ss_cold by 0.36 points when we took them from 2 to 2.4 um squares. We centred the duty with the loads on, by trimming n2.
 
+## Retime bank and cell latch
+
+The control block changes u and b on sclk, and the lines settle anywhere within half an sclk period, so a bit that changes while its leaf clock is high starts a plate pulse late or cuts one short. The plan retimes every line twice: a bank of 19 flops beside the trunk takes each line on the rising edge of x3 (the trunk node that drives the leaves), and each cell holds its bit in a latch that is open while its leaf clock is low. We built both, with a bench that sweeps the data edge around the trunk edge, and then took them out of the product again, because with them in no CI run fits its time. They are in the history as the merge of branch retime (commit 1b26c1f) and its revert (54ea792), and the pending list holds the bank, the latch, the retime row, the clocked dnl deck and the latch fault.
+
+### What was built
+
+| Part | Design | Sizes |
+|---|---|---|
+| Flop (`spice/retime.spice`) | Clocked-inverter master, transmission-gate slave, a clocked-inverter hold on each, two output inverters, 21 devices. ck is x3 itself and ckb comes from one inverter in the bank. en low pulls every master's output low, so every retimed line sits at 0 in power-down | Master 0.64/0.84 um stacks, holds 0.42 um, output 1.5/4 um, ckb inverter 6/8 um, every PMOS at L = 0.18 um |
+| Cell latch | Transmission gate into the NAND's data input, open while clk is low, with a clocked keeper of minimum devices and its own clkb inverter, 10 devices | Gate 0.84/1.26 um |
+| retime testbench | Command bench: a probe run finds x3's rising edges, then u0 and b0 step through kit buffers at offsets in 5 ps steps from 175 ps before to 175 ps after the trunk edge and at 8 phases over the rest of the period, each offset with a rising and, a period later, a falling edge. The figure is the shortest pulse on p0 and on b0's plate in % of a half period, an absent pulse counting as whole | 188 carrier periods |
+| dnl, clocked | Clock low for 1.5 ns to load a code with every plate at vss, high for 1.5 ns to apply it, each read a step from code 0 on the kept top-plate charge, 35 codes in 109 ns | |
+
+The ckb inverter's 60 ps at ss_cold keeps the master's NMOS stack on just after x3 rises, so a bit that lands there is taken at that edge and pulls the master hard. A first flop with a pass-gate master left its node halfway in that window, and the bit reached the cell late (97.89% pulse at ss_cold).
+
+### Results
+
+From `signoff sim` runs of the branch at commits a42a7b6, 1b86f92 and 1b26c1f, two at a time beside other work:
+
+| Bench, corner | With the bank and latch | Without them (README run) |
+|---|---|---|
+| retime, ss_cold | pulse_min_pct 98.24 | |
+| retime, ff_hot | pulse_min_pct 100.29 | |
+| ampm, tt | spread 1.065 deg, duty error 0.254 points | 0.751 deg, 0.236 |
+| ampm, ss_cold (first flop) | spread 3.44 deg, duty error 1.202 points, pout 10.686 dBm | 4.01 deg, 0.871, 10.69 dBm |
+| ampm, ss_hot (first flop) | spread 2.24 deg, pout 10.624 dBm | 2.92 deg, 10.62 dBm |
+| tx, ss_cold (first flop) | wake-up 91.8 ns, efficiency 27.12% | 90.7 ns, 27.5% |
+| dnl, ss_cold | 0.1197 LSB | 0.1181 LSB |
+
+The retime row (at least 98%) held at both corners, with 0.24 points to spare at ss_cold, and the planted fault that opens the latch on the wrong clock phase gave 61.53% there. The plate duty at ss_cold went to 51.2%, outside the 50 +- 1% target, and a wider n1 in the pre-driver would have centred it. The clocked dnl deck agreed with the clock-high one within 0.003 LSB on the cells without the latch, at the four corners and in two mismatch samples.
+
+### Run time
+
+Every bench that holds the cells ran 2.5 to 2.7 times longer. Alone on the machine (with `/usr/bin/time`, commit 1b26c1f), one ampm run at tt took 12.6 minutes against 4 to 5.4 before, the clocked dnl 3.0 minutes against 0.85, and retime 11.0 minutes at ss_cold. The transient already steps at its 10 ps maximum almost everywhere, so the time follows the number of devices that each step evaluates. Three runs of ampm_short at tt split it (commits 1b26c1f and two scratch copies): 387 s with bank and latch, 257 s with the bank replaced by wires and 315 s with the latch replaced by a wire. The bank's 400 devices and the latches' 200 more than double the roughly 450 of the receiver, tree, cells and core. With the retime bench, its fault and the clocked dnl, a CI run would take about 300 CPU-minutes, twice the budget. Shorter maximum steps are no way out: at 20 ps ampm's spread at tt moved from 0.751 to 1.138 degrees, and dnl_max_lsb from 0.102 to 0.111 (0.133 at 50 ps).
+
+The next attempt needs a bank and latch of far fewer devices, for example a latch of a bare transmission gate clocked by x3 and the leaf (the leaf-high phase is only 546 ps, so its node need not be static), and a flop whose master still regenerates.
+
 ## Model
 
 `model/sarcap_model.sv` maps the code lines (u and b) to the amplitude and phase of the fundamental at the 50-ohm load, with real numbers, and simulates in Icarus. It reads its parameters from a file (`+params=`), which the model bench writes at its own corner from the core's netlist and the two block runs below. It is built as we reason about the amplifier.
