@@ -12,9 +12,8 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "python"), str(ROOT / "benches")]
-from agree import START_CYCLES, SEGMENT_CYCLES, SETTLING_CYCLES, MEASURED_CYCLES  # noqa: E402
 from ampm_post import code_figures  # noqa: E402
-from sarcap import measure, model  # noqa: E402
+from sarcap import blocks, measure, model  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 
@@ -62,7 +61,7 @@ def power(runs, out):
     codes = np.arange(1, model.CODES)
     load = amplitudes[codes] ** 2 / (2 * model.LOAD)
     plot = measure.read_plot(runs / "agree" / "tt" / "stepped" / "ampm.raw", "transient")
-    steps, measured, _ = measure.code_steps(plot, START_CYCLES, SEGMENT_CYCLES, SETTLING_CYCLES, MEASURED_CYCLES)
+    steps, measured, _ = measure.code_steps(plot, *blocks.STEPPED_TIMING)
     figure, left = plt.subplots(figsize=(6, 3.2), dpi=100)
     left.plot(codes, 10 * np.log10(load / 1e-3), color="C0", lw=1.2, label="model, load power")
     left.plot(steps, [measure.dbm(value, model.LOAD) for value in measured], "o", color="C0", ms=3,
