@@ -14,35 +14,40 @@ A differential LO at the carrier is squared up by a self-biased receiver and spr
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/sarcap.toml` (`make signoff`) of commit 5fcf275 on 2026-12-20, on 8 cores. It ended SIGNOFF PASS: every row that gates is met (the two stretch rows gate nothing), and the three planted faults of this configuration are caught. The core's own configuration ended SIGNOFF PASS in the same run, with DRC, LVS, its top-plate capacitance (4.196 pF at tt, 3.679 to 4.742 pF over the corners) and its planted layout fault. The core (finals and array) is simulated from its drawn layout's extraction, and the rest of the circuit from its schematic. The From column says which, read from the cells that each bench's runs were given, because signoff labels every figure of this configuration as schematic (a `tool:` row in the pending list). `scripts/results_table.py` wrote this table from the run's `spec/values.csv`. A column such as `tt vdd=1.62` is the corner with the supply that a row sets, and `ss_cold mismatch` holds 10 fixed-seed mismatch samples. The datasheet (`doc/datasheet.md`) gives the same table with the ports, the model and integration notes.
+Every figure below comes from one clean-clone CI run (`.ci/run` with an empty HOME) of commit e34a730 on 2026-12-21, on 8 cores. The amplifier's configuration ended SIGNOFF OPEN: every binding row is met at every corner, the three planted faults of this configuration are caught, and the one row that fails, the project's own model_phase_error at ss_cold and ff_hot, is on the pending list. The core's own configuration ended SIGNOFF PASS in the same run, with DRC, LVS, its top-plate capacitance (4.196 pF at tt) and its planted layout fault. The core (finals and array) is simulated from its drawn layout's extraction, and the rest of the circuit from its schematic. The From column says which, read from the cells that each bench's runs were given, because signoff labels every figure of this configuration as schematic (a `tool:` row in the pending list). `scripts/results_table.py` wrote this table from the run's `spec/values.csv`. A column such as `tt vdd=1.62` is the corner with the supply that a row sets, and `ss_cold mismatch` holds fixed-seed mismatch samples (10 for dnl_unary, 3 for ampm_mismatch). The datasheet (`doc/datasheet.md`) gives the same table with the ports, the model and integration notes.
 
-| Row | Limit | tt | tt vdd=1.62 | ss_cold | ss_cold mismatch | ss_cold vdd=1.62 | ss_hot | ss_hot vdd=1.62 | ff_hot | ff_hot vdd=1.62 | From |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| pout_full | at least 10 dBm |  | 10.9 |  |  | 10.7 |  | 10.6 |  | 10.8 | extracted core |
-| efficiency_full | at least 20 % | 26.4 |  | 27.5 |  |  | 25.9 |  | 24.5 |  | extracted core |
-| dnl_unary | at most 0.5 LSB |  |  |  | 0.127 (worst of 10) |  |  |  |  |  | extracted core |
-| ampm_spread | at most 6 deg | 0.751 |  | 4.01 |  |  | 2.92 |  | 0.607 |  | extracted core |
-| wakeup | at most 200 ns | 86.3 |  | 90.7 |  |  | 89.6 |  | 85.2 |  | extracted core |
-| pd_current | at most 25 uA |  |  |  |  |  |  |  | 0.525 |  | extracted core |
-| supply_power_typ | at most 120 mW | 58.3 |  |  |  |  |  |  |  |  | extracted core |
-| function_tt | at least 10 dBm | 11.9 |  |  |  |  |  |  |  |  | extracted core |
-| function | at least 10 dBm | 11.9 |  | 10.7 |  |  | 10.6 |  | 12.7 |  | extracted core |
-| rx_startup | at most 100 ns | 3.62 |  | 6.92 |  |  | 4.73 |  | 2.48 |  | schematic, no core |
-| rx_stability | at least 45 deg | 90.3 |  | 95.9 |  |  | 97.6 |  | 92.5 |  | schematic, no core |
-| model_agreement | at most 0.3 dB | 0.0335 |  | 0.0523 |  |  | 0.0545 |  | 0.0248 |  | model against the extracted core |
-| logic_bench | at most 0 | 0 |  |  |  |  |  |  |  |  | RTL and model (Icarus) |
-| logic_reset | at most 0 | 0 |  |  |  |  |  |  |  |  | RTL and model (Icarus) |
-| flow_violations | at most 0 | 0 |  |  |  |  |  |  |  |  | OpenROAD flow |
-| flow_setup_slack | at least 0 ns | 0.224 |  |  |  |  |  |  |  |  | OpenROAD flow |
-| flow_hold_slack | at least 0 ns | 0.189 |  |  |  |  |  |  |  |  | OpenROAD flow |
-| evm_16qam (stretch) | at most 4 % | 0.145 |  | 0.399 |  |  | 0.531 |  | 0.099 |  | model, from the extracted core |
-| efficiency_typ (stretch) | at least 30 % | 26.4 |  |  |  |  |  |  |  |  | extracted core |
-| div_ratio | at most 0 | 0 |  | 0 |  |  | 0 |  | 0 |  | schematic, no core |
-| plate_duty | at most 2 % | 0.236 |  | 0.871 |  |  | 0.637 |  | 0.112 |  | extracted core |
-| lsb_bit_weight | at most 0.25 LSB | 0.0597 |  | 0.0517 |  |  | 0.0514 |  | 0.0721 |  | extracted core |
-| cell_duty | at most 2 % | 0.206 |  | 0.439 |  |  | 0.819 |  | 0.26 |  | model, from the extracted core |
+| Row | Limit | tt | tt vdd=1.62 | ss_cold | ss_cold mismatch | ss_hot | ff_hot | ff_hot vdd=1.62 | From |
+|---|---|---|---|---|---|---|---|---|---|
+| pout_full | at least 10 dBm |  | 10.9 |  |  |  |  | 10.8 | extracted core |
+| pout_full_slow | at least 10 dBm |  |  | 10.7 |  | 10.6 |  |  | extracted core |
+| efficiency_full | at least 20 % | 26.4 |  | 27.5 |  | 25.9 | 24.5 |  | extracted core |
+| dnl_unary | at most 0.5 LSB |  |  |  | 0.127 (worst of 10) |  |  |  | extracted core |
+| ampm_spread | at most 6 deg | 0.749 |  | 4 |  | 2.91 | 0.622 |  | extracted core |
+| wakeup | at most 200 ns | 86.3 |  | 90.7 |  | 89.6 | 85.2 |  | extracted core |
+| pd_current | at most 25 uA |  |  |  |  |  | 0.591 |  | extracted core |
+| supply_power_typ | at most 120 mW | 58.3 |  |  |  |  |  |  | extracted core |
+| function_tt | at least 10 dBm | 11.9 |  |  |  |  |  |  | extracted core |
+| function | at least 10 dBm | 11.9 |  | 10.7 |  | 10.6 | 12.7 |  | extracted core |
+| rx_startup | at most 100 ns | 3.62 |  | 6.92 |  | 4.73 | 2.48 |  | schematic, no core |
+| rx_stability | at least 45 deg | 90.3 |  | 95.9 |  | 97.6 | 92.5 |  | schematic, no core |
+| model_agreement | at most 0.3 dB | 0.0205 |  | 0.0413 |  | 0.0408 | 0.0149 |  | model against the extracted core |
+| logic_bench | at most 0 | 0 |  |  |  |  |  |  | RTL and model (Icarus) |
+| logic_reset | at most 0 | 0 |  |  |  |  |  |  | RTL and model (Icarus) |
+| flow_violations | at most 0 | 0 |  |  |  |  |  |  | OpenROAD flow |
+| flow_setup_slack | at least 0 ns | 0.224 |  |  |  |  |  |  | OpenROAD flow |
+| flow_hold_slack | at least 0 ns | 0.189 |  |  |  |  |  |  | OpenROAD flow |
+| evm_16qam (stretch) | at most 4 % | 0.307 |  | 0.67 |  | 0.675 | 0.227 |  | model, from the extracted core |
+| efficiency_typ (stretch) | at least 30 % | 26.4 |  |  |  |  |  |  | extracted core |
+| div_ratio | at most 0 | 0 |  | 0 |  | 0 | 0 |  | schematic, no core |
+| plate_duty | at most 2 % | 0.235 |  | 0.87 |  | 0.636 | 0.115 |  | extracted core |
+| lsb_bit_weight | at most 0.25 LSB | 0.0597 |  | 0.0517 |  | 0.0514 | 0.0721 |  | extracted core |
+| cell_duty | at most 2 % | 0.206 |  | 0.439 |  | 0.819 | 0.26 |  | model, from the extracted core |
+| model_phase_error | at most 1 deg | 0.587 |  | 1.03 |  | 0.176 | 1.09 |  | model against the extracted core |
+| supply_pout | at least 10 dBm |  |  | 10.5 |  |  |  |  | extracted core |
+| supply_ampm | at most 6 deg |  |  | 1.81 |  |  |  |  | extracted core |
+| ampm_mismatch | at most 6 deg |  |  |  | 5.04 (worst of 3) |  |  |  | extracted core |
 
-Every transistor row is met at all four corners on the extracted core. pout_full has its least margin at ss_hot (10.62 dBm). The model agrees with the transistors' amplitude within 0.055 dB at the 16 AM-PM codes, but gives a third to a half of their AM-PM, so its EVM is optimistic (the agree bench's transient gives at most 1.11%). The 30% efficiency stretch goal at typical is missed (26.4%, against 30.1% on the schematic), because the drive and the plates' wiring take 37 of the 57 mW. The seven crossed corners met every row on the schematic (`make crossed`) and again on the extracted core for the benches that hold it, and the design notes give their figures. `make yield` records the model's 256-code INL over 200 mismatch samples at 1.62 V in `doc/model_yield.md` (at most 0.72 LSB, all within 1 LSB).
+Every transistor row is met at all four corners on the extracted core, and pout at full code has its least margin at ss_hot (10.62 dBm). AM-PM is 4.0 degrees at ss_cold nominal and 5.04 degrees in the worst of 3 mismatch samples. Behind a package model of 1 nH and 0.1 ohm on each rail with the macro's own decoupling, the supply bench gives 10.48 dBm and 1.81 degrees at ss_cold. The model now carries the four AM-PM terms (design notes, section Model). Its amplitude agrees with the transistors within 0.042 dB, and its phase within 0.59 degrees at tt and 0.18 at ss_hot, but 1.03 and 1.09 degrees at ss_cold and ff_hot, against the project's 1-degree row (pending). The 30% efficiency stretch goal at typical is missed (26.4%), because the drive takes 28 of the model's 54 mW. The retime bank and the cells' latches were built and held their row, but are not in the product, because they more than doubled the run time of every bench that holds the cells (design notes, section Retime bank and cell latch, and the pending list). `make yield` records the model's 256-code INL over 200 mismatch samples at 1.62 V in `doc/model_yield.md`, and `make mismatch` the full ampm bench over 5 samples at ss_cold in `doc/ampm_mismatch.md`.
 
 ![Wake-up at typical](doc/tx_wakeup.png)
 
@@ -61,6 +66,7 @@ bash .ci/run                # installs the packages, builds everything and runs 
 make tx                     # main job: the whole amplifier at typical, through `signoff sim signoff/sarcap.toml tx --corner tt`
 make flow                   # the control block through the stock OpenROAD flow, in build/flow
 make yield                  # the model's 256-code INL over 200 mismatch samples at 1.62 V, recorded in doc/model_yield.md
+make mismatch               # the full ampm bench at ss_cold over 5 fixed-seed mismatch samples, recorded in doc/ampm_mismatch.md
 ```
 
 `.ci/run` installs what the project uses (apt and pip packages) and then calls `make check`, which is the test command. `make check` builds the control block's netlist, the device tables and the drawn and extracted core, runs pytest, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`.
@@ -71,7 +77,7 @@ The project needs the `signoff` command, which is the project's sign-off. Its la
 
 | Path | Contents |
 |---|---|
-| `spice/` | One hand-written subcircuit a block: `rx`, `clktree`, `div`, `cell`, `driver`, `array`, `core`, and the hierarchy `sarcap` |
+| `spice/` | One hand-written subcircuit a block: `rx`, `clktree`, `div`, `cell`, `driver`, `array`, `core`, `decap`, and the hierarchy (`pa` holds the receiver, tree, cells and core, `sarcap` the whole macro) |
 | `rtl/sarcap_ctrl.sv` | Control block |
 | `flow/` | Configuration, constraints and hooks of the control block's run through the stock OpenROAD flow (`scripts/flow.sh`) |
 | `layout/` | gdstk script that draws the core (`make layout`), and the merge of the extracted finals' fingers into one device each (`make extracted`) |
@@ -95,6 +101,7 @@ The project needs the `signoff` command, which is the project's sign-off. Its la
 | array | 41 unit capacitors of Cu/2 = 125 fF (cap_mim_m3_1, 7.75 um square): 15 unary cells of two units, a 4-bit C-2C segment, trim MIMs of 2.0, 2.95 and 2.68 um across its series capacitors, and 100 kohm res_high_po from each series node to vss | 4.0 pF at the top plate on the schematic, 4.20 pF extracted at tt; series inductor 7.21 nH |
 | core | 20 finals and the array, the block that is drawn (`layout/core.py`) and simulated from its extraction | 394 by 190 um as drawn |
 | ctrl | Code register, 4-to-15 thermometer decoder, LSB pass-through and wake-up sequencer, synthesised to 66 sky130_fd_sc_hd cells | |
+| decap | MOS decoupling on vddpa and vdd, thin-oxide nfet_01v8 with the gate on the rail, for at most 5% droop over a carrier period at full code | 219 pF on vddpa and 201 pF on vdd, 4 um gates in 6 um fingers, 0.053 mm² of gate |
 
 ![Core layout](doc/core_layout.png)
 
@@ -121,36 +128,41 @@ After en rises, the receiver starts at once and the divider begins to produce sc
 
 ## Benches and run times
 
-Seven benches are plain ngspice decks in `benches/`, and four (model, agree, logic and flow) are command benches that run the project's own scripts. Signals and clocks come through a real source impedance with real edges: the LO from 50 ohms a side (a 250 mV sine, the least the port allows), and control and data lines through sky130_fd_sc_hd__buf_2. The output network (`benches/network.spice`) has a Q of 15 on every element. Benches that hold the control block keep rst_n low for their first 5 ns, and idle currents come from a transient. tx, ampm and dnl write a raw file with only the nodes that their figures need, and a post script reads it through `python/sarcap/measure.py`, which takes the fundamental by a single-bin DFT over whole carrier periods after settling, and static steps from line fits on either side of the plate edges. The other decks measure in ngspice itself. The model and agree benches simulate through the header and netlist that signoff gives them, and the logic and flow benches run once, at tt (design notes, sections Model, Control block testbench and Control block flow).
+Eight benches are plain ngspice decks in `benches/`, and five (model, agree, ampm_short, logic and flow) are command benches that run the project's own scripts. Signals and clocks come through a real source impedance with real edges: the LO from 50 ohms a side (a 250 mV sine, the least the port allows), and control and data lines through sky130_fd_sc_hd__buf_2. The output network (`benches/network.spice`) has a Q of 15 on every element. Benches that hold the control block keep rst_n low for their first 5 ns, and idle currents come from a transient. tx, ampm and dnl write a raw file with only the nodes that their figures need, and a post script reads it through `python/sarcap/measure.py`, which takes the fundamental by a single-bin DFT over whole carrier periods after settling, and static steps from line fits on either side of the plate edges. The other decks measure in ngspice itself. The model and agree benches simulate through the header and netlist that signoff gives them, and the logic and flow benches run once, at tt (design notes, sections Model, Control block testbench and Control block flow).
 
 | Bench | Holds | Figures |
 |---|---|---|
-| tx | Whole circuit with the control block and the network; rst_n released at 5 ns, en at 10 ns, code 255, run to 140 ns after en | wakeup_ns, pout_dbm, supply_mw, efficiency_pct |
-| ampm | rx, tree, cells, core and network; 16 codes from 16 to 255, 12 carrier periods each (4 settling, 8 measured) | spread_deg, pout_dbm (code 255), duty_error_pct, duty16_pct, lsb_skew_ps |
+| tx | Whole circuit with the control block and the network; rst_n released at 5 ns, en at 10 ns, code 255, run to 115 ns after en | wakeup_ns, pout_dbm, supply_mw, efficiency_pct |
+| ampm | rx, tree, cells, core and network; 16 codes from 16 to 255, 8 carrier periods each (4 settling, 4 measured) | spread_deg, pout_dbm (code 255), duty_error_pct, duty16_pct, lsb_skew_ps |
+| supply | As ampm, behind a package model of 1 nH and 0.1 ohm on each of vdd, vddpa and vss, with the macro's decoupling | spread_deg, pout_dbm, duty_error_pct, ripple of each rail |
 | dnl | Cells and core, top plate floating after a reset switch opens, clock held high; steps from code 0 to 1, 2, 4, 8, 16 and 255, then across every unary boundary | dnl_max_lsb, bit_error_lsb |
-| standby | Two copies of the whole circuit at code 255, entering power-down at 120 ns: reset with the LO running, and en low with the LO stopped 5 ns later; mean over 20 ns, 100 ns after entry | idd_ua |
-| rxstart | rx loaded by the tree, bias node started at vss and at vdd | startup_ns |
+| standby | Two copies of the whole circuit with the decoupling at code 255, entering power-down at 96 ns, as soon as they run: reset with the LO running, and en low with the LO stopped 5 ns later; two windows of 9 periods from 60 ns after entry, which must agree within 5% | idd_ua |
+| rxstart | rx loaded by the tree, bias node started at vss and at vdd, run to 40 ns after en | startup_ns |
 | rxloop | rx at its balanced operating point, self-bias loop opened with a Tian probe | phase_margin_deg |
-| div | rx, tree and divider, 64 carrier periods at fc and at 1.3 fc | ratio_error |
+| div | rx, tree and divider, sclk edges over 32 carrier periods at fc and at 1.3 fc | ratio_error |
 | model | Command bench: one final of the extracted core at DC and with an AC point, then rx, tree, one switching cell, core and network for 34 carrier periods (`python/sarcap/blocks.py`); the core's capacitances from its netlist; the real-number model over all 256 codes in Icarus | evm_pct, pout_dbm, efficiency_pct, spread_deg, inl_lsb, cell_duty_error_pct, and the ideal SCPA's power and efficiency |
-| agree | Command bench: the model bench's block runs and model, then ampm's deck with 6 periods a code (4 settling, 2 measured) | error_db, phase_error_deg, spread_deg and model_spread_deg, evm_pct from the transistors' 16 codes |
+| agree | Command bench: the model bench's block runs and model, then ampm's deck with 6 periods a code (4 settling, 2 measured) | error_db, phase_error_deg, each AM-PM term's share, rf against p0 beside the held-cell formula, spread_deg and model_spread_deg, evm_pct from the transistors' 16 codes and model_evm_pct |
+| ampm_short | Command bench: ampm's deck with agree's 6-period steps, in 3 fixed-seed mismatch samples at ss_cold | spread_deg, pout_dbm |
 | logic | Command bench: the control block's self-checking testbench and reset test in Icarus Verilog around the model, no corners | failures, unknown_outputs |
 | flow | Control block through the stock OpenROAD flow (`scripts/flow.sh`), run afresh in the bench's own folder, no corners | violations, setup_slack_ns, hold_slack_ns |
 
-Wall time of each run in that sign-off, with up to 8 runs side by side on 8 cores (from the run folders' file times, `scripts/results_table.py --times`). Each simulation is one ngspice thread, so these minutes are close to CPU minutes. `make signoff` took 28.3 minutes and 164.4 CPU-minutes (user and system time of it and all it started, from `/usr/bin/time`), of which the 49 bench runs took about 160. The rest is the core's own configuration (DRC, LVS, the cap bench and its layout fault, about a minute) and the three faults of this configuration (118 s on 8 cores): the crossed LSB bits remake the layout and extraction and run dnl at the four corners, the half-width pre-driver runs the model bench at the four corners, and the synchronous shutdown runs the logic bench. The whole of `.ci/run` on a clean clone of commit 7a96dea, with an empty HOME, took 31.0 minutes and 177.2 CPU-minutes and gave the same figures (an earlier clean-clone run of a1b44de took 30.6 minutes and 175.5 CPU-minutes). The build (tables, synthesis, layout and extraction) takes 1.4 minutes of wall time on up to 2 cores, so most of the 13 CPU-minutes over `make signoff` come from the same runs, which took longer in CI than in the working tree. That leaves 2.8 CPU-minutes under the 180 that a 2-core CI machine allows.
+Wall time of each bench run in the CI run named under Results, with up to 8 runs side by side on 8 cores (from the run folders' file times, `scripts/results_table.py --times`). Each simulation is one ngspice thread, so these minutes are close to CPU minutes, but runs side by side take about a third longer each than alone (tx at tt took 8.9 minutes beside two other runs and 8.6 to 10.1 in CI). The whole of `.ci/run` took 28.9 minutes and 176.3 CPU-minutes (user and system time of it and all it started, from `/usr/bin/time -v`). The 51 bench runs took 162.4 of them, and the rest is the build (about 2), pytest (1.5, most of it the model's tests), the core's own configuration (about 1) and the three faults of this configuration (171 s on 8 cores): the crossed LSB bits remake the layout and extraction and run dnl at the four corners, the half-width pre-driver runs the model bench at the four corners, and the synchronous shutdown runs the logic bench. That is 3.7 CPU-minutes under the 180 that a 2-core CI machine allows, and 26 over the 150 aimed at (pending).
 
-| Bench | Runs | Minutes a run |
-|---|---|---|
-| standby | 1 (ff_hot) | 17.1 |
-| tx | 4 | 8.6 to 9.1 |
-| ampm | 8 (four corners, each also at 1.62 V) | 3.9 to 5.4 |
-| div | 4 | 5.1 to 5.6 |
-| agree | 4 | 4.0 to 4.3 |
-| flow | 1 | 3.6 |
-| rxstart | 4 | 3.0 to 3.9 |
-| model | 4 | 0.9 to 1.0 |
-| dnl | 4 corners and 10 mismatch samples at ss_cold | 0.7 to 1.0 |
-| rxloop | 4 | under 0.1 |
-| logic | 1 | under 0.1 |
+| Bench | Runs | Minutes a run | Minutes in all |
+|---|---|---|---|
+| tx | 4 | 8.6 to 10.1 | 37.8 |
+| ampm | 6 (four corners, tt and ff_hot also at 1.62 V) | 4.0 to 5.0 | 27.3 |
+| agree | 4 | 5.3 to 5.5 | 21.7 |
+| dnl | 4 corners and 10 mismatch samples at ss_cold | 1.3 to 1.5 | 19.5 |
+| standby | 1 (ff_hot) | 14.6 | 14.6 |
+| div | 4 | 3.1 to 3.4 | 13.0 |
+| ampm_short | 3 mismatch samples at ss_cold | 3.1 to 3.2 | 9.4 |
+| rxstart | 4 | 1.4 | 5.6 |
+| model | 4 | 1.2 to 1.3 | 4.9 |
+| supply | 1 (ss_cold) | 4.6 | 4.6 |
+| flow | 1 | 3.5 | 3.5 |
+| rxloop | 4 | 0.1 | 0.4 |
+| logic | 1 | 0.3 | 0.3 |
+| all | 51 | | 162.4 |
 
-The ss corners already sit at 1.62 V, so their second ampm run repeats the first. tx ends 140 ns after en, which leaves 16 settled periods after the measured wake-up; a wake-up later than about 120 ns fails the run instead of being measured.
+The lock holds pout at 1.62 V from the slow corners' own ampm runs, so those corners no longer repeat their run. tx ends 115 ns after en and measures its last 16 periods, so a wake-up later than about 97 ns fails the run instead of being measured. standby, div and rxstart end once their rows are decided, and each fails or gives no figure when its event falls outside its window (design notes, section Bench run times).
