@@ -4,8 +4,11 @@ Design review
 The plan was reviewed before any circuit work by reviewers who saw only the
 specification and the plan. Each finding below came with a failing case, and
 the plan was changed before the blocks were sized. A second review of the plan
-added case 10, and a review of the first cut and of the revised plan added
-cases 11 to 17. The last column names the test or run that covers each finding
+added case 10, a review of the first cut and of the revised plan added
+cases 11 to 17, and a review of the drawn design and of the second revision
+added cases 18 to 32. Cases 22, 26, 27 and 28 belong to the unit-cell
+floorplan and the assembled macro, which are not built yet, so no run covers
+them. The last column names the test or run that covers each finding
 now. A "sign-off run" is the one whose figures stand in the README's results
 table. Scratch runs were made with `signoff sim` on the same commit, and each
 names its corner.
@@ -149,7 +152,7 @@ names its corner.
        is delayed as cells turn on. Finals then sized for efficiency
        (PMOS 240 to 120 um), with a trade table in the design notes.
      - ampm_spread at every corner in the sign-off run on the extracted
-       core: 0.61 to 1.16 degrees at tt and ff_hot, 2.92 at ss_hot and 4.01
+       core: 0.58 to 1.16 degrees at tt and ff_hot, 2.91 at ss_hot and 4.00
        at ss_cold, where the phase still rises with the code (the loads were
        sized at tt on the schematic, where the corners gave 0.14 to 2.0
        degrees). Scratch ampm runs at the seven crossed corners.
@@ -197,10 +200,10 @@ names its corner.
        corners, and tx ends 140 ns after en (a later wake-up fails).
        The circuit fault aims at the short dnl bench. The extracted
        fingers are merged back into one device a final.
-     - CPU total in the README: 177.2 CPU-minutes and 31.0 minutes on 8
-       cores for the whole of .ci/run (164.4 for `make signoff` alone)
-       with the model, agree, logic and flow benches and all four faults,
-       on the extracted core.
+     - CPU total in the README (case 25). Before the work on cases 18 to
+       32 the whole of .ci/run took 177.2 CPU-minutes and 31.0 minutes on 8
+       cores with the model, agree, logic and flow benches and all four
+       faults, on the extracted core.
        agree reuses ampm's deck with 6 periods a code (about 3 CPU-minutes
        a corner with its block runs, within 0.004 dB of ampm's amplitudes), and the model
        fault aims at the 1-minute model bench. One ampm run at tt took
@@ -213,3 +216,133 @@ names its corner.
      - Duty held at full code, where pout is read; the spread is recorded.
      - ampm prints duty16_pct beside the full-code duty in the sign-off
        run (49.2 to 50.2% at code 16 on the extracted core).
+   * - 18
+     - Plate-to-plate wiring coupling is load while the other plate is held
+       and none once both switch, so p0's edges move by 6 to 10 ps over the
+       code, and the model folded every coupling into a fixed power term.
+     - serious
+     - AM-PM term 2 in the model: each plate's coupling to every other
+       plate from the core's netlist (p0 111 fF, p7 27 fF), dropped when both
+       switch. The unit-cell floorplan that removes the long tracks comes
+       next.
+     - agree prints the model's phase error at the 16 codes and each term's
+       share, and the project row model_phase_error holds it at 1 degree
+       (sign-off run: 0.59, 1.03, 0.18 and 1.09 degrees at tt, ss_cold, ss_hot and ff_hot; pending). A scratch agree run at ss_cold with
+       every plate coupling moved to vss (commit 6864f85) took the
+       transistors' spread from 3.93 to 2.28 degrees and the model's from
+       2.82 to 1.45, so the model has term 2's effect within 0.22 degree.
+   * - 19
+     - A held cell carries its unit's share of the array current through its
+       NMOS, so rf turns against a switching plate by omega Cu R_held
+       (1 - n/16).
+     - serious
+     - AM-PM term 3: each cell enters the model through its complex
+       admittance, with on-resistances from the block runs and nothing
+       fitted.
+     - agree prints rf against p0 beside the formula. At code 16 (commit
+       dc3f782) the transistors give 1.98, 2.49, 3.61 and 1.43 degrees at
+       tt, ss_cold, ss_hot and ff_hot, the formula 1.34, 1.53, 2.24 and
+       1.15, and the model 2.09, 2.59, 3.75 and 1.52. The rest is p0's
+       coupling carried through the held NMOS and term 4. The check within
+       0.2 degree of the formula belongs to the unit-cell extraction.
+   * - 20
+     - AM-PM was signed off without mismatch and with ideal supplies, while
+       one of three mismatch samples at ss_cold gave 5.11 degrees.
+     - serious
+     - The ampm_mismatch row (3 fixed-seed samples of ampm's deck on agree's
+       6-period steps) and `make mismatch` (5 samples of the full bench);
+       MOS decoupling of 219 pF on vddpa and 201 pF on vdd in the macro; the
+       supply bench behind 1 nH and 0.1 ohm on each rail.
+     - Sign-off run: ampm_mismatch 3.78, 5.04 and 3.83 degrees in its three samples, supply_pout 10.48 dBm and
+       supply_ampm 1.81 degrees at ss_cold. `make mismatch` (commit
+       cf22cf1): 3.85 to 5.11 degrees over 5 samples, with the plate duty
+       more than 2 points off in three of them (pending).
+   * - 21
+     - u and b settle anywhere within 2.185 ns of sclk, so a bit that changes
+       while its leaf clock is high cuts a plate pulse or starts it late.
+     - serious
+     - A retime bank of 19 flops on the trunk node and a latch in each cell.
+       Both were built and held the retime row, then taken out again because
+       they more than doubled every cell bench's run time (design notes,
+       Retime bank and cell latch).
+     - Open (pending). On the branch the retime bench gave 98.24% at ss_cold
+       and 100.29% at ff_hot (commit 1b86f92), and the wrong-phase latch
+       fault 61.53%.
+   * - 22
+     - The drawn core costs 6.8 mW against the schematic.
+     - serious
+     - Unit cells, each unit's half final and pre-driver beside it.
+     - Not built yet.
+   * - 23
+     - One latch per cell still passes a late pulse when a bit lands within
+       its D-to-Q delay of the leaf edge.
+     - serious
+     - As case 21: the bank retimes every line, and the cells' latches take
+       the retimed bits while their clocks are low.
+     - As case 21 (pending).
+   * - 24
+     - The dnl bench holds every clock high, which never passes a code
+       through a latch, so its figures would be lost.
+     - serious
+     - A clocked dnl deck (low to load, high to apply, each read a step
+       from code 0). It comes back with the latch. dnl_post now fails on a
+       full-scale step under 50 mV.
+     - On the cells without the latch the clocked deck agreed with the
+       clock-high one within 0.003 LSB at the four corners and in two
+       samples (scratch runs of commit ecadfa0). tests/test_dnl_post.py
+       feeds dnl_post a still top plate.
+   * - 25
+     - The CPU budget did not close: about 50 CPU-minutes could be
+       recovered, and the new benches would add about 60.
+     - serious
+     - The lock's row split drops the repeated slow-corner ampm runs;
+       standby, div and rxstart end once their rows are decided; tx ends
+       115 ns after en; ampm and supply step 8 periods a code; the
+       mismatch row runs the 6-period deck.
+     - CPU total of the clean-clone CI run in the README: 176.3 CPU-minutes and 28.9 minutes on 8 cores for the clean-clone run of commit e34a730, under the 180 that a 2-core machine allows but 26 over the 150 aimed at (pending).
+   * - 26
+     - Removing the straps alone cannot reach 30% at tt.
+     - serious
+     - Finals re-sized on the unit-cell extraction.
+     - Not built yet. The model's power split at tt is in the design notes
+       (Model, Results).
+   * - 27
+     - Macro LVS and the benches would use the synthesised control block
+       while the routed one holds repair buffers and a clock tree.
+     - serious
+     - The routed netlist in spice/sarcap.spice.
+     - Not built yet.
+   * - 28
+     - Half finals on b0 to b2 would bring back b0's 15.6 ps lag.
+     - minor
+     - b0 to b2 keep full finals in the unit cells.
+     - Not built yet. Today's lsb_skew_ps is in the sign-off run
+       (4.1, 11.1, 9.8 and 1.4 ps at tt, ss_cold, ss_hot and ff_hot, pending against 3 ps).
+   * - 29
+     - Fitting term 3 to the whole fall of rf against p0 would count 0.7
+       degree twice.
+     - minor
+     - Term 3 from the formula, each plate's coupling lag in term 2.
+     - agree prints each term's share at the 16 codes (sign-off run, agree
+       logs), and tests/test_model.py holds the model's term 3 to the
+       formula within 10%.
+   * - 30
+     - The kit's nfet_01v8 models no gate current, so standby cannot show
+       the decoupling's gate leakage.
+     - minor
+     - A hand estimate beside the measured figure.
+     - Sign-off run: standby 0.59 uA at ff_hot with the decoupling in,
+       plus at most 0.53 uA of gate leakage by hand (design notes,
+       Decoupling).
+   * - 31
+     - The plan's output ceiling was 0.3 dB low.
+     - minor
+     - Ceiling corrected to 11.53 dBm at 1.62 V with typical capacitors.
+     - The model bench prints the ideal SCPA at every corner (sign-off run:
+       12.48, 11.36, 11.36 and 13.24 dBm at tt, ss_cold, ss_hot and ff_hot).
+   * - 32
+     - Documents quoted figures from other runs.
+     - minor
+     - Every figure names its run.
+     - The README, datasheet and this table take their figures from the
+       clean-clone CI run that the README names.

@@ -2,7 +2,7 @@
 
 Sarcap is an 8-bit switched-capacitor power amplifier (SCPA) hard macro in SKY130 for the burst transmitter of a sub-GHz IoT radio. From a 915 MHz differential LO and an 8-bit amplitude code it delivers at least 10 dBm into 50 ohms at 1.62 V through an off-core series inductor and L-match. Phase modulation rides on the LO, so the macro covers polar transmitters whose phase is carried by the clock. It has an asynchronous power-down with leakage-only current and a sequenced wake-up of under 100 ns.
 
-The macro holds a self-biased clock receiver, a tapered inverter tree, 20 unit cells (NAND gate, pre-driver and class-D final) and a capacitor array of 15 unary cells and a 4-bit C-2C segment, whose top plate is the `rf` pin. A control block in sky130_fd_sc_hd cells registers the code, decodes the upper nibble to thermometer lines and holds the code at zero until the clock path is alive. The core (finals and array) is drawn and every figure below that involves it comes from its extracted netlist.
+The macro holds a self-biased clock receiver, a tapered inverter tree, 20 unit cells (NAND gate, pre-driver and class-D final) and a capacitor array of 15 unary cells and a 4-bit C-2C segment, whose top plate is the `rf` pin, and MOS decoupling of 219 pF on vddpa and 201 pF on vdd. A control block in sky130_fd_sc_hd cells registers the code, decodes the upper nibble to thermometer lines and holds the code at zero until the clock path is alive. The core (finals and array) is drawn and every figure below that involves it comes from its extracted netlist.
 
 ![Core layout](core_layout.png)
 
@@ -39,37 +39,42 @@ ready rises on the 18th rising sclk edge after en and rst_n are both high, and t
 
 ## Specification
 
-| Row | Limit | tt | tt vdd=1.62 | ss_cold | ss_cold mismatch | ss_cold vdd=1.62 | ss_hot | ss_hot vdd=1.62 | ff_hot | ff_hot vdd=1.62 | From |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| pout_full | at least 10 dBm |  | 10.9 |  |  | 10.7 |  | 10.6 |  | 10.8 | extracted core |
-| efficiency_full | at least 20 % | 26.4 |  | 27.5 |  |  | 25.9 |  | 24.5 |  | extracted core |
-| dnl_unary | at most 0.5 LSB |  |  |  | 0.127 (worst of 10) |  |  |  |  |  | extracted core |
-| ampm_spread | at most 6 deg | 0.751 |  | 4.01 |  |  | 2.92 |  | 0.607 |  | extracted core |
-| wakeup | at most 200 ns | 86.3 |  | 90.7 |  |  | 89.6 |  | 85.2 |  | extracted core |
-| pd_current | at most 25 uA |  |  |  |  |  |  |  | 0.525 |  | extracted core |
-| supply_power_typ | at most 120 mW | 58.3 |  |  |  |  |  |  |  |  | extracted core |
-| function_tt | at least 10 dBm | 11.9 |  |  |  |  |  |  |  |  | extracted core |
-| function | at least 10 dBm | 11.9 |  | 10.7 |  |  | 10.6 |  | 12.7 |  | extracted core |
-| rx_startup | at most 100 ns | 3.62 |  | 6.92 |  |  | 4.73 |  | 2.48 |  | schematic, no core |
-| rx_stability | at least 45 deg | 90.3 |  | 95.9 |  |  | 97.6 |  | 92.5 |  | schematic, no core |
-| model_agreement | at most 0.3 dB | 0.0335 |  | 0.0523 |  |  | 0.0545 |  | 0.0248 |  | model against the extracted core |
-| logic_bench | at most 0 | 0 |  |  |  |  |  |  |  |  | RTL and model (Icarus) |
-| logic_reset | at most 0 | 0 |  |  |  |  |  |  |  |  | RTL and model (Icarus) |
-| flow_violations | at most 0 | 0 |  |  |  |  |  |  |  |  | OpenROAD flow |
-| flow_setup_slack | at least 0 ns | 0.224 |  |  |  |  |  |  |  |  | OpenROAD flow |
-| flow_hold_slack | at least 0 ns | 0.189 |  |  |  |  |  |  |  |  | OpenROAD flow |
-| evm_16qam (stretch) | at most 4 % | 0.145 |  | 0.399 |  |  | 0.531 |  | 0.099 |  | model, from the extracted core |
-| efficiency_typ (stretch) | at least 30 % | 26.4 |  |  |  |  |  |  |  |  | extracted core |
-| div_ratio | at most 0 | 0 |  | 0 |  |  | 0 |  | 0 |  | schematic, no core |
-| plate_duty | at most 2 % | 0.236 |  | 0.871 |  |  | 0.637 |  | 0.112 |  | extracted core |
-| lsb_bit_weight | at most 0.25 LSB | 0.0597 |  | 0.0517 |  |  | 0.0514 |  | 0.0721 |  | extracted core |
-| cell_duty | at most 2 % | 0.206 |  | 0.439 |  |  | 0.819 |  | 0.26 |  | model, from the extracted core |
+| Row | Limit | tt | tt vdd=1.62 | ss_cold | ss_cold mismatch | ss_hot | ff_hot | ff_hot vdd=1.62 | From |
+|---|---|---|---|---|---|---|---|---|---|
+| pout_full | at least 10 dBm |  | 10.9 |  |  |  |  | 10.8 | extracted core |
+| pout_full_slow | at least 10 dBm |  |  | 10.7 |  | 10.6 |  |  | extracted core |
+| efficiency_full | at least 20 % | 26.4 |  | 27.5 |  | 25.9 | 24.5 |  | extracted core |
+| dnl_unary | at most 0.5 LSB |  |  |  | 0.127 (worst of 10) |  |  |  | extracted core |
+| ampm_spread | at most 6 deg | 0.749 |  | 4 |  | 2.91 | 0.622 |  | extracted core |
+| wakeup | at most 200 ns | 86.3 |  | 90.7 |  | 89.6 | 85.2 |  | extracted core |
+| pd_current | at most 25 uA |  |  |  |  |  | 0.591 |  | extracted core |
+| supply_power_typ | at most 120 mW | 58.3 |  |  |  |  |  |  | extracted core |
+| function_tt | at least 10 dBm | 11.9 |  |  |  |  |  |  | extracted core |
+| function | at least 10 dBm | 11.9 |  | 10.7 |  | 10.6 | 12.7 |  | extracted core |
+| rx_startup | at most 100 ns | 3.62 |  | 6.92 |  | 4.73 | 2.48 |  | schematic, no core |
+| rx_stability | at least 45 deg | 90.3 |  | 95.9 |  | 97.6 | 92.5 |  | schematic, no core |
+| model_agreement | at most 0.3 dB | 0.0205 |  | 0.0413 |  | 0.0408 | 0.0149 |  | model against the extracted core |
+| logic_bench | at most 0 | 0 |  |  |  |  |  |  | RTL and model (Icarus) |
+| logic_reset | at most 0 | 0 |  |  |  |  |  |  | RTL and model (Icarus) |
+| flow_violations | at most 0 | 0 |  |  |  |  |  |  | OpenROAD flow |
+| flow_setup_slack | at least 0 ns | 0.224 |  |  |  |  |  |  | OpenROAD flow |
+| flow_hold_slack | at least 0 ns | 0.189 |  |  |  |  |  |  | OpenROAD flow |
+| evm_16qam (stretch) | at most 4 % | 0.307 |  | 0.67 |  | 0.675 | 0.227 |  | model, from the extracted core |
+| efficiency_typ (stretch) | at least 30 % | 26.4 |  |  |  |  |  |  | extracted core |
+| div_ratio | at most 0 | 0 |  | 0 |  | 0 | 0 |  | schematic, no core |
+| plate_duty | at most 2 % | 0.235 |  | 0.87 |  | 0.636 | 0.115 |  | extracted core |
+| lsb_bit_weight | at most 0.25 LSB | 0.0597 |  | 0.0517 |  | 0.0514 | 0.0721 |  | extracted core |
+| cell_duty | at most 2 % | 0.206 |  | 0.439 |  | 0.819 | 0.26 |  | model, from the extracted core |
+| model_phase_error | at most 1 deg | 0.587 |  | 1.03 |  | 0.176 | 1.09 |  | model against the extracted core |
+| supply_pout | at least 10 dBm |  |  | 10.5 |  |  |  |  | extracted core |
+| supply_ampm | at most 6 deg |  |  | 1.81 |  |  |  |  | extracted core |
+| ampm_mismatch | at most 6 deg |  |  |  | 5.04 (worst of 3) |  |  |  | extracted core |
 
-Every figure above comes from one `signoff run signoff/sarcap.toml` (`make signoff`) of commit 5fcf275 on 2026-12-20, which ended SIGNOFF PASS: every row that gates was met, and the three planted faults of this configuration were caught. The core's own configuration ended SIGNOFF PASS in the same run, with DRC, LVS, its planted layout fault and its top-plate capacitance (4.196 pF at tt). A column such as `tt vdd=1.62` is the corner with the supply that a row sets, and `ss_cold mismatch` holds 10 fixed-seed mismatch samples. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high) and ff_hot (1.98 V, 85 C, low).
+Every figure above comes from one clean-clone CI run (`.ci/run` with an empty HOME) of commit e34a730 on 2026-12-21, which ended SIGNOFF OPEN: every binding row was met at every corner, the three planted faults of this configuration were caught, and the project's own model_phase_error row fails at ss_cold and ff_hot (below). The core's own configuration ended SIGNOFF PASS in the same run, with DRC, LVS, its planted layout fault and its top-plate capacitance (4.196 pF at tt). A column such as `tt vdd=1.62` is the corner with the supply that a row sets, and `ss_cold mismatch` holds fixed-seed mismatch samples (10 for dnl_unary, 3 for ampm_mismatch). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high) and ff_hot (1.98 V, 85 C, low).
 
 The From column says what a figure was computed on. The core (finals and array) is always its drawn layout's extraction, and the receiver, tree, divider and cells are schematics with junction areas and estimated wire loads. The model's rows come from the model with its parameters taken at that corner from the extracted core and the block runs, the logic rows from the RTL in Icarus, and the flow rows from the control block's routed layout.
 
-The two stretch rows gate nothing. The model's 16-QAM EVM is at most 0.53%. The transistors' own 16 codes, interpolated, give at most 1.11% (agree bench, ss_cold), because the model's AM-PM is smaller than theirs (below). The 30% efficiency at tt is missed, at 26.4%, because the drive and the plates' wiring draw 37 of the model's 57.4 mW (below).
+The two stretch rows gate nothing. The model's 16-QAM EVM is at most 0.68%, and the transistors' own 16 codes, interpolated, give at most 1.11% (agree bench, ss_cold). The 30% efficiency at tt is missed, at 26.4%, because the drive alone takes 28.0 of the model's 54.0 mW (below). supply_pout and supply_ampm come from the supply bench behind a package model (Integration), and ampm_mismatch from 3 mismatch samples of ampm's stepped transient at 6 periods a code.
 
 ## Model
 
@@ -77,19 +82,21 @@ The two stretch rows gate nothing. The model's 16-QAM EVM is at most 0.53%. The 
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Full-code load power, model (dBm) | 11.86 | 10.68 | 10.62 | 12.66 |
-| Full-code efficiency, model (%) | 26.7 | 26.6 | 25.5 | 25.8 |
+| Full-code load power, model (dBm) | 11.87 | 10.70 | 10.64 | 12.66 |
+| Full-code efficiency, model (%) | 28.5 | 28.5 | 27.2 | 27.4 |
 | Full-code efficiency, tx bench (%) | 26.4 | 27.5 | 25.9 | 24.5 |
-| Worst amplitude error against the transistors at the 16 codes (dB) | 0.034 | 0.052 | 0.055 | 0.025 |
-| Worst phase error at the 16 codes (deg) | 0.37 | 2.81 | 1.24 | 0.56 |
-| AM-PM spread, model (deg) | 0.15 | 1.12 | 1.67 | 0.12 |
+| Worst amplitude error against the transistors at the 16 codes (dB) | 0.021 | 0.041 | 0.041 | 0.015 |
+| Worst phase error at the 16 codes (deg) | 0.59 | 1.03 | 0.18 | 1.09 |
+| AM-PM spread, model (deg) | 1.10 | 2.90 | 2.72 | 0.61 |
 | AM-PM spread, agree's transient (deg) | 0.75 | 3.93 | 2.90 | 0.64 |
-| 256-code INL, model (LSB) | 0.63 | 0.73 | 0.28 | 0.55 |
+| 16-QAM EVM, model (%) | 0.31 | 0.67 | 0.68 | 0.23 |
+| 16-QAM EVM, agree's transient (%) | 0.21 | 1.11 | 0.72 | 0.35 |
+| 256-code INL, model (LSB) | 0.67 | 0.81 | 0.36 | 0.55 |
 | Ideal SCPA at full code (dBm) | 12.48 | 11.36 | 11.36 | 13.24 |
 
-The amplitude agrees with the transistors within 0.06 dB at every corner, against the specification's 0.3 dB, so the model serves for power, AM-AM and efficiency. Its AM-PM has the right sign but a third to a half of the transistors' spread, so its phase and EVM are optimistic (design notes, section Model).
+The amplitude agrees with the transistors within 0.05 dB at every corner, against the specification's 0.3 dB, so the model serves for power, AM-AM and efficiency. Its phase carries the four terms of AM-PM: each plate's edge against the held array, each plate's wiring coupling to the plates that are held, the held cells' on-resistance turning the array's Thevenin voltage, and the network off resonance at the capacitor corner (design notes, section Model). It follows the transistors within 0.6 degree at tt and ss_hot, but misses by up to 1.09 degrees at ss_cold and ff_hot, where the plates' own edges with the network in place are not yet modelled well enough, so its EVM there is within a factor of 1.65 of the transistors'.
 
-We hold the model against the ideal SCPA of Azam, CMOS Digital Transmitters for Emerging Applications, section 2.4.1 (equations 2.5 to 2.11), with lossless switches at 50% duty, all of the array switching, and the same network and Q. The ideal gives 0.58 to 0.74 dB more power than the model and 79.7% efficiency, which is the network's own. The model's 26.7% at tt comes from the parts that the ideal equations leave out. At full code it splits the 57.4 mW into 15.3 mW in the load, 4.9 mW lost in the finals' resistance and the network, 0.2 mW of charge sharing, 9.0 mW for the plates' own wiring and 28.0 mW for the receiver, tree, pre-drivers and the finals' gates.
+We hold the model against the ideal SCPA of Azam, CMOS Digital Transmitters for Emerging Applications, section 2.4.1 (equations 2.5 to 2.11), with lossless switches at 50% duty, all of the array switching, and the same network and Q. The ideal gives 0.58 to 0.74 dB more power than the model and 79.7% efficiency, which is the network's own. The model's 28.5% at tt comes from the parts that the ideal equations leave out. At full code it splits 54.0 mW into 15.4 mW in the load, 4.9 mW lost in the finals' resistance and the network, 0.2 mW of charge sharing, 5.5 mW for the plates' own wiring and 28.0 mW for the receiver, tree, pre-drivers and the finals' gates. The tx bench draws 58.3 mW, and the 4.3 mW between them is not traced (the finals' crowbar current, which the model leaves out, is the first candidate).
 
 `make yield` records a 200-sample model yield of the full 256-code INL at tt and 1.62 V, with the kit's MIM mismatch and a 5% spread on the parasitics (doc/model_yield.md). The INL is 0.68 LSB nominal and at most 0.72 LSB, and all 200 samples are within 1 LSB. Mismatch alone moves it by at most 0.06 LSB. The transistors bow more than the model at the 16 codes (0.74 against 0.51 LSB at tt), so the systematic part of this record is optimistic.
 
@@ -97,7 +104,7 @@ We hold the model against the ideal SCPA of Azam, CMOS Digital Transmitters for 
 
 **Supplies.** vdd and vddpa must be at the same voltage, 1.62 to 1.98 V. At full code and typical conditions the macro draws 58.3 mW in all (tx bench). The model splits it into about 16 mA from vddpa (the array's load and network current, and the plates' own wiring) and 16 mA from vdd (receiver, tree, pre-drivers and the finals' gates). vddpa's charge for a whole period, about 18 pC at tt, is drawn within the plates' rising edges of 40 to 80 ps, so its current peaks at a few hundred mA. The macro holds its own MOS decoupling, 220 pF on vddpa and 200 pF on vdd, which keeps each rail within 5% over a carrier period at full code.
 
-**Supply impedance.** Beyond the macro's decoupling, each of vdd, vddpa and vss should reach a stiff supply through no more than 1 nH and 0.1 ohm, about one short bond wire each. That is what the supply bench assumes, with an ideal supply on the board side. There, at ss, -40 C and 1.62 V, the macro still gave 10.48 dBm at full code and 1.76 degrees of AM-PM, and each rail moved by at most 34 mV against the macro's own ground. The array's return current flows through vss, so the macro's ground moved by up to 84 mV at the carrier against the board's. A second vss bond wire or a downbond would lower that bounce (not simulated).
+**Supply impedance.** Beyond the macro's decoupling, each of vdd, vddpa and vss should reach a stiff supply through no more than 1 nH and 0.1 ohm, about one short bond wire each. That is what the supply bench assumes, with an ideal supply on the board side. There, at ss, -40 C and 1.62 V, the macro still gave 10.48 dBm at full code and 1.81 degrees of AM-PM, and each rail moved by at most 35 mV against the macro's own ground (CI run of e34a730). The array's return current flows through vss, so the macro's ground moved by up to 84 mV at the carrier against the board's. A second vss bond wire or a downbond would lower that bounce (not simulated).
 
 **LO drive.** Each of lo_p and lo_n needs a sine of at least 250 mV amplitude from a 50-ohm source at 915 MHz. The inputs are AC-coupled through 0.52 pF MIM capacitors and biased at the receiver's own trip point, so no external bias is needed. The receiver starts in under 7 ns at every corner.
 
@@ -111,7 +118,7 @@ We hold the model against the ideal SCPA of Azam, CMOS Digital Transmitters for 
 
 ![Power and efficiency against code at typical](power.png)
 
-Load power and efficiency against code at tt, from the model bench of the sign-off run named under Specification, with the load power of the transistors at the agree bench's 16 codes. The efficiency's saw-tooth is the LSB cells, each of which costs a cell's drive for a sixteenth of a unary cell's power or less.
+Load power and efficiency against code at tt, from the model bench of the CI run named under Specification, with the load power of the transistors at the agree bench's 16 codes. The efficiency's saw-tooth is the LSB cells, each of which costs a cell's drive for a sixteenth of a unary cell's power or less.
 
 ![AM-AM and AM-PM at the four corners](ampm.png)
 

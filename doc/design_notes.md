@@ -285,12 +285,13 @@ From `signoff sim` runs of the branch at commits a42a7b6, 1b86f92 and 1b26c1f, t
 | retime, ss_cold | pulse_min_pct 98.24 | |
 | retime, ff_hot | pulse_min_pct 100.29 | |
 | ampm, tt | spread 1.065 deg, duty error 0.254 points | 0.751 deg, 0.236 |
+| ampm, ss_cold (final flop, commit 1b26c1f) | spread 4.673 deg, duty error 1.167 points, pout 10.686 dBm | 4.006 deg, 0.871, 10.688 dBm |
 | ampm, ss_cold (first flop) | spread 3.44 deg, duty error 1.202 points, pout 10.686 dBm | 4.01 deg, 0.871, 10.69 dBm |
 | ampm, ss_hot (first flop) | spread 2.24 deg, pout 10.624 dBm | 2.92 deg, 10.62 dBm |
 | tx, ss_cold (first flop) | wake-up 91.8 ns, efficiency 27.12% | 90.7 ns, 27.5% |
 | dnl, ss_cold | 0.1197 LSB | 0.1181 LSB |
 
-The retime row (at least 98%) held at both corners, with 0.24 points to spare at ss_cold, and the planted fault that opens the latch on the wrong clock phase gave 61.53% there. The plate duty at ss_cold went to 51.2%, outside the 50 +- 1% target, and a wider n1 in the pre-driver would have centred it. The clocked dnl deck agreed with the clock-high one within 0.003 LSB on the cells without the latch, at the four corners and in two mismatch samples.
+The retime row (at least 98%) held at both corners, with 0.24 points to spare at ss_cold, and the planted fault that opens the latch on the wrong clock phase gave 61.53% there. The plate duty at ss_cold went to 51.2%, outside the 50 +- 1% target, and a wider n1 in the pre-driver would have centred it. AM-PM at ss_cold rose to 4.67 degrees with the final flop (3.44 with the first), against 4.01 without the bank, because the flops' 30 um of gate on x3 changes what the trunk loads cancel, so they would need re-sizing with the bank in. The clocked dnl deck agreed with the clock-high one within 0.003 LSB on the cells without the latch, at the four corners and in two mismatch samples.
 
 ### Run time
 
@@ -620,7 +621,18 @@ Each bench below ran once, alone among our runs, with `signoff sim ... -j 1` (1 
 | supply (new) | 1 (ss_cold) | | 6.3 | 754a568 |
 | ampm_short (new) | 3 samples at ss_cold | | 2.3 to 2.6 (7.8 in all) | 91412c7 |
 
-From the 177 CPU-minutes of the last clean-clone run, the duplicate slow-corner ampm runs save about 10, standby 4.8, div about 11.5 and rxstart about 9.4. Supply and ampm_short add 14.1, and the retime bench (two runs of about 4 minutes and its fault's rerun at both corners) about 16. That leaves about 161 CPU-minutes, 11 over the 150 aimed at, so the budget does not close with these benches alone. The longest remaining runs are tx (4 runs of 8.6 to 9.1 minutes), ampm (6 runs) and agree (4 runs of about 4 minutes). tx runs to 140 ns after en, about 50 ns past the slowest wake-up (90.7 ns at ss_cold), and ending it at 115 ns would still leave 20 carrier periods after it and save about 6 CPU-minutes. The supply bench on agree's 6-period steps would save about 3.5 more, though the rails ring for about 15 ns after a code step, longer than 4 settling periods. Neither change is made here, and no locked row is cut.
+From the 177 CPU-minutes of the last clean-clone run, the duplicate slow-corner ampm runs save about 10, standby 4.8, div about 11.5 and rxstart about 9.4 (the minutes above, which ran beside fewer other runs than CI has). Supply and ampm_short add 14.1. Two more cuts followed. tx now ends 115 ns after en, which gave the same figures at tt as the run to 140 ns (86.339 ns, 11.874 dBm and 26.43% against 26.429%, scratch runs of commit e430c6a), while a maximum step of 20 ps there moved the efficiency by 0.1 point and was not taken. ampm and supply now step 8 carrier periods a code, 4 settling and 4 measured, instead of 12:
+
+| ampm on the circuit as landed | 12 periods a code | 8 periods a code |
+|---|---|---|
+| tt, spread_deg | 0.751 | 0.749 |
+| tt, pout_dbm and duty_error_pct | 11.874, 0.236 | 11.874, 0.235 |
+| ss_cold, spread_deg | 4.006 | 3.997 |
+| ss_cold, pout_dbm and duty_error_pct | 10.688, 0.871 | 10.688, 0.870 |
+
+The 12-period figures are from the README's last run and `make mismatch` (commit cf22cf1), the 8-period ones from scratch runs of the same circuit. On the retime branch the two gave 4.673 and 4.624 degrees at ss_cold.
+
+The clean-clone CI run of commit e34a730 then took 176.3 CPU-minutes and 28.9 minutes on 8 cores (`/usr/bin/time -v bash .ci/run`), of which the bench runs took 162.4 (README, Benches and run times). In CI every run took a third longer than alone, with eight side by side (div 3.1 to 3.4 minutes against 2.3 to 2.6, standby 14.6 against 12.3), which is most of the gap to our estimate of about 150. The budget does not close by 26 CPU-minutes (pending). The largest runs left are tx (37.8 CPU-minutes in all), ampm (27.3), agree (21.7, which repeats the model bench's block runs) and dnl (19.5, 14 runs). Shorter maximum steps are no way out for the benches that measure phase or static steps (Retime bank and cell latch, Run time), but div and rxstart still step at 5 ps, and their rows count edges and time a start-up to a few ns.
 
 ### Failures met
 
