@@ -81,13 +81,13 @@ The project needs the `signoff` command, which is the project's sign-off. Its la
 | `rtl/sarcap_ctrl.sv` | Control block |
 | `flow/` | Configuration, constraints and hooks of the control block's run through the stock OpenROAD flow (`scripts/flow.sh`) |
 | `layout/` | gdstk script that draws the core (`make layout`), and the merge of the extracted finals' fingers into one device each (`make extracted`) |
-| `scripts/` | Synthesis of the control block and its conversion to a SPICE netlist of kit cells, the control block's OpenROAD run, the model yield, the results table and the layout pictures |
+| `scripts/` | Synthesis of the control block and its conversion to a SPICE netlist of kit cells, the control block's OpenROAD run, the model yield, the AM-PM mismatch record, the results table, the plots and layout pictures, and a scratch tool that moves the plate couplings of a netlist to vss (used by no test or bench) |
 | `benches/` | ngspice benches, their post scripts, the output network fixture, the model and agree benches with the model's testbench, and the control block's Icarus testbench with its command (`logic_tb.sv`, `logic.py`) |
 | `model/` | Real-number SystemVerilog model of the amplifier (`sarcap_model.sv`) |
 | `python/sarcap/` | Device and inverter tables (`tables.py`), C-2C ladder equations (`ladder.py`), raw-file measurement (`measure.py`), the model's block runs (`blocks.py`), its parameters, runs and figures (`model.py`), and figures of the OpenROAD run (`flow_report.py`) |
-| `tests/` | pytest tests of the measurement code, the ladder equations, the finger merge, the model and the flow report reader, and the planted faults (`tests/faults/`) |
+| `tests/` | pytest tests of the measurement code, the dnl and supply post scripts, the ladder equations, the finger merge, the model, the mismatch record and the flow report reader, and the planted faults (`tests/faults/`) |
 | `signoff/` | Sign-off configurations of the whole amplifier and of the drawn core, the specification's limits, and the pending list |
-| `doc/` | Datasheet, design review table, design notes, the model yield record and the plots |
+| `doc/` | Datasheet, design review table, design notes, the model yield and AM-PM mismatch records, and the plots |
 
 ## Blocks
 
