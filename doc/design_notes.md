@@ -345,7 +345,7 @@ A full final's junctions and overlaps are cnode less cu and cplate of plate 0 (6
 
 ### Results
 
-From the agree and model benches of commit dc3f782 (`signoff sim signoff/sarcap.toml agree --corner C`, and the model bench at tt and ss_cold), on the extracted core. A term's share is its share of the phase at code 16 against code 255.
+From the agree and model benches of commit dc3f782 (`signoff sim signoff/sarcap.toml agree --corner C`, and the model bench at tt and ss_cold), on the extracted core. The clean-clone CI run of commit e34a730 gave every figure of the table again to the digit shown, and the model bench's figures at ss_hot and ff_hot come from it. A term's share is its share of the phase at code 16 against code 255.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -359,9 +359,9 @@ From the agree and model benches of commit dc3f782 (`signoff sim signoff/sarcap.
 | Term 4 share (deg) | -0.20 | -0.75 | -0.80 | +0.18 |
 | 16-QAM EVM, model (%) | 0.31 | 0.67 | 0.68 | 0.23 |
 | 16-QAM EVM, transistors' 16 codes interpolated (%) | 0.21 | 1.11 | 0.72 | 0.35 |
-| Model full-code power (dBm) | 11.87 | 10.70 | | |
-| Model full-code efficiency (%) | 28.5 | 28.5 | | |
-| Model 256-code INL (LSB) | 0.67 | 0.81 | | |
+| Model full-code power (dBm) | 11.87 | 10.70 | 10.64 | 12.66 |
+| Model full-code efficiency (%) | 28.5 | 28.5 | 27.2 | 27.4 |
+| Model 256-code INL (LSB) | 0.67 | 0.81 | 0.36 | 0.55 |
 | agree wall-clock time, two runs side by side (min:s) | 4:52 | 4:48 | 4:51 | 5:15 |
 
 The trunk loads give the opposite of terms 1 and 2, about +6.4 degrees at tt and +8.5 at ss_cold, which the table leaves out. The phase error is under 1 degree at tt and ss_hot and misses the project row by 0.03 degree at ss_cold and 0.09 at ff_hot (pending). The model's AM-PM against the code is steeper than the transistors' at tt and ff_hot and flatter at ss_cold.
