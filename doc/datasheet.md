@@ -98,7 +98,7 @@ The amplitude agrees with the transistors within 0.05 dB at every corner, agains
 
 We hold the model against the ideal SCPA of Azam, CMOS Digital Transmitters for Emerging Applications, section 2.4.1 (equations 2.5 to 2.11), with lossless switches at 50% duty, all of the array switching, and the same network and Q. The ideal gives 0.58 to 0.74 dB more power than the model and 79.7% efficiency, which is the network's own. The model's 28.5% at tt comes from the parts that the ideal equations leave out. At full code it splits 54.0 mW into 15.4 mW in the load, 4.9 mW lost in the finals' resistance and the network, 0.2 mW of charge sharing, 5.5 mW for the plates' own wiring and 28.0 mW for the receiver, tree, pre-drivers and the finals' gates. The tx bench draws 58.3 mW, and the 4.3 mW between them is not traced (the finals' crowbar current, which the model leaves out, is the first candidate).
 
-`make yield` records a 200-sample model yield of the full 256-code INL at tt and 1.62 V, with the kit's MIM mismatch and a 5% spread on the parasitics (doc/model_yield.md). The INL is 0.68 LSB nominal and at most 0.72 LSB, and all 200 samples are within 1 LSB. Mismatch alone moves it by at most 0.06 LSB. The transistors bow more than the model at the 16 codes (0.74 against 0.51 LSB at tt), so the systematic part of this record is optimistic.
+`make yield` records a 200-sample model yield of the full 256-code INL at tt and 1.62 V, with the kit's MIM mismatch and a 5% spread on the parasitics (doc/model_yield.md). With the model of commit e34a730 the INL is 0.73 LSB nominal and at most 0.78 LSB, and all 200 samples are within 1 LSB. Mismatch alone moves it by at most 0.075 LSB. At the sign-off before the four terms (commit 5fcf275) the transistors bowed more than the model at the 16 codes (0.74 against 0.51 LSB at tt), so the systematic part of this record may be optimistic. That comparison was not repeated.
 
 ## Integration
 

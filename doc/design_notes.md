@@ -415,7 +415,7 @@ The model bench also prints the ideal SCPA of Azam, section 2.4.1 (equations 2.5
 
 ### Model yield
 
-`make yield` runs the model bench at tt and 1.62 V and then 200 fixed-seed samples of the model's array (scripts/model_yield.py). Each unit, series capacitor and the termination gets the kit's MIM mismatch, 0.47% over the square root of the area in um2, and each series-node, top-plate and plate parasitic a 5% spread, which is our estimate. doc/model_yield.md holds the record, which was made with the model before the four AM-PM terms and has not been rerun. It gave a 256-code INL against the end-point line of 0.68 LSB nominal and at most 0.72 LSB over the samples. Mismatch alone moves it by at most 0.06 LSB, so the INL is the finals' compression and not the array. All 200 samples are within 1 LSB. The amplitude part of the model is unchanged apart from each plate's own edge, and its INL at tt and 1.8 V moved from 0.63 to 0.67 LSB.
+`make yield` runs the model bench at tt and 1.62 V and then 200 fixed-seed samples of the model's array (scripts/model_yield.py). Each unit, series capacitor and the termination gets the kit's MIM mismatch, 0.47% over the square root of the area in um2, and each series-node, top-plate and plate parasitic a 5% spread, which is our estimate. doc/model_yield.md holds the record, rerun with the four-term model at commit e34a730 (about 33 minutes on one core, outside CI). It gives a 256-code INL against the end-point line of 0.73 LSB nominal and at most 0.78 LSB over the samples (0.68 and 0.72 with the model before the four terms). Mismatch alone moves it by at most 0.075 LSB, so the INL is the finals' compression and not the array. All 200 samples are within 1 LSB.
 
 ### Failures met
 

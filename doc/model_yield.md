@@ -6,21 +6,21 @@ The model's parameters come from the model bench at tt and 1.62 V. Each of the 2
 
 | Figure | Value |
 |---|---|
-| Nominal INL | 0.678 LSB at code 136 |
-| Mean of the samples | 0.678 LSB |
-| Sigma | 0.0149 LSB |
-| Worst sample | 0.724 LSB |
-| Worst sample less the nominal curve (mismatch alone) | 0.060 LSB |
+| Nominal INL | 0.726 LSB at code 136 |
+| Mean of the samples | 0.727 LSB |
+| Sigma | 0.0220 LSB |
+| Worst sample | 0.777 LSB |
+| Worst sample less the nominal curve (mismatch alone) | 0.075 LSB |
 | Yield at INL of 1.0 LSB or less | 200 of 200 |
 
 Worst samples:
 
 | Sample | INL (LSB) | At code |
 |---|---|---|
-| 38 | 0.724 | 136 |
-| 74 | 0.721 | 136 |
-| 34 | 0.709 | 136 |
-| 165 | 0.709 | 136 |
-| 47 | 0.708 | 136 |
+| 30 | 0.777 | 136 |
+| 72 | 0.777 | 136 |
+| 96 | 0.776 | 136 |
+| 10 | 0.774 | 136 |
+| 132 | 0.772 | 136 |
 
 Failures: 0.
