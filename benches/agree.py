@@ -28,8 +28,8 @@ if __name__ == "__main__":
         blocks.run_deck(blocks.write_deck(blocks.stepped_deck(), folder, "ampm", paths), folder)
         plot = measure.read_plot(folder / "ampm.raw", "transient")
         codes, measured, measured_phases = measure.code_steps(plot, *blocks.STEPPED_TIMING)
-        rf = blocks.step_phasors(plot, "v(rf)")
-        plate0 = blocks.step_phasors(plot, "v(xpa.xcore.p0)")
+        rf = measure.step_phasors(plot, "v(rf)", *blocks.STEPPED_TIMING)
+        plate0 = measure.step_phasors(plot, "v(xpa.xcore.p0)", *blocks.STEPPED_TIMING)
     except (model.ModelError, blocks.BlockRunError, measure.RawFileError, ValueError, KeyError) as error:
         sys.exit(f"agree: {error}")
 

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sarcap import blocks, ladder, model
+from sarcap import blocks, ladder, measure, model
 
 CASES = Path(__file__).parent / "cases"
 UNIT = ladder.mim(ladder.UNIT_SIDE, ladder.UNIT_SIDE)
@@ -189,7 +189,7 @@ def test_step_phasors_of_known_sinusoids():
     steps = np.minimum((time * fc - 20.25) // 6, 15).clip(0)
     node = (1 + steps) * np.cos(2 * np.pi * fc * time - np.radians(10 + steps))
     plot = {"time": time, "v(srcp)": lo / 2, "v(srcn)": -lo / 2, "v(rf)": node}
-    values = blocks.step_phasors(plot, "v(rf)")
+    values = measure.step_phasors(plot, "v(rf)", *blocks.STEPPED_TIMING)
     assert np.abs(values) == pytest.approx(np.arange(1, 17), rel=1e-3)
     assert np.degrees(np.angle(values)) == pytest.approx(-10 - np.arange(16), abs=0.01)
 

@@ -47,18 +47,6 @@ def stepped_deck():
     return saved.sub(r"\1 v(rf) ", deck)
 
 
-def step_phasors(plot, node, timing=STEPPED_TIMING, steps=16):
-    """Fundamental of `node` against the LO at each step of the stepped transient, as complex numbers."""
-    start_cycles, segment_cycles, settling_cycles, measured_cycles = timing
-    time, lo = plot["time"], plot["v(srcp)"] - plot["v(srcn)"]
-    values = []
-    for step in range(steps):
-        start = (start_cycles + step * segment_cycles + settling_cycles) / measure.FC
-        value = measure.fundamental(time, plot[node], start, measured_cycles)
-        values.append(value / measure.fundamental(time, lo, start, measured_cycles))
-    return np.array(values)
-
-
 # Echoed by every deck that write_deck writes, so that run_deck can check the settings it ran with
 SETTINGS_ECHO = ("echo ngspice settings: num_threads=$num_threads ngbehavior=$ngbehavior",
                  "if $?ng_nomodcheck", "  echo ngspice settings: ng_nomodcheck", "end")

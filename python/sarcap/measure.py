@@ -179,16 +179,22 @@ def code_steps(plot, start_cycles, segment_cycles, settling_cycles, measured_cyc
     `segment_cycles` carrier periods of which the first `settling_cycles` are left out.
     Returns (codes, amplitudes in V, phases in degrees).
     """
+    values = step_phasors(plot, "v(load)", start_cycles, segment_cycles, settling_cycles, measured_cycles, steps)
+    return step_codes(steps), [float(abs(value)) for value in values], [float(np.degrees(np.angle(value))) for value in values]
+
+
+def step_phasors(plot, node, start_cycles, segment_cycles, settling_cycles, measured_cycles, steps=16):
+    """Fundamental of `node` at each step of a stepped transient (timing as in code_steps), as complex
+    numbers whose magnitude is the node's amplitude in V and whose angle is its phase against the LO."""
     if settling_cycles + measured_cycles > segment_cycles:
         raise ValueError("the measured periods run past the end of their step")
-    time, load, lo = plot["time"], plot["v(load)"], plot["v(srcp)"] - plot["v(srcn)"]
-    amplitudes, phases = [], []
+    time, signal, lo = plot["time"], plot[node], plot["v(srcp)"] - plot["v(srcn)"]
+    values = []
     for step in range(steps):
         start = (start_cycles + step * segment_cycles + settling_cycles) / FC
-        value = fundamental(time, load, start, measured_cycles)
-        amplitudes.append(abs(value))
-        phases.append(phase_deg(value, fundamental(time, lo, start, measured_cycles)))
-    return step_codes(steps), amplitudes, phases
+        reference = fundamental(time, lo, start, measured_cycles)
+        values.append(fundamental(time, signal, start, measured_cycles) * abs(reference) / reference)
+    return np.array(values)
 
 
 def phase_deg(value, reference):
