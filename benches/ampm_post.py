@@ -6,38 +6,39 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
-from sarcap import measure  # noqa: E402
+from sarcap import blocks, measure  # noqa: E402
 
-# timing of benches/ampm.sp
-START_CYCLES, SEGMENT_CYCLES, SETTLING_CYCLES, MEASURED_CYCLES, CODES = 37, 8, 4, 4, 16
+TIMING = blocks.STEPPED_TIMING
+CODES = 16
 LOAD = 50.0
 
 # bottom plates: a unary cell, b0 and b3
 PLATES = {"p0": "v(xpa.xcore.p0)", "b0": "v(xpa.xcore.p15)", "b3": "v(xpa.xcore.p18)"}
 
 
-def window_start(segment):
+def window_start(segment, timing=TIMING):
     """Start of the measured periods of one step."""
-    return (START_CYCLES + segment * SEGMENT_CYCLES + SETTLING_CYCLES) / measure.FC
+    start, step, settling, _ = timing
+    return (start + segment * step + settling) / measure.FC
 
 
-def code_figures(path):
+def code_figures(path, timing=TIMING):
     """(codes, load amplitudes in V, phases against the LO in degrees), one for each step of the run."""
-    return measure.code_steps(measure.read_plot(path, "transient"), START_CYCLES, SEGMENT_CYCLES,
-                              SETTLING_CYCLES, MEASURED_CYCLES)
+    return measure.code_steps(measure.read_plot(path, "transient"), *timing)
 
 
-def plate_figures(path):
+def plate_figures(path, timing=TIMING):
     """Plate duty cycles in % at code 255 and at code 16, and the LSB plates' edge offsets against p0 in ps."""
     plot = measure.read_plot(path, "transient")
     time = plot["time"]
     half = 0.5 * float(plot["v(vddpa)"][-1])
-    first, last = window_start(0), window_start(CODES - 1)
-    duty = {name: 100 * measure.duty_cycle(time, plot[node], half, last, MEASURED_CYCLES)
+    first, last = window_start(0, timing), window_start(CODES - 1, timing)
+    measured = timing[3]
+    duty = {name: 100 * measure.duty_cycle(time, plot[node], half, last, measured)
             for name, node in PLATES.items()}
-    duty16 = 100 * measure.duty_cycle(time, plot[PLATES["p0"]], half, first, MEASURED_CYCLES)
+    duty16 = 100 * measure.duty_cycle(time, plot[PLATES["p0"]], half, first, measured)
     skew = {name: [1e12 * offset for offset in measure.edge_offsets(
-                time, plot[PLATES[name]], plot[PLATES["p0"]], half, last, MEASURED_CYCLES)]
+                time, plot[PLATES[name]], plot[PLATES["p0"]], half, last, measured)]
             for name in ("b0", "b3")}
     return duty, duty16, skew
 

@@ -65,7 +65,7 @@ xen ena vss vss vdd vdd en sky130_fd_sc_hd__buf_2
 xa loa_p loa_n en sclka cka l0a l19a dta dca vdd vss chain
 xb lob_p lob_n en sclkb ckb l0b l19b dtb dcb vdd vss chain
 
-.tran 5p 55.5n
+.tran 5p 55.5n 0 20p
 
 .control
 save v(sclka) v(sclkb) v(l0a) v(l19a)

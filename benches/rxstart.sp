@@ -33,7 +33,7 @@ xthigh ckhigh l0b l1b l2b l3b l4b l5b l6b l7b l8b l9b l10b l11b l12b l13b l14b l
 .ic v(xlow.bias)=0
 .ic v(biash)={vdd}
 
-.tran 5p 45n
+.tran 5p 45n 0 20p
 
 .control
 save v(en) v(cklow) v(ckhigh)

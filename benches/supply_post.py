@@ -11,6 +11,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ampm_post  # noqa: E402
 from sarcap import measure  # noqa: E402
 
+# timing of benches/supply.sp: longer steps than ampm's, because the package rings for tens of ns
+TIMING = (37, 8, 4, 4)
+
 
 def ripple(time, signal, start, stop):
     """Peak-to-peak of a waveform between two instants, the window's ends interpolated."""
@@ -27,16 +30,16 @@ def rail_ripples(plot, rail):
     """Peak-to-peak of a rail against vss inside the package over each step's measured periods, in V."""
     time = plot["time"]
     supply = plot[f"v({rail})"] - plot["v(vss)"]
-    span = ampm_post.MEASURED_CYCLES / measure.FC
-    return [ripple(time, supply, ampm_post.window_start(step), ampm_post.window_start(step) + span)
+    span = TIMING[3] / measure.FC
+    return [ripple(time, supply, ampm_post.window_start(step, TIMING), ampm_post.window_start(step, TIMING) + span)
             for step in range(ampm_post.CODES)]
 
 
 if __name__ == "__main__":
     raw = Path(os.environ.get("SIGNOFF_DIR", ".")) / "supply.raw"
     try:
-        codes, amplitudes, phases = ampm_post.code_figures(raw)
-        duty, _, _ = ampm_post.plate_figures(raw)
+        codes, amplitudes, phases = ampm_post.code_figures(raw, TIMING)
+        duty, _, _ = ampm_post.plate_figures(raw, TIMING)
         plot = measure.read_plot(raw, "transient")
         ripples = {rail: rail_ripples(plot, rail) for rail in ("vddpa", "vdd")}
     except (measure.RawFileError, ValueError, KeyError) as error:

@@ -45,7 +45,7 @@ cready ready 0 10f
 xnet rf load 0 network
 rload load 0 50
 
-.tran 2p {tstop} 0 10p
+.tran 2p {tstop} 0 20p
 .control
 save v(load) v(srcp) v(srcn) v(en) v(ready) v(vdd) v(vddpa) i(vvdd) i(vvddpa)
 run

@@ -36,10 +36,10 @@ def fake_plot(time, columns):
 
 
 def test_ground_bounce_common_to_both_rails_is_no_ripple():
-    stop = ampm_post.window_start(ampm_post.CODES) + 1e-9
+    stop = ampm_post.window_start(ampm_post.CODES, supply_post.TIMING) + 1e-9
     time = np.linspace(0, stop, 200001)
     bounce = 0.03 * np.sin(2 * np.pi * measure.FC * time)
-    droop = 0.01 * np.sin(2 * np.pi * measure.FC * time) * (time > ampm_post.window_start(ampm_post.CODES - 1))
+    droop = 0.01 * np.sin(2 * np.pi * measure.FC * time) * (time > ampm_post.window_start(ampm_post.CODES - 1, supply_post.TIMING))
     plot = fake_plot(time, {"v(vddpa)": 1.62 + bounce - droop, "v(vss)": bounce})
     ripples = supply_post.rail_ripples(plot, "vddpa")
     assert len(ripples) == ampm_post.CODES

@@ -27,23 +27,22 @@ class BlockRunError(RuntimeError):
     pass
 
 
-# ampm's deck with shorter steps (start, step, settling and measured periods): after 4 periods every
-# step of the ampm runs at tt and ss_cold was within 0.005 dB of its settled amplitude, and 2 periods
-# hold a whole-period DFT
+# Timing of ampm's deck (start, step, settling and measured periods), which ampm_post and agree
+# read: after 4 periods every step of the ampm runs at tt and ss_cold was within 0.005 dB
+# of its settled amplitude, and 2 periods hold a whole-period DFT
 STEPPED_TIMING = (20, 6, 4, 2)
 
 
 def stepped_deck():
-    """benches/ampm.sp with the steps of STEPPED_TIMING and the top plate saved, as text."""
+    """benches/ampm.sp with the top plate saved, as text. Its timing line must hold STEPPED_TIMING."""
     deck = (BENCHES / "ampm.sp").read_text()
-    timing = re.compile(r"^\.param fc=915meg tstart=\S+ tseg=\S+", re.M)
+    start, segment = STEPPED_TIMING[:2]
+    timing = f".param fc=915meg tstart={{{start}/fc}} tseg={{{segment}/fc}} "
     saved = re.compile(r"^((?:save|write ampm\.raw) v\(load\)) ", re.M)
-    if not timing.search(deck):
-        raise BlockRunError("benches/ampm.sp has no timing line to shorten")
+    if not any(line.startswith(timing) for line in deck.splitlines()):
+        raise BlockRunError(f"benches/ampm.sp has no timing line of {start} and {segment} periods")
     if len(saved.findall(deck)) != 2:
         raise BlockRunError("benches/ampm.sp has no save and write lines to add rf to")
-    start, segment = STEPPED_TIMING[:2]
-    deck = timing.sub(f".param fc=915meg tstart={{{start}/fc}} tseg={{{segment}/fc}}", deck)
     return saved.sub(r"\1 v(rf) ", deck)
 
 
