@@ -28,16 +28,8 @@ vrst_a rst_src_a 0 pwl(0 0 5n 0 5.1n {vdd} {tentry} {vdd} {tentry+0.1n} 0)
 ven_a en_src_a 0 pwl(0 0 6n 0 6.1n {vdd})
 xbrst_a rst_src_a 0 0 vbuf vbuf rst_n_a sky130_fd_sc_hd__buf_2
 xben_a en_src_a 0 0 vbuf vbuf en_a sky130_fd_sc_hd__buf_2
-vcode_a code_src_a 0 {vdd}
-xbcode0_a code_src_a 0 0 vbuf vbuf code0_a sky130_fd_sc_hd__buf_2
-xbcode1_a code_src_a 0 0 vbuf vbuf code1_a sky130_fd_sc_hd__buf_2
-xbcode2_a code_src_a 0 0 vbuf vbuf code2_a sky130_fd_sc_hd__buf_2
-xbcode3_a code_src_a 0 0 vbuf vbuf code3_a sky130_fd_sc_hd__buf_2
-xbcode4_a code_src_a 0 0 vbuf vbuf code4_a sky130_fd_sc_hd__buf_2
-xbcode5_a code_src_a 0 0 vbuf vbuf code5_a sky130_fd_sc_hd__buf_2
-xbcode6_a code_src_a 0 0 vbuf vbuf code6_a sky130_fd_sc_hd__buf_2
-xbcode7_a code_src_a 0 0 vbuf vbuf code7_a sky130_fd_sc_hd__buf_2
-xdut_a lo_p_a lo_n_a en_a rst_n_a code0_a code1_a code2_a code3_a code4_a code5_a code6_a code7_a sclk_a ready_a rf_a vddpa_a vdd_a 0 sarcap
+vcode_a code_a 0 {vdd}
+xdut_a lo_p_a lo_n_a en_a rst_n_a code_a code_a code_a code_a code_a code_a code_a code_a sclk_a ready_a rf_a vddpa_a vdd_a 0 sarcap
 csclk_a sclk_a 0 20f
 cready_a ready_a 0 10f
 xnet_a rf_a load_a 0 network
@@ -56,16 +48,8 @@ vrst_b rst_src_b 0 pwl(0 0 5n 0 5.1n {vdd})
 ven_b en_src_b 0 pwl(0 0 6n 0 6.1n {vdd} {tentry} {vdd} {tentry+0.1n} 0)
 xbrst_b rst_src_b 0 0 vbuf vbuf rst_n_b sky130_fd_sc_hd__buf_2
 xben_b en_src_b 0 0 vbuf vbuf en_b sky130_fd_sc_hd__buf_2
-vcode_b code_src_b 0 {vdd}
-xbcode0_b code_src_b 0 0 vbuf vbuf code0_b sky130_fd_sc_hd__buf_2
-xbcode1_b code_src_b 0 0 vbuf vbuf code1_b sky130_fd_sc_hd__buf_2
-xbcode2_b code_src_b 0 0 vbuf vbuf code2_b sky130_fd_sc_hd__buf_2
-xbcode3_b code_src_b 0 0 vbuf vbuf code3_b sky130_fd_sc_hd__buf_2
-xbcode4_b code_src_b 0 0 vbuf vbuf code4_b sky130_fd_sc_hd__buf_2
-xbcode5_b code_src_b 0 0 vbuf vbuf code5_b sky130_fd_sc_hd__buf_2
-xbcode6_b code_src_b 0 0 vbuf vbuf code6_b sky130_fd_sc_hd__buf_2
-xbcode7_b code_src_b 0 0 vbuf vbuf code7_b sky130_fd_sc_hd__buf_2
-xdut_b lo_p_b lo_n_b en_b rst_n_b code0_b code1_b code2_b code3_b code4_b code5_b code6_b code7_b sclk_b ready_b rf_b vddpa_b vdd_b 0 sarcap
+vcode_b code_b 0 {vdd}
+xdut_b lo_p_b lo_n_b en_b rst_n_b code_b code_b code_b code_b code_b code_b code_b code_b sclk_b ready_b rf_b vddpa_b vdd_b 0 sarcap
 csclk_b sclk_b 0 20f
 cready_b ready_b 0 10f
 xnet_b rf_b load_b 0 network

@@ -19,24 +19,17 @@ vlon srcn 0 sin(0 0.25 {fc} 0 0 180)
 rlop srcp lo_p 50
 rlon srcn lo_n 50
 
-* control lines through kit buffers: rst_n released at 5 ns, en at 10 ns, code 255 set before
+* control lines through kit buffers: rst_n released at 5 ns, en at 10 ns
 vrst rst_src 0 pwl(0 0 5n 0 5.1n {vdd})
 ven en_src 0 pwl(0 0 10n 0 10.1n {vdd})
-vcode code_src 0 {vdd}
 xbrst rst_src 0 0 vbuf vbuf rst_n sky130_fd_sc_hd__buf_2
 xben en_src 0 0 vbuf vbuf en sky130_fd_sc_hd__buf_2
 
-xbcode0 code_src 0 0 vbuf vbuf code0 sky130_fd_sc_hd__buf_2
-xbcode1 code_src 0 0 vbuf vbuf code1 sky130_fd_sc_hd__buf_2
-xbcode2 code_src 0 0 vbuf vbuf code2 sky130_fd_sc_hd__buf_2
-xbcode3 code_src 0 0 vbuf vbuf code3 sky130_fd_sc_hd__buf_2
-xbcode4 code_src 0 0 vbuf vbuf code4 sky130_fd_sc_hd__buf_2
-xbcode5 code_src 0 0 vbuf vbuf code5 sky130_fd_sc_hd__buf_2
-xbcode6 code_src 0 0 vbuf vbuf code6 sky130_fd_sc_hd__buf_2
-xbcode7 code_src 0 0 vbuf vbuf code7 sky130_fd_sc_hd__buf_2
+* code 255 held from the start, a DC level that needs no buffer
+vcode code 0 {vdd}
 
 * the macro
-xdut lo_p lo_n en rst_n code0 code1 code2 code3 code4 code5 code6 code7 sclk ready rf vddpa vdd 0 sarcap
+xdut lo_p lo_n en rst_n code code code code code code code code sclk ready rf vddpa vdd 0 sarcap
 * estimated: the baseband's sclk and ready inputs with their wires
 csclk sclk 0 20f
 cready ready 0 10f
