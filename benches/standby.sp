@@ -57,7 +57,7 @@ rload_b load_b 0 50
 
 .include network.spice
 
-.tran 5p {tstop} 0 20p
+.tran 5p {tstop} 0 50p
 .control
 save i(vvdd_a) i(vvddpa_a) i(vvdd_b) i(vvddpa_b) v(ready_a) v(ready_b)
 run
