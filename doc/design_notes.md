@@ -634,6 +634,22 @@ The 12-period figures are from the README's last run and `make mismatch` (commit
 
 The clean-clone CI run of commit e34a730 then took 176.3 CPU-minutes and 28.9 minutes on 8 cores (`/usr/bin/time -v bash .ci/run`), of which the bench runs took 162.4 (README, Benches and run times). In CI every run took a third longer than alone, with eight side by side (div 3.1 to 3.4 minutes against 2.3 to 2.6, standby 14.6 against 12.3), which is most of the gap to our estimate of about 150. The budget does not close by 26 CPU-minutes (pending). The largest runs left are tx (37.8 CPU-minutes in all), ampm (27.3), agree (21.7, which repeats the model bench's block runs) and dnl (19.5, 14 runs). Shorter maximum steps are no way out for the benches that measure phase or static steps (Retime bank and cell latch, Run time), but div and rxstart still step at 5 ps, and their rows count edges and time a start-up to a few ns.
 
+### Where the time goes
+
+ngspice spends its time evaluating the devices. A profile of ampm's deck at tt (four codes, `rusage all`, the deck of commit e34a730) took 87.5 s, of which 67.9 s went to loading the matrix, 7.7 s to factoring it and 2.3 s to solving it, over 7,580 time points at the 10 ps maximum step with 3.6 Newton iterations each. The deck holds 484 MOSFETs, and 126 of them were the 21 kit buffers that drive the data lines. SKY130's models give every instance its own model card, so each run holds about 400 MB, and runs side by side contend for memory. The same deck (two codes) took 68 s of CPU alone, 70 to 74 s with four side by side, 84 to 93 s with six and 88 to 91 s with eight. ngspice's options did not help: bypass, abstol 1e-10, vntol 1e-5, gear integration and reltol 2e-3 each changed the time by under 10%. So a run costs its MOSFETs times its time points, and the cuts below take devices and points that no figure needs.
+
+| Change | Figures before and after | Minutes a run alone, after |
+|---|---|---|
+| ampm on 6 periods a code (4 settling, 2 measured) from 20 periods, agree's timing, instead of 8 from 37 | tt: 0.749 and 0.758 deg, 11.874 dBm both, duty error 0.235 and 0.257 points. ss_cold: 3.997 and 3.936 deg, 10.688 dBm both, 0.870 and 0.898 points | 2.1 |
+| ampm's and supply's data lines through sky130_fd_sc_hd__inv_1 (2 MOSFETs) instead of buf_2 (6), from inverted sources | supply at ss_cold: 1.813 and 1.822 deg, 10.477 dBm both | supply 3.2 |
+| ampm_mismatch on ampm's own samples, so ampm_short and its copy of the deck are gone | the same deck and seeds | |
+| tx at a 20 ps maximum step instead of 10 ps | tt: 26.43 and 26.33%, 11.874 and 11.867 dBm, 58.25 and 58.39 mW, wake-up 86.339 ns both | 4.5 |
+| tx and standby with code 255 at DC on the code pins, without eight buffers a copy | a static input | |
+| div and rxstart at 20 ps instead of 5 ps | div at ss_cold: ratio error 0. rxstart at ss_cold: 6.917 ns both | 0.75 and 0.3 |
+| standby at 50 ps instead of 20 ps | ff_hot: 0.591 and 0.589 uA | 8.5 |
+
+The 20 ps step reads tx's efficiency 0.1 point lower, which is the safe side of both efficiency rows, and we take it now because tx is the largest bench. ampm's 6-period deck reads AM-PM 0.06 deg lower at ss_cold, within the scatter of the mismatch samples. Five periods a code with one measured was tried and refused, since the duty needs two rising crossings in its window. Every figure above is from `signoff sim` of one bench at one corner in a scratch folder, on commit 3fa1147 with the change applied, with one to three other runs on the machine.
+
 ### Failures met
 
 **Standby current still falling 30 ns after entry.** The first shortened run waited 30 ns. vdd's current then fell from 0.742 to 0.683 uA between the two windows, 8%, and the settling check refused the figure, so the wait is now 60 ns.
