@@ -621,7 +621,7 @@ Each bench below ran once, alone among our runs, with `signoff sim ... -j 1` (1 
 | supply (new) | 1 (ss_cold) | | 6.3 | 754a568 |
 | ampm_short (new) | 3 samples at ss_cold | | 2.3 to 2.6 (7.8 in all) | 91412c7 |
 
-From the 177 CPU-minutes of the last clean-clone run, the duplicate slow-corner ampm runs save about 10, standby 4.8, div about 11.5 and rxstart about 9.4 (the minutes above, which ran beside fewer other runs than CI has). Supply and ampm_short add 14.1. Two more cuts followed. tx now ends 115 ns after en, which gave the same figures at tt as the run to 140 ns (86.339 ns, 11.874 dBm and 26.43% against 26.429%, scratch runs of commit e430c6a), while a maximum step of 20 ps there moved the efficiency by 0.1 point and was not taken. ampm and supply now step 8 carrier periods a code, 4 settling and 4 measured, instead of 12:
+From the 177 CPU-minutes of the last clean-clone run, the duplicate slow-corner ampm runs save about 10, standby 4.8, div about 11.5 and rxstart about 9.4 (the minutes above, which ran beside fewer other runs than CI has). Supply and ampm_short add 14.1. Two more cuts followed. tx now ends 115 ns after en, which gave the same figures at tt as the run to 140 ns (86.339 ns, 11.874 dBm and 26.43% against 26.429%, scratch runs of commit e430c6a), while a maximum step of 20 ps there moved the efficiency by 0.1 point and was not taken then (it is now, below). ampm and supply now step 8 carrier periods a code, 4 settling and 4 measured, instead of 12:
 
 | ampm on the circuit as landed | 12 periods a code | 8 periods a code |
 |---|---|---|
