@@ -17,7 +17,7 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 p
 
 .subckt chain lo_p lo_n en sclk ck l0 l19 dt dc vdd vss
 xrx lo_p lo_n en ck vdd vss rx
-xtree ck l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 l16 l17 l18 l19 dt dc vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vss clktree
+xtree ck l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 l16 l17 l18 l19 dt dc x3 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vss clktree
 xdiv dt dc en sclk vdd vss div
 xl0 l0 vdd vss leafload
 xl1 l1 vdd vss leafload

@@ -15,12 +15,12 @@ rnb lob_n vss 50
 
 * closed-loop reference
 xref loa_p loa_n en cka vdd vss rx
-xtref cka l0a l1a l2a l3a l4a l5a l6a l7a l8a l9a l10a l11a l12a l13a l14a l15a l16a l17a l18a l19a dta dca vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vss clktree
+xtref cka l0a l1a l2a l3a l4a l5a l6a l7a l8a l9a l10a l11a l12a l13a l14a l15a l16a l17a l18a l19a dta dca x3a vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vss clktree
 
 * Loop opened between the branch that drives the bias node (fb) and everything it
 * biases (tails and input resistors).
 xopen lob_p lob_n en ckb fb bias vdd vss rx_core
-xtopen ckb l0b l1b l2b l3b l4b l5b l6b l7b l8b l9b l10b l11b l12b l13b l14b l15b l16b l17b l18b l19b dtb dcb vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vss clktree
+xtopen ckb l0b l1b l2b l3b l4b l5b l6b l7b l8b l9b l10b l11b l12b l13b l14b l15b l16b l17b l18b l19b dtb dcb x3b vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vss clktree
 vprobe fb bias dc 0 ac 1
 iprobe vss bias dc 0 ac 0
 

@@ -26,8 +26,8 @@ xlow lol_p lol_n en cklow vdd vss rx
 * rx_core is rx with its bias node brought out, since ngspice rejects an
 * expression in .ic on a node inside a subcircuit
 xhigh loh_p loh_n en ckhigh biash biash vdd vss rx_core
-xtlow cklow l0a l1a l2a l3a l4a l5a l6a l7a l8a l9a l10a l11a l12a l13a l14a l15a l16a l17a l18a l19a dta dca vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vss clktree
-xthigh ckhigh l0b l1b l2b l3b l4b l5b l6b l7b l8b l9b l10b l11b l12b l13b l14b l15b l16b l17b l18b l19b dtb dcb vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vss clktree
+xtlow cklow l0a l1a l2a l3a l4a l5a l6a l7a l8a l9a l10a l11a l12a l13a l14a l15a l16a l17a l18a l19a dta dca x3a vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vss clktree
+xthigh ckhigh l0b l1b l2b l3b l4b l5b l6b l7b l8b l9b l10b l11b l12b l13b l14b l15b l16b l17b l18b l19b dtb dcb x3b vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vss clktree
 
 * The self-bias node floats in power-down, so start it at both rails.
 .ic v(xlow.bias)=0

@@ -1,18 +1,24 @@
-* unit cell: clock gate and pre-driver for one final inverter
+* unit cell: data latch, clock gate and pre-driver for one final inverter
 
 * Rise and fall are balanced over the whole path from the tree leaf to the bottom plate. Every PMOS
 * that sets a rising plate edge (p1, final) is paired with one that sets a falling plate edge (pc, p2),
 * so a weak PMOS corner delays both edges and the duty cycle stays near 50%. The NMOS sizes set the
 * centre, and n1 is the one we trimmed.
 
-.subckt cell clk d g vdd vss
+.subckt cell clk x3 d g vdd vss
+
+* data latch, open while clk is low
+* x3 is the trunk node that drives the leaf, so it is high exactly while clk is low and no local
+* inverter is needed. While clk is high the bit is held on the NAND's gates for half a period.
+xtn d x3 dl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtp d clk dl vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * NAND2, clk on the output side of the stack
 * Twice the first cut's size, so its temperature-dependent skew (stacked NMOS against one PMOS) is halved.
 xnc gated_n clk stack vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xnd stack d vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnd stack dl vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xpc gated_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.18 nf=4 ad=1.74 as=1.74 pd=13.16 ps=13.16
-xpd gated_n d vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.18 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ only holds gated_n high while d is low
+xpd gated_n dl vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.18 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ only holds gated_n high while dl is low
 
 * first inverter
 * The NMOS is narrower than speed needs. Its slow falling edge on gated centres the plate duty cycle

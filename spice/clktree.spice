@@ -21,7 +21,7 @@ xp node lineb held vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 p
 xc held vss sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
 .ends
 
-.subckt clktree in l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 l16 l17 l18 l19 dt dc u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 b2 b3 vdd vss side=2.6 side3=1.4 side2=1
+.subckt clktree in l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 l16 l17 l18 l19 dt dc x3 u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 b2 b3 vdd vss side=2.6 side3=1.4 side2=1
 
 * wire from the receiver, estimate
 cin in vss 5f
@@ -29,7 +29,7 @@ cin in vss 5f
 * trunk, fan-out 3 to 4 a stage
 x1 in x1 vdd vss clktree_inv wn=2 wp=4
 x2 x1 x2 vdd vss clktree_inv wn=8 wp=16
-x3 x2 x3 vdd vss clktree_inv wn=30 wp=80  $ 20 leaves, the trunk wire and the phase loads
+x3 x2 x3 vdd vss clktree_inv wn=30 wp=80  $ 20 leaves, the trunk wire, the phase loads, the retime bank and the cells' latches
 * trunk wire to the leaf row, estimate
 cx3 x3 vss 30f
 
