@@ -33,7 +33,7 @@ xop q s vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 
 
 * ck is the trunk node itself and ckb lags it by one inverter. Until ckb falls the master's NMOS still
 * conducts, so ckb is fast: with a 2/4 um inverter, bits landing 60 to 80 ps after ck rose were half
-* taken and left runt pulses at ss_cold, and a 4/4 um one left them too.
+* taken and left runt pulses at ss_cold, and so did a 4/4 um one with x3 at 88 um.
 xckbn ckb ck vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xckbp ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.18 nf=4 ad=1.74 as=1.74 pd=13.16 ps=13.16
 

@@ -77,7 +77,7 @@ The project needs the `signoff` command, which is the project's sign-off. Its la
 
 | Path | Contents |
 |---|---|
-| `spice/` | One hand-written subcircuit a block: `rx`, `clktree`, `div`, `cell`, `driver`, `array`, `core`, `decap`, and the hierarchy (`pa` holds the receiver, tree, cells and core, `sarcap` the whole macro) |
+| `spice/` | One hand-written subcircuit a block: `rx`, `clktree`, `div`, `retime`, `cell`, `driver`, `array`, `core`, `decap`, and the hierarchy (`pa` holds the receiver, tree, retime bank, cells and core, `sarcap` the whole macro) |
 | `rtl/sarcap_ctrl.sv` | Control block |
 | `flow/` | Configuration, constraints and hooks of the control block's run through the stock OpenROAD flow (`scripts/flow.sh`) |
 | `layout/` | gdstk script that draws the core (`make layout`), and the merge of the extracted finals' fingers into one device each (`make extracted`) |
@@ -94,9 +94,10 @@ The project needs the `signoff` command, which is the project's sign-off. Its la
 | Block | Function | Sizes |
 |---|---|---|
 | rx | Two self-biased complementary pairs (lvt) with swapped inputs on one bias node, AC-coupled through 0.52 pF MIM capacitors and biased at their own trip point through res_high_po; power-down switches cut every lvt device off the rails and pull the output low | Pairs 4/8 um, tails twice the pair, switches 8/16 um |
-| clktree | Tapered inverter tree to 20 identical leaves, plus true and complement taps for the divider; code-switched loads on the last trunk node cancel the finals' code-dependent edge delay | Trunk 2/4, 8/16, 30/80 um; leaves 3/8 um; PMOS at L = 0.18 um; one 2.6 um square MIM behind a transmission gate a thermometer line, 1.4 and 1.0 um squares on b3 and b2 |
+| clktree | Tapered inverter tree to 20 identical leaves, plus true and complement taps for the divider; code-switched loads on the last trunk node cancel the finals' code-dependent edge delay | Trunk 2/4, 8/16, 30/88 um; leaves 3/8 um; PMOS at L = 0.18 um; one 2.6 um square MIM behind a transmission gate a thermometer line, 1.4 and 1.0 um squares on b3 and b2 |
 | div | Static divide-by-4; the first stage is a transmission-gate latch pair clocked only by the tree's taps, held in reset while the receiver is off | First stage 1/1.5 um, second half size, sclk buffer 4/8 um |
-| cell | NAND2 (clock, data) and a two-inverter pre-driver, rise and fall balanced to the bottom plate | NAND 5 um stack, 12 um clock PMOS; inverters 2.5/10 and 12/34 um |
+| retime | 19 flops beside the trunk, clocked by x3 (the trunk node that drives the leaves), cleared while en is low; the trunk loads and cells take the retimed lines | 11 devices a flop: transmission-gate master with a 2 um long keeper, transmission-gate slave, output inverter 1/2 um |
+| cell | Data latch (a transmission gate on the leaf clock and x3, open while the leaf is low), NAND2 (clock, data) and a two-inverter pre-driver, rise and fall balanced to the bottom plate | Latch 0.42/0.84 um; NAND 5 um stack, 12 um clock PMOS; inverters 2.5/10 and 12/34 um |
 | driver | Final class-D inverters; b0 to b2 have full finals, and the half final of b3 and the dummy carries a gate-only copy of the missing half | nfet_01v8 48 um, pfet_01v8 120 um at L = 0.18 um |
 | array | 41 unit capacitors of Cu/2 = 125 fF (cap_mim_m3_1, 7.75 um square): 15 unary cells of two units, a 4-bit C-2C segment, trim MIMs of 2.0, 2.95 and 2.68 um across its series capacitors, and 100 kohm res_high_po from each series node to vss | 4.0 pF at the top plate on the schematic, 4.20 pF extracted at tt; series inductor 7.21 nH |
 | core | 20 finals and the array, the block that is drawn (`layout/core.py`) and simulated from its extraction | 394 by 190 um as drawn |
@@ -128,14 +129,15 @@ After en rises, the receiver starts at once and the divider begins to produce sc
 
 ## Benches and run times
 
-Eight benches are plain ngspice decks in `benches/`, and five (model, agree, ampm_short, logic and flow) are command benches that run the project's own scripts. Signals and clocks come through a real source impedance with real edges: the LO from 50 ohms a side (a 250 mV sine, the least the port allows), and control and data lines through sky130_fd_sc_hd__buf_2. The output network (`benches/network.spice`) has a Q of 15 on every element. Benches that hold the control block keep rst_n low for their first 5 ns, and idle currents come from a transient. tx, ampm and dnl write a raw file with only the nodes that their figures need, and a post script reads it through `python/sarcap/measure.py`, which takes the fundamental by a single-bin DFT over whole carrier periods after settling, and static steps from line fits on either side of the plate edges. The other decks measure in ngspice itself. The model and agree benches simulate through the header and netlist that signoff gives them, and the logic and flow benches run once, at tt (design notes, sections Model, Control block testbench and Control block flow).
+Eight benches are plain ngspice decks in `benches/`, and six (model, agree, ampm_short, retime, logic and flow) are command benches that run the project's own scripts. Signals and clocks come through a real source impedance with real edges: the LO from 50 ohms a side (a 250 mV sine, the least the port allows), and control and data lines through sky130_fd_sc_hd__buf_2. The output network (`benches/network.spice`) has a Q of 15 on every element. Benches that hold the control block keep rst_n low for their first 5 ns, and idle currents come from a transient. tx, ampm and dnl write a raw file with only the nodes that their figures need, and a post script reads it through `python/sarcap/measure.py`, which takes the fundamental by a single-bin DFT over whole carrier periods after settling, and static steps from line fits on either side of the plate edges. The other decks measure in ngspice itself. The model and agree benches simulate through the header and netlist that signoff gives them, and the logic and flow benches run once, at tt (design notes, sections Model, Control block testbench and Control block flow).
 
 | Bench | Holds | Figures |
 |---|---|---|
 | tx | Whole circuit with the control block and the network; rst_n released at 5 ns, en at 10 ns, code 255, run to 115 ns after en | wakeup_ns, pout_dbm, supply_mw, efficiency_pct |
-| ampm | rx, tree, cells, core and network; 16 codes from 16 to 255, 8 carrier periods each (4 settling, 4 measured) | spread_deg, pout_dbm (code 255), duty_error_pct, duty16_pct, lsb_skew_ps |
+| ampm | rx, tree, retime bank, cells, core and network; 16 codes from 16 to 255, 8 carrier periods each (4 settling, 4 measured) | spread_deg, pout_dbm (code 255), duty_error_pct, duty16_pct, lsb_skew_ps |
 | supply | As ampm, behind a package model of 1 nH and 0.1 ohm on each of vdd, vddpa and vss, with the macro's decoupling | spread_deg, pout_dbm, duty_error_pct, ripple of each rail |
-| dnl | Cells and core, top plate floating after a reset switch opens, clock held high; steps from code 0 to 1, 2, 4, 8, 16 and 255, then across every unary boundary | dnl_max_lsb, bit_error_lsb |
+| dnl | Cells and core, top plate floating after a reset switch opens; the cells clocked from a 50-ohm source, low for 1.05 ns to load each code and high for 1.05 ns to apply it, data through kit inverters; steps from code 0 to 1, 2, 4, 8, 16 and 255, and to both codes of every unary boundary | dnl_max_lsb, bit_error_lsb |
+| retime | Command bench: rx, tree, retime bank, cells, core and network; a 14-period probe for the trunk edge and the buffers' delays, then u0 and b0 through kit buffers toggling with opposite levels once a period, the data edge in 5 ps steps over 155 ps either side of the trunk's rising edge and at 8 phases over the rest of the period, at ss_cold and ff_hot | pulse_min_pct |
 | standby | Two copies of the whole circuit with the decoupling at code 255, entering power-down at 96 ns, as soon as they run: reset with the LO running, and en low with the LO stopped 5 ns later; two windows of 9 periods from 60 ns after entry, which must agree within 5% | idd_ua |
 | rxstart | rx loaded by the tree, bias node started at vss and at vdd, run to 40 ns after en | startup_ns |
 | rxloop | rx at its balanced operating point, self-bias loop opened with a Tian probe | phase_margin_deg |
