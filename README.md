@@ -47,7 +47,7 @@ Every figure below comes from one clean-clone CI run (`.ci/run` with an empty HO
 | supply_ampm | at most 6 deg |  |  | 1.81 |  |  |  |  | extracted core |
 | ampm_mismatch | at most 6 deg |  |  |  | 5.04 (worst of 3) |  |  |  | extracted core |
 
-Every transistor row is met at all four corners on the extracted core, and pout at full code has its least margin at ss_hot (10.62 dBm). AM-PM is 4.0 degrees at ss_cold nominal and 5.04 degrees in the worst of 3 mismatch samples. Behind a package model of 1 nH and 0.1 ohm on each rail with the macro's own decoupling, the supply bench gives 10.48 dBm and 1.81 degrees at ss_cold. The model now carries the four AM-PM terms (design notes, section Model). Its amplitude agrees with the transistors within 0.042 dB, and its phase within 0.59 degrees at tt and 0.18 at ss_hot, but 1.03 and 1.09 degrees at ss_cold and ff_hot, against the project's 1-degree row (pending). The 30% efficiency stretch goal at typical is missed (26.4%), because the drive takes 28 of the model's 54 mW. The retime bank and the cells' latches were built and held their row, but are not in the product, because they more than doubled the run time of every bench that holds the cells (design notes, section Retime bank and cell latch, and the pending list). `make yield` records the model's 256-code INL over 200 mismatch samples at 1.62 V in `doc/model_yield.md`, and `make mismatch` the full ampm bench over 5 samples at ss_cold in `doc/ampm_mismatch.md`.
+Every transistor row is met at all four corners on the extracted core, and pout at full code has its least margin at ss_hot (10.62 dBm). AM-PM is 4.0 degrees at ss_cold nominal and 5.04 degrees in the worst of 3 mismatch samples. Behind a package model of 1 nH and 0.1 ohm on each rail with the macro's own decoupling, the supply bench gives 10.48 dBm and 1.81 degrees at ss_cold. The model now carries the four AM-PM terms (design notes, section Model). Its amplitude agrees with the transistors within 0.042 dB, and its phase within 0.59 degrees at tt and 0.18 at ss_hot, but 1.03 and 1.09 degrees at ss_cold and ff_hot, against the project's 1-degree row (pending). The 30% efficiency stretch goal at typical is missed (26.4%), because the drive takes 28 of the model's 54 mW. Since that run, a retime bank of 19 flops and a latch in every cell are in the product, in a version of 253 MOSFETs instead of the first cut's 656, and dnl clocks the cells. Their figures are from scratch runs, not yet from CI. The retime bench fails its own check on where the data edges land at both corners, and at ss_cold its plate pulses fall short of the 98% row, so that row is on the pending list (design notes, section Retime bank and cell latch). `make yield` records the model's 256-code INL over 200 mismatch samples at 1.62 V in `doc/model_yield.md`, and `make mismatch` the full ampm bench over 5 samples at ss_cold in `doc/ampm_mismatch.md`.
 
 ![Wake-up at typical](doc/tx_wakeup.png)
 

@@ -198,7 +198,7 @@ With b1 and b2 crossed (the p16 and p17 plates swapped in a scratch copy of the 
 
 **Old and new testbench on one circuit.** We ran both on the first-cut array at ss_cold with the first two mismatch samples of the default seed. The old deck gave 0.2782 and 0.2785 LSB, the new one 0.2786 and 0.2789 LSB when it reads at the middle of the plate edges as the old one did, and 0.2843 and 0.2845 LSB with the reads at the segment's edges.
 
-The other lessons of the first cut still hold in the new testbench. The level before a step is read up to its source edge, because the gate kick reaches rf before the first plate edge. The level after it is read from 0.5 to 0.8 ns past the last plate edge, clear of the settling tail, and the post script stops if that window reaches the next source edge. The codes are ordered so that every measured step starts from code 0 or follows a change of at most 17 codes, and the single large swing (0 to 255) comes before the boundaries.
+The other lessons of the first cut still hold in the clocked testbench (section Retime bank and cell latch). The level before a step is read up to the clock's source edge, because the gate kick reaches rf before the first plate edge, and the post script stops if the read after it reaches the clock's fall or a plate's fall reaches the next read.
 
 ## Unit cell, finals and trunk loads
 
@@ -263,41 +263,90 @@ The b0 plate lags the unary plate by far more than the 3 ps we aimed for (lsb_sk
 
 ## Retime bank and cell latch
 
-The control block changes u and b on sclk, and the lines settle anywhere within half an sclk period, so a bit that changes while its leaf clock is high starts a plate pulse late or cuts one short. The plan retimes every line twice: a bank of 19 flops beside the trunk takes each line on the rising edge of x3 (the trunk node that drives the leaves), and each cell holds its bit in a latch that is open while its leaf clock is low. We built both, with a bench that sweeps the data edge around the trunk edge, and then took them out of the product again, because with them in no CI run fits its time. They are in the history as the merge of branch retime (commit 1b26c1f) and its revert (54ea792), and the pending list holds the bank, the latch, the retime row, the clocked dnl deck and the latch fault.
+The control block changes u and b on sclk, and the lines settle anywhere within half an sclk period, so a bit that changes while its leaf clock is high starts a plate pulse late or cuts one short. We retime every line twice. A bank of 19 flops in `pa` takes each line on the rising edge of x3, the trunk node that drives the leaves, and the trunk loads and the cells take the retimed lines (ru0 to ru14, rb0 to rb3). Each cell then passes its bit through a latch while its leaf clock is low and holds it on the NAND's gates while the clock is high. The bank adds 213 MOSFETs and the latches 40, 253 in all on a `pa` of 362.
 
-### What was built
+### Bank
 
-| Part | Design | Sizes |
+Each flop has 11 devices. The master is a transmission gate open while x3 is low, an inverter and a weak keeper, so its node m is static. The slave is a transmission gate open while x3 is high and an output inverter, and its node s is dynamic while x3 is low and refreshed every carrier period. The bank shares one inverter for x3's complement (ckb) and one for en's (clr).
+
+| Device | Size (W/L, um) | Why |
 |---|---|---|
-| Flop (`spice/retime.spice`) | Clocked-inverter master, transmission-gate slave, a clocked-inverter hold on each, two output inverters, 21 devices. ck is x3 itself and ckb comes from one inverter in the bank. en low pulls every master's output low, so every retimed line sits at 0 in power-down | Master 0.64/0.84 um stacks, holds 0.42 um, output 1.5/4 um, ckb inverter 6/8 um, every PMOS at L = 0.18 um |
-| Cell latch | Transmission gate into the NAND's data input, open while clk is low, with a clocked keeper of minimum devices and its own clkb inverter, 10 devices | Gate 0.84/1.26 um |
-| retime testbench | Command bench: a probe run finds x3's rising edges, then u0 and b0 step through kit buffers at offsets in 5 ps steps from 175 ps before to 175 ps after the trunk edge and at 8 phases over the rest of the period, each offset with a rising and, a period later, a falling edge. The figure is the shortest pulse on p0 and on b0's plate in % of a half period, an absent pulse counting as whole | 188 carrier periods |
-| dnl, clocked | Clock low for 1.5 ns to load a code with every plate at vss, high for 1.5 ns to apply it, each read a step from code 0 on the kept top-plate charge, 35 codes in 109 ns | |
+| Master gate | NMOS 0.42/0.15 on ckb, PMOS 1.26/0.18 on x3 | At ss_cold the PMOS has only 0.6 V of overdrive to raise m against the keeper |
+| Master inverter | 0.84/0.15 and 0.84/0.18 | Equal widths put the trip point low, on the weak side of the gate |
+| Keeper | NMOS 0.42/2, PMOS 0.42/1 | Long, so the gate overrides it at ss_cold; a 1 um NMOS held a rising m at 0.47 V |
+| Clear | NMOS 0.42/0.15 on m, gate on clr | |
+| Slave gate | NMOS 0.42/0.15 on x3, PMOS 0.84/0.18 on ckb | |
+| Output inverter | 1/0.15 and 2/0.18 | About 25 fF of line, trunk load and cell latch |
+| ckb inverter | 4/0.15 and 12/0.18 | The master's NMOS conducts until ckb falls, so ckb falls fast |
+| clr inverter | 0.42/0.15 and 0.84/0.18 | |
 
-The ckb inverter's 60 ps at ss_cold keeps the master's NMOS stack on just after x3 rises, so a bit that lands there is taken at that edge and pulls the master hard. A first flop with a pass-gate master left its node halfway in that window, and the bit reached the cell late (97.89% pulse at ss_cold).
+The ckb inverter sets how long after x3 rises a data edge can still reach m. With a 2/4 um inverter, bits landing 60 to 80 ps after x3 rose were half taken at ss_cold and left plate pulses of 55 to 90% of a half period, and with 4/4 um (and x3's PMOS at 88 um) bits landing about 40 ps after it left pulses down to 34% (scratch retime runs). The runs with 4/12 um had none.
+
+A value caught halfway as x3 rises is resolved by the master's inverter and keeper while x3 is high. At ss_cold this is slow, because the thresholds there (0.73 V and -1.01 V) add up to more than the 1.62 V supply, so both devices of each inverter are barely on near its trip point. The retime runs below show what is left of it.
+
+In power-down the receiver's output is low, so x1 is high, x2 low and x3 high. The master is then closed and the slave open, and clr pulls m low, so every q is at vss and no cell sees a stale code when the clock starts again. A scratch deck of `pa` with en held low for 5 ns, the LO running and every data line high through a kit buffer checked 119 bank, latch and leaf nodes at tt, ss_cold and ff_hot. Every q sat within 1.2 uV of vss, x3 at vdd, and no node between 10% and 90% of vdd.
+
+The bank and the latches put about 56 um of gate on x3, which slows its rising edge more than its falling one at the slow corners. With x3's PMOS at 80 um, as before, the plate duty at code 255 rose to 51.2 to 51.4% at ss_cold (ampm, scratch run, duty_error_pct 1.40). At 88 um it is 49.2 to 49.6%.
+
+### Cell latch
+
+The latch is one transmission gate from the retimed line to the NAND's data input (dl), NMOS 0.42/0.15 with its gate on x3 and PMOS 0.84/0.18 with its gate on the leaf clock. x3 is high exactly while the leaf is low, so the cell needs no inverter of its own. While the leaf is high, dl holds the bit on the NAND's gates for half a period. The dummy cell's latch passes vss.
+
+### Retime testbench
+
+`benches/retime.py` runs `benches/retime.sp` (receiver, tree, bank, cells, core and network) twice. A probe of 14 carrier periods finds the trunk's rising edges and the kit buffers' delays on u0 and b0, with both lines toggling every period from period 3, as in the sweep, because with the lines held the trunk edge came 5 ps later in the sweep than in the probe. The sweep then toggles u0 and b0 with opposite levels once a period, first at the probe's phase until 15 periods have passed, then with the data edge at 5 ps steps from 155 ps before to 155 ps after a trunk edge, and at 8 phases over the rest of the period. The other 17 lines are held at vss. It prints the shortest pulse on p0 and on b0's plate as a share of a half period, an absent pulse counting as whole. The run fails when a data edge lands more than a step away from its intended offset, when a far phase gives no pulse, and on a missing or garbled raw file.
+
+The bank's input makes the placement check fail at both corners. While the master is open, u0 and b0 drive m through the gate against the keeper, so a kit buffer's rising edge comes up to 35 ps later and its falling edge up to 17 ps earlier at ss_cold than while the master is closed, and 6 to 11 ps apart at ff_hot. One probe delay can't place both kinds of edge within 5 ps. A second sweep in a scratch run, with each source edge moved by the error that the first one measured, placed every edge within 3 ps except six from 40 to 15 ps before the trunk edge and one far phase, which missed by up to 11.5 ps.
 
 ### Results
 
-From `signoff sim` runs of the branch at commits a42a7b6, 1b86f92 and 1b26c1f, two at a time beside other work:
+The figures below are from `signoff sim` runs of the circuit at commit da9f3ab, one run at a time per corner beside one or two other runs of ours. ampm at 1.62 V is the locked pout row's run at the same corner.
 
-| Bench, corner | With the bank and latch | Without them (README run) |
+| ampm | spread_deg | duty_error_pct | pout_dbm | Without the bank (README run): spread, duty error |
+|---|---|---|---|---|
+| tt | 0.530 | 0.792 | 11.870 | 0.749, 0.235 |
+| tt, 1.62 V | 0.938 | 1.364 | 10.880 | |
+| ss_cold | 3.663 | 0.744 | 10.684 | 4.0, 0.870 |
+| ff_hot | 0.829 | 0.840 | 12.663 | 0.622, 0.115 |
+| ff_hot, 1.62 V | 0.746 | 1.310 | 10.826 | |
+
+The code-255 duty is 49.2 to 49.6% at tt, ss_cold and ff_hot, and 48.6 to 48.9% at 1.62 V. Each ampm run took 5.8 to 6.3 minutes beside two other runs.
+
+The retime runs took 3.4 minutes at each corner (206 s, beside two other runs), and both failed the placement check (below), so they printed no figure. We read their sweeps' raw files with the bench's own pulse routine in a scratch script:
+
+| Corner | Data edges against their offsets | Whole pulses, p0 and b0's plate | Shortest pulse |
+|---|---|---|---|
+| ss_cold | 35.1 ps late to 20.2 ps early | 95.6 to 95.7%, 97.5 to 97.6% | 90.0%, b0's plate |
+| ff_hot | 8.3 ps late to 9.8 ps early | 99.1 to 99.3%, 99.3 to 99.4% | 98.09%, p0 |
+
+At ss_cold the bank takes no bit that lands later than about 20 ps before the trunk edge, so the dense sweep leaves both plates idle from 155 to about 20 ps before it, and they start again with a short pulse (90.0% and 93.8%) where the bits are first half taken. With x3's PMOS at 80 um (code-255 duty 51.2 to 51.4%) the whole pulses at ss_cold were 98.0 to 98.1% and 99.9 to 100.0%, and the first ones 92.8 and 95.5%. In the two-pass scratch run above, on that circuit, the shortest was 86.1%. A plate pulsing alone every other period is 1.5 to 2.2 points of duty shorter than at code 255 at ss_cold, so with the code-255 duty inside 50 ± 1% even whole pulses do not reach the row's 98% there. At ff_hot every pulse is whole.
+
+### Clocked dnl
+
+With a latch in every cell the dnl deck can no longer hold the clock high and step the data lines, since the latch never opens. The deck now clocks the cells: low for 1.05 ns, while the latches load a code and every plate sits at vss, then high for 1.05 ns to apply it, so each read is a step from code 0 on the top plate's kept charge (35 codes, 76.5 ns). The clock reaches all 20 cells from a 50-ohm source, as the LO does, and x3 is its complement from a kit inverter. A kit inverter of 16 fingers took 0.4 ns to raise the 0.55 pF of clock input at ss_cold, and the run grew by as much a code. The data lines come through sky130_fd_sc_hd__inv_1 from inverted sources, 0.25 ns after each clock fall, and the dummy's line is tied to vss. The level after a step is read from 0.3 to 0.5 ns past the last plate edge, where rf has settled to within 0.01 LSB at ss_cold, and the level before it in the last 0.2 ns before the clock's source edge.
+
+| dnl | Clocked deck (aa77ccc, ss_cold at da9f3ab) | Clock-high deck (3fa1147) |
 |---|---|---|
-| retime, ss_cold | pulse_min_pct 98.24 | |
-| retime, ff_hot | pulse_min_pct 100.29 | |
-| ampm, tt | spread 1.065 deg, duty error 0.254 points | 0.751 deg, 0.236 |
-| ampm, ss_cold (final flop, commit 1b26c1f) | spread 4.673 deg, duty error 1.167 points, pout 10.686 dBm | 4.006 deg, 0.871, 10.688 dBm |
-| ampm, ss_cold (first flop) | spread 3.44 deg, duty error 1.202 points, pout 10.686 dBm | 4.01 deg, 0.871, 10.69 dBm |
-| ampm, ss_hot (first flop) | spread 2.24 deg, pout 10.624 dBm | 2.92 deg, 10.62 dBm |
-| tx, ss_cold (first flop) | wake-up 91.8 ns, efficiency 27.12% | 90.7 ns, 27.5% |
-| dnl, ss_cold | 0.1197 LSB | 0.1181 LSB |
+| ss_cold, dnl_max_lsb | 0.1196 | 0.1181 |
+| ss_cold, bit_error_lsb | 0.0515 | 0.0517 |
+| ss_cold, lsb_mv | 6.2466 | 6.2466 |
+| ss_cold, seconds a run | 55.7 beside two other runs of ours, 82.4 side by side with the other deck | 60.1 with no other run of ours, 84.7 side by side with the other deck |
+| tt, dnl_max_lsb and bit_error_lsb | 0.1015, 0.0597 | 0.1015, 0.0597 |
+| ff_hot, dnl_max_lsb and bit_error_lsb | 0.1489, 0.0718 | 0.1497, 0.0721 |
 
-The retime row (at least 98%) held at both corners, with 0.24 points to spare at ss_cold, and the planted fault that opens the latch on the wrong clock phase gave 61.53% there. The plate duty at ss_cold went to 51.2%, outside the 50 +- 1% target, and a wider n1 in the pre-driver would have centred it. AM-PM at ss_cold rose to 4.67 degrees with the final flop (3.44 with the first), against 4.01 without the bank, because the flops' 30 um of gate on x3 changes what the trunk loads cancel, so they would need re-sizing with the bank in. The clocked dnl deck agreed with the clock-high one within 0.003 LSB on the cells without the latch, at the four corners and in two mismatch samples.
+Side by side under the same load the clocked deck took 3% less time than the clock-high one. With the earlier read windows (0.5 to 0.8 ns after the last edge, 0.3 ns before) the clocked deck needed 2.5 ns a code and took 1.4 times as long. We ran no mismatch samples and no ss_hot run of the clocked deck.
 
-### Run time
+### History
 
-Every bench that holds the cells ran 2.5 to 2.7 times longer. Alone on the machine (with `/usr/bin/time`, commit 1b26c1f), one ampm run at tt took 12.6 minutes against 4 to 5.4 before, the clocked dnl 3.0 minutes against 0.85, and retime 11.0 minutes at ss_cold. The transient already steps at its 10 ps maximum almost everywhere, so the time follows the number of devices that each step evaluates. Three runs of ampm_short at tt split it (commits 1b26c1f and two scratch copies): 387 s with bank and latch, 257 s with the bank replaced by wires and 315 s with the latch replaced by a wire. The bank's 400 devices and the latches' 200 more than double the roughly 450 of the receiver, tree, cells and core. With the retime bench, its fault and the clocked dnl, a CI run would take about 300 CPU-minutes, twice the budget. Shorter maximum steps are no way out: at 20 ps ampm's spread at tt moved from 0.751 to 1.138 degrees, and dnl_max_lsb from 0.102 to 0.111 (0.133 at 50 ps).
+A first cut of the bank and latch (merge 1b26c1f, reverted in 54ea792) used 21-device flops with a clocked-inverter master and clocked holds, and a 10-device latch with a keeper and its own clock inverter. It held the retime row (98.24% at ss_cold, 100.29% at ff_hot) and caught the latch fault, but its 656 devices made every bench that holds the cells run 2.5 to 2.7 times longer, because the transient already steps at its 10 ps maximum almost everywhere and the time follows the device count.
 
-The next attempt needs a bank and latch of far fewer devices, for example a latch of a bare transmission gate clocked by x3 and the leaf (the leaf-high phase is only 546 ps, so its node need not be static), and a flop whose master still regenerates.
+### Failures met
+
+**Master that could not be written at ss_cold.** With a 0.42/1 um keeper and a 0.42 um PMOS in the gate, m rose only to 0.47 V against a high d, so no plate ever pulsed. A 2 um keeper with a 0.84 um gate PMOS reached 0.88 V and still did not flip.
+
+**Keeper sourced from ckb.** Tying the keeper's NMOS source to ckb stops it fighting the gate while the master is open, but then it passes about 20 uA from ckb into every line that is low. With 17 lines low the 2/4 um ckb inverter sagged to 0.9 V at ss_cold and no flop worked. With both keeper sources on the clock lines the fight went, but bits were half taken and left pulses of 0 to 78%.
+
+**Half-taken bits after the trunk edge.** See the ckb inverter above.
 
 ## Model
 
