@@ -284,7 +284,7 @@ The ckb inverter sets how long after x3 rises a data edge can still reach m. Wit
 
 A value caught halfway as x3 rises is resolved by the master's inverter and keeper while x3 is high. At ss_cold this is slow, because the thresholds there (0.73 V and -1.01 V) add up to more than the 1.62 V supply, so both devices of each inverter are barely on near its trip point. The retime runs below show what is left of it.
 
-In power-down the receiver's output is low, so x1 is high, x2 low and x3 high. The master is then closed and the slave open, and clr pulls m low, so every q is at vss and no cell sees a stale code when the clock starts again. A scratch deck of `pa` with en held low for 5 ns, the LO running and every data line high through a kit buffer checked 119 bank, latch and leaf nodes at tt, ss_cold and ff_hot. Every q sat within 1.2 uV of vss, x3 at vdd, and no node between 10% and 90% of vdd.
+In power-down the receiver's output is low, so x1 is high, x2 low and x3 high. The master is then closed and the slave open, and clr pulls m low, so every q is at vss and no cell sees a stale code when the clock starts again. A scratch deck of `pa` with en held low for 5 ns, the LO running and every data line high through a kit buffer checked 121 nodes of the trunk, bank, latches and leaves at tt, ss_cold and ff_hot (circuit of commit da9f3ab). Every q sat within 1.2 uV of vss, x3 at vdd, and no node between 10% and 90% of vdd.
 
 The bank and the latches put about 56 um of gate on x3, which slows its rising edge more than its falling one at the slow corners. With x3's PMOS at 80 um, as before, the plate duty at code 255 rose to 51.2 to 51.4% at ss_cold (ampm, scratch run, duty_error_pct 1.40). At 88 um it is 49.2 to 49.6%.
 
@@ -310,7 +310,7 @@ The figures below are from `signoff sim` runs of the circuit at commit da9f3ab, 
 | ff_hot | 0.829 | 0.840 | 12.663 | 0.622, 0.115 |
 | ff_hot, 1.62 V | 0.746 | 1.310 | 10.826 | |
 
-The code-255 duty is 49.2 to 49.6% at tt, ss_cold and ff_hot, and 48.6 to 48.9% at 1.62 V. Each ampm run took 5.8 to 6.3 minutes beside two other runs.
+The code-255 duty is 49.2 to 49.6% at tt, ss_cold and ff_hot, and 48.6 to 48.9% at 1.62 V. Each ampm run took 5.8 to 6.3 minutes beside two other runs. The model bench at tt, whose block run now holds a latch in cell 0, gave cell_duty_error_pct 0.551 and evm_pct 0.348 (0.206 and 0.307 in the README run).
 
 The retime runs took 3.4 minutes at each corner (206 s, beside two other runs), and both failed the placement check (below), so they printed no figure. We read their sweeps' raw files with the bench's own pulse routine in a scratch script:
 
