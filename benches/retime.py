@@ -105,10 +105,10 @@ def probe(folder, paths):
     rises = trunk_rises(plot, (PROBE - 3.5) * PERIOD, stop)
     if rises.size < 3:
         raise RetimeError(f"probe: {rises.size} trunk rising edges in the last 3.5 periods")
-    # At ss_cold the receiver's phase still moves by under a ps a period here; the sweep checks the
-    # offsets that its edges really had.
+    # At ss_cold the last periods of the probe still differ from the LO's by up to 2 ps; the sweep
+    # checks the offsets that its edges really had.
     period = float(rises[-1] - rises[-2])
-    if abs(period - PERIOD) > 2e-12:
+    if abs(period - PERIOD) > 5e-12:
         raise RetimeError(f"probe: the trunk's period is {period * 1e12:.2f} ps, not the LO's")
     delays = {}
     for line in LINES:
