@@ -29,7 +29,7 @@ cin in vss 5f
 * trunk, fan-out 3 to 4 a stage
 x1 in x1 vdd vss clktree_inv wn=2 wp=4
 x2 x1 x2 vdd vss clktree_inv wn=8 wp=16
-x3 x2 x3 vdd vss clktree_inv wn=30 wp=88  $ 20 leaves, the trunk wire, the phase loads, the retime bank and the cells' latches
+x3 x2 x3 vdd vss clktree_inv wn=30 wp=82  $ 20 leaves, the trunk wire, the phase loads, the retime bank and the cells' latches
 * trunk wire to the leaf row, estimate
 cx3 x3 vss 30f
 
