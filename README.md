@@ -94,7 +94,7 @@ The project needs the `signoff` command, which is the project's sign-off. Its la
 | Block | Function | Sizes |
 |---|---|---|
 | rx | Two self-biased complementary pairs (lvt) with swapped inputs on one bias node, AC-coupled through 0.52 pF MIM capacitors and biased at their own trip point through res_high_po; power-down switches cut every lvt device off the rails and pull the output low | Pairs 4/8 um, tails twice the pair, switches 8/16 um |
-| clktree | Tapered inverter tree to 20 identical leaves, plus true and complement taps for the divider; code-switched loads on the last trunk node cancel the finals' code-dependent edge delay | Trunk 2/4, 8/16, 30/88 um; leaves 3/8 um; PMOS at L = 0.18 um; one 2.6 um square MIM behind a transmission gate a thermometer line, 1.4 and 1.0 um squares on b3 and b2 |
+| clktree | Tapered inverter tree to 20 identical leaves, plus true and complement taps for the divider; code-switched loads on the last trunk node cancel the finals' code-dependent edge delay | Trunk 2/4, 8/16, 30/82 um; leaves 3/8 um; PMOS at L = 0.18 um; one 2.6 um square MIM behind a transmission gate a thermometer line, 1.4 and 1.0 um squares on b3 and b2 |
 | div | Static divide-by-4; the first stage is a transmission-gate latch pair clocked only by the tree's taps, held in reset while the receiver is off | First stage 1/1.5 um, second half size, sclk buffer 4/8 um |
 | retime | 19 flops beside the trunk, clocked by x3 (the trunk node that drives the leaves), cleared while en is low; the trunk loads and cells take the retimed lines | 11 devices a flop: transmission-gate master with a 2 um long keeper, transmission-gate slave, output inverter 1/2 um |
 | cell | Data latch (a transmission gate on the leaf clock and x3, open while the leaf is low), NAND2 (clock, data) and a two-inverter pre-driver, rise and fall balanced to the bottom plate | Latch 0.42/0.84 um; NAND 5 um stack, 12 um clock PMOS; inverters 2.5/10 and 12/34 um |

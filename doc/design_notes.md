@@ -284,9 +284,18 @@ The ckb inverter sets how long after x3 rises a data edge can still reach m. Wit
 
 A value caught halfway as x3 rises is resolved by the master's inverter and keeper while x3 is high. At ss_cold this is slow, because the thresholds there (0.73 V and -1.01 V) add up to more than the 1.62 V supply, so both devices of each inverter are barely on near its trip point. The retime runs below show what is left of it.
 
-In power-down the receiver's output is low, so x1 is high, x2 low and x3 high. The master is then closed and the slave open, and clr pulls m low, so every q is at vss and no cell sees a stale code when the clock starts again. A scratch deck of `pa` with en held low for 5 ns, the LO running and every data line high through a kit buffer checked 121 nodes of the trunk, bank, latches and leaves at tt, ss_cold and ff_hot (circuit of commit da9f3ab). Every q sat within 1.2 uV of vss, x3 at vdd, and no node between 10% and 90% of vdd.
+In power-down the receiver's output is low, so x1 is high, x2 low and x3 high. The master is then closed and the slave open, and clr pulls m low, so every q is at vss and no cell sees a stale code when the clock starts again. A scratch deck of `pa` with en held low for 5 ns, the LO running and every data line high through a kit buffer checked 121 nodes of the trunk, bank, latches and leaves at tt, ss_cold and ff_hot (circuit of commit da9f3ab, which differs from the built one only in x3's PMOS). Every q sat within 1.2 uV of vss, x3 at vdd, and no node between 10% and 90% of vdd.
 
-The bank and the latches put about 56 um of gate on x3, which slows its rising edge more than its falling one at the slow corners. With x3's PMOS at 80 um, as before, the plate duty at code 255 rose to 51.2 to 51.4% at ss_cold (ampm, scratch run, duty_error_pct 1.40). At 88 um it is 49.2 to 49.6%.
+The bank and the latches put about 56 um of gate on x3, which slows its rising edge more than its falling one at the slow corners. With x3's PMOS at 80 um, as before, the plate duty at code 255 rose to 51.2 to 51.4% at ss_cold. We widened it and ran ampm again (scratch runs):
+
+| x3's PMOS | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| 80 um | 50.3 to 50.4% | 51.2 to 51.4% | | 49.9 to 50.0% |
+| 88 um | 49.2 to 49.4% | 49.3 to 49.6% | 48.1 to 48.4% | 49.2 to 49.3% |
+| 84 um | 49.7 to 49.9% | 50.2 to 50.5% | 48.9 to 49.1% | |
+| 82 um (built) | 50.0 to 50.1% | 50.7 to 50.9% | 49.3 to 49.5% | 49.7 to 49.8% |
+
+The spread between ss_cold and ss_hot is about 1.5 points, so 82 um leaves the least error at the two.
 
 ### Cell latch
 
@@ -300,26 +309,25 @@ The bank's input makes the placement check fail at both corners. While the maste
 
 ### Results
 
-The figures below are from `signoff sim` runs of the circuit at commit da9f3ab, one run at a time per corner beside one or two other runs of ours. ampm at 1.62 V is the locked pout row's run at the same corner.
+The figures below are from `signoff sim` runs of the circuit at commit 654e1be, one run at a time per corner beside one or two other runs of ours.
 
 | ampm | spread_deg | duty_error_pct | pout_dbm | Without the bank (README run): spread, duty error |
 |---|---|---|---|---|
-| tt | 0.530 | 0.792 | 11.870 | 0.749, 0.235 |
-| tt, 1.62 V | 0.938 | 1.364 | 10.880 | |
-| ss_cold | 3.663 | 0.744 | 10.684 | 4.0, 0.870 |
-| ff_hot | 0.829 | 0.840 | 12.663 | 0.622, 0.115 |
-| ff_hot, 1.62 V | 0.746 | 1.310 | 10.826 | |
+| tt | 0.428 | 0.135 | 11.873 | 0.749, 0.235 |
+| ss_cold | 3.413 | 0.938 | 10.687 | 4.0, 0.870 |
+| ss_hot | 2.201 | 0.707 | 10.622 | 2.91, 0.636 |
+| ff_hot | 0.946 | 0.269 | 12.666 | 0.622, 0.115 |
 
-The code-255 duty is 49.2 to 49.6% at tt, ss_cold and ff_hot, and 48.6 to 48.9% at 1.62 V. Each ampm run took 5.8 to 6.3 minutes beside two other runs. The model bench at tt, whose block run now holds a latch in cell 0, gave cell_duty_error_pct 0.551 and evm_pct 0.348 (0.206 and 0.307 in the README run).
+We ran no ampm at 1.62 V on this circuit. Side by side under the same load, ampm at ss_cold took 298 s with the bank and latches (circuit of commit da9f3ab, the same devices) and 197 s without them (commit 3fa1147), 1.5 times as long, against 2.5 to 2.7 times for the first cut. The model bench at tt, whose block run now holds a latch in cell 0, gave cell_duty_error_pct 0.551 and evm_pct 0.348 (0.206 and 0.307 in the README run), on the circuit with x3's PMOS at 88 um.
 
-The retime runs took 3.4 minutes at each corner (206 s, beside two other runs), and both failed the placement check (below), so they printed no figure. We read their sweeps' raw files with the bench's own pulse routine in a scratch script:
+The retime runs took 3.3 minutes at ss_cold and 3.5 at ff_hot (195 and 211 s, beside one or two other runs), and both failed the placement check, so they printed no figure. We read their sweeps' raw files with the bench's own pulse routine in a scratch script:
 
 | Corner | Data edges against their offsets | Whole pulses, p0 and b0's plate | Shortest pulse |
 |---|---|---|---|
-| ss_cold | 35.1 ps late to 20.2 ps early | 95.6 to 95.7%, 97.5 to 97.6% | 90.0%, b0's plate |
-| ff_hot | 8.3 ps late to 9.8 ps early | 99.1 to 99.3%, 99.3 to 99.4% | 98.09%, p0 |
+| ss_cold | 35.2 ps late to 20.6 ps early | 97.3 to 97.5%, 99.3 to 99.4% | 92.3%, b0's plate |
+| ff_hot | 7.2 ps late to 10.7 ps early | 99.9 to 100.2%, 100.1 to 100.3% | 27.1%, p0 |
 
-At ss_cold the bank takes no bit that lands later than about 20 ps before the trunk edge, so the dense sweep leaves both plates idle from 155 to about 20 ps before it, and they start again with a short pulse (90.0% and 93.8%) where the bits are first half taken. With x3's PMOS at 80 um (code-255 duty 51.2 to 51.4%) the whole pulses at ss_cold were 98.0 to 98.1% and 99.9 to 100.0%, and the first ones 92.8 and 95.5%. In the two-pass scratch run above, on that circuit, the shortest was 86.1%. A plate pulsing alone every other period is 1.5 to 2.2 points of duty shorter than at code 255 at ss_cold, so with the code-255 duty inside 50 ± 1% even whole pulses do not reach the row's 98% there. At ff_hot every pulse is whole.
+At both corners the bank takes no bit that lands later than 10 to 20 ps before the trunk edge, so the dense sweep leaves both plates idle from 155 ps before the edge until there, and they start again with a short pulse where the first bit is half taken (92.3% and 95.1% at ss_cold, 27.1% at ff_hot). That is the slow resolution of the master described above. With x3's PMOS at 88 um the shortest pulses were 90.0% at ss_cold and 98.09% at ff_hot, and with 80 um (code-255 duty 51.2 to 51.4% at ss_cold) the whole pulses at ss_cold were 98.0 to 98.1% and 99.9 to 100.0%, and the first ones 92.8 and 95.5%. In the two-pass scratch run above, on that circuit, the shortest was 86.1%. A plate pulsing alone every other period is 1.5 to 2.2 points of duty shorter than at code 255 at ss_cold, so with the code-255 duty inside 50 ± 1% whole pulses there sit close to the row's 98%.
 
 ### Clocked dnl
 
