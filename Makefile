@@ -49,10 +49,13 @@ flow:
 	$(PYTHON) -m sarcap.flow_report build/flow
 
 # every configuration in signoff/, whole
+# At most four runs side by side: each ngspice run holds a few hundred MB of per-device model cards, and
+# eight side by side took a third more CPU time each than one alone, four about 7% more.
+JOBS := $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 signoff: all
 	@cat signoff/pending
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  echo "signoff run $$config"; signoff run $$config || exit 1; done
+	  echo "signoff run -j $(JOBS) $$config"; signoff run -j $(JOBS) $$config || exit 1; done
 
 check: all test signoff
 

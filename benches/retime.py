@@ -21,6 +21,11 @@ from sarcap import blocks, measure  # noqa: E402
 DECK = ROOT / "benches" / "retime.sp"
 PERIOD = 1 / measure.FC
 STEP, SPAN, PHASES = 5e-12, 150e-12, 8
+# While the bank's master is open its input loads the line, so a rising edge lands up to 21 ps later
+# and a falling one earlier than the probe's delays put it (ss_cold). The dense steps run MARGIN past
+# the span, and the run judges the offsets that the edges really had: each sense of edge, over both
+# lines, must cover the span with no gap wider than GAP.
+MARGIN, GAP = 25e-12, 1.5 * STEP
 SETTLE = 15               # periods before the first swept edge
 PROBE = 14                # periods of the probe run
 # Before the sweep, and through the probe, the lines toggle every period from period TOGGLE[0] at
@@ -42,15 +47,16 @@ class RetimeError(RuntimeError):
 
 
 def offsets():
-    """Data-edge offsets from the trunk's rising edge: 5 ps steps from one step before -SPAN to one
+    """Data-edge offsets from the trunk's rising edge: 5 ps steps from MARGIN before -SPAN to MARGIN
     after +SPAN, then PHASES more spread over the rest of the period."""
-    dense = STEP * np.arange(-round(SPAN / STEP) - 1, round(SPAN / STEP) + 2)
+    reach = round((SPAN + MARGIN) / STEP)
+    dense = STEP * np.arange(-reach, reach + 1)
     rest = SPAN + (PERIOD - 2 * SPAN) * np.arange(1, PHASES + 1) / (PHASES + 1)
     return np.concatenate([dense, rest])
 
 
 def far(offset):
-    return offset > SPAN + 1.5 * STEP
+    return offset > SPAN + MARGIN + STEP / 2
 
 
 def sources(edges):
@@ -186,28 +192,44 @@ def edge_errors(trunk, wanted, measured_trunk, crossings, first_rising):
     return instants - nearest - wanted
 
 
+def coverage_gap(values):
+    """Widest stretch of [-SPAN, SPAN] without a real offset, its ends counted as covered only from
+    outside the span."""
+    values = np.sort(np.asarray(values, float))
+    below, above = values[values < -SPAN], values[values > SPAN]
+    if below.size == 0 or above.size == 0:
+        return float("inf")
+    inside = values[(values >= -SPAN) & (values <= SPAN)]
+    points = np.concatenate([[below[-1]], inside, [above[0]]])
+    return float(np.max(np.diff(points)))
+
+
 def judge(path, trunk, wanted):
     return figures(measure.read_plot(path, "transient"), trunk, wanted)
 
 
 def figures(plot, trunk, wanted):
     """Shortest pulse of each plate in % of a half period with the offset nearest before it, and the
-    worst error of a data edge's offset. Fails on a data edge more than a step off its offset, and on
-    a far phase without its pulse."""
+    worst error of a data edge's offset. Fails where the real offsets of one sense of edge leave a gap
+    wider than GAP in the span, and on a far phase without its pulse."""
     time = plot["time"]
     vdd = 2 * half(plot)
     start, stop = trunk[0] - PERIOD, trunk[-1] + 2.25 * PERIOD
     measured = trunk_rises(plot, start, stop)
 
     worst_error = 0.0
+    real = {True: [], False: []}
     for line in LINES:
         crossings = measure.crossings(time, plot[f"v({line})"], 0.5 * vdd, start, stop)
         errors = edge_errors(trunk, wanted, measured, crossings, not START_LEVEL[line])
-        worst = int(np.argmax(np.abs(errors)))
-        if abs(errors[worst]) > STEP:
-            raise RetimeError(f"{line}: the data edge meant for {wanted[worst] * 1e12:+.0f} ps landed "
-                              f"{errors[worst] * 1e12:+.1f} ps off it")
-        worst_error = max(worst_error, abs(float(errors[worst])))
+        worst_error = max(worst_error, float(np.max(np.abs(errors))))
+        for index, offset in enumerate(wanted + errors):
+            real[(index % 2 == 0) != START_LEVEL[line]].append(offset)
+    for rising, values in real.items():
+        gap = coverage_gap(values)
+        if gap > GAP:
+            raise RetimeError(f"the {'rising' if rising else 'falling'} data edges leave a gap of "
+                              f"{gap * 1e12:.1f} ps in the span of +-{SPAN * 1e12:.0f} ps")
 
     shortest = {}
     for line in LINES:

@@ -10,8 +10,10 @@
 * data latch, open while clk is low
 * x3 is the trunk node that drives the leaf, so it is high exactly while clk is low and no local
 * inverter is needed. While clk is high the bit is held on the NAND's gates for half a period.
-xtn d x3 dl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtp d clk dl vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* The PMOS carries a rising bit alone above vdd - Vt. At 0.84 um it charged the NAND's gates to only
+* 1.0 to 1.3 V in the half period at ss_cold, and the plate pulse then started late.
+xtn d x3 dl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtp d clk dl vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * NAND2, clk on the output side of the stack
 * Twice the first cut's size, so its temperature-dependent skew (stacked NMOS against one PMOS) is halved.

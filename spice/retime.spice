@@ -1,8 +1,9 @@
 * Retime bank
 
-* One flop: a transmission-gate master held by a weak inverter, and a transmission-gate slave whose
-* node is dynamic while ck is low and refreshed every carrier period. The keeper closes the loop, so a
-* value caught halfway as ck rises resolves within the high phase.
+* One flop: a transmission-gate master with a clocked keeper, and a transmission-gate slave whose node
+* is dynamic while ck is low and refreshed every carrier period. The keeper closes the master's loop
+* only while the master is shut, so the line never fights it and a value caught halfway as ck rises
+* regenerates at full drive within the high phase.
 .subckt retime_flop d q ck ckb clr vdd vss
 
 * master, open while ck is low
@@ -11,11 +12,12 @@ xmp d ck m vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 nf=1 ad=0.3654 as=0.3654 pd
 xin mb m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ low trip point for the gate's weak high side
 xip mb m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* keeper
-* At ss_cold the gate's PMOS has 0.6 V of overdrive against 0.9 V on the keeper's NMOS, so the NMOS is
-* 2 um long and the gate's PMOS three times the minimum. A 1 um keeper held a rising m at 0.47 V.
-xkn m mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkp m mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* keeper, a clocked inverter that closes the loop only while the master is shut, so the gate never
+* fights it and a bit caught halfway regenerates at full drive
+xkp1 kp mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xkp2 m ckb kp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xkn2 m ck kn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkn1 kn mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * clear while en is low; ck is then held high, so the slave passes q = 0
 xclr m clr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -25,8 +27,9 @@ xsn mb ck s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 p
 xsp mb ckb s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * output, into about 25 fF of line, trunk load and cell latch
-xon q s vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xop q s vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* At 1/2 um q rose in 280 ps at ss_cold, and the cell's latch then had too little of the phase left.
+xon q s vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xop q s vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends retime_flop
 
 .subckt retime ck en d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 vdd vss

@@ -125,11 +125,25 @@ def test_shortest_pulse_on_either_plate():
         assert shortest[other][0] == pytest.approx(100, abs=0.5)
 
 
-def test_data_edge_off_its_offset_fails():
-    shortest, worst_error = retime.figures(*sweep(errors={10: 0.8 * retime.STEP}))
-    assert worst_error == pytest.approx(0.8 * retime.STEP, abs=0.3e-12)
-    with pytest.raises(retime.RetimeError, match="off it"):
-        retime.figures(*sweep(errors={10: 1.5 * retime.STEP}))
+def test_coverage_gap_of_known_offsets():
+    step = retime.STEP
+    inside = np.arange(-retime.SPAN, retime.SPAN + step / 2, step)
+    assert retime.coverage_gap(np.concatenate([[-retime.SPAN - step], inside, [retime.SPAN + step]])) == \
+        pytest.approx(step)
+    holed = np.delete(inside, [20, 21])
+    assert retime.coverage_gap(np.concatenate([[-retime.SPAN - step], holed, [retime.SPAN + step]])) == \
+        pytest.approx(3 * step)
+    assert retime.coverage_gap(inside) == float("inf")
+
+
+def test_data_edge_off_its_offset_within_the_gap_passes():
+    shortest, worst_error = retime.figures(*sweep(errors={10: 0.4 * retime.STEP}))
+    assert worst_error == pytest.approx(0.4 * retime.STEP, abs=0.3e-12)
+
+
+def test_data_edges_leaving_a_gap_fail():
+    with pytest.raises(retime.RetimeError, match="gap"):
+        retime.figures(*sweep(errors={10: 1.2 * retime.STEP}))
 
 
 def test_far_phase_without_its_pulse_fails():
