@@ -129,22 +129,21 @@ After en rises, the receiver starts at once and the divider begins to produce sc
 
 ## Benches and run times
 
-Eight benches are plain ngspice decks in `benches/`, and six (model, agree, ampm_short, retime, logic and flow) are command benches that run the project's own scripts. Signals and clocks come through a real source impedance with real edges: the LO from 50 ohms a side (a 250 mV sine, the least the port allows), and control and data lines through sky130_fd_sc_hd__buf_2. The output network (`benches/network.spice`) has a Q of 15 on every element. Benches that hold the control block keep rst_n low for their first 5 ns, and idle currents come from a transient. tx, ampm and dnl write a raw file with only the nodes that their figures need, and a post script reads it through `python/sarcap/measure.py`, which takes the fundamental by a single-bin DFT over whole carrier periods after settling, and static steps from line fits on either side of the plate edges. The other decks measure in ngspice itself. The model and agree benches simulate through the header and netlist that signoff gives them, and the logic and flow benches run once, at tt (design notes, sections Model, Control block testbench and Control block flow).
+Eight benches are plain ngspice decks in `benches/`, and five (model, agree, retime, logic and flow) are command benches that run the project's own scripts. Signals and clocks come through a real source impedance with real edges: the LO from 50 ohms a side (a 250 mV sine, the least the port allows), control lines and the retime bench's data lines through sky130_fd_sc_hd__buf_2, and the data lines of ampm, supply and dnl through sky130_fd_sc_hd__inv_1 (two devices instead of six, since a run's time follows its device count). A line held at one level, such as the code in tx and standby, is a DC source. The output network (`benches/network.spice`) has a Q of 15 on every element. Benches that hold the control block keep rst_n low for their first 5 ns, and idle currents come from a transient. tx, ampm and dnl write a raw file with only the nodes that their figures need, and a post script reads it through `python/sarcap/measure.py`, which takes the fundamental by a single-bin DFT over whole carrier periods after settling, and static steps from line fits on either side of the plate edges. The other decks measure in ngspice itself. The model and agree benches simulate through the header and netlist that signoff gives them, and the logic and flow benches run once, at tt (design notes, sections Model, Control block testbench and Control block flow).
 
 | Bench | Holds | Figures |
 |---|---|---|
-| tx | Whole circuit with the control block and the network; rst_n released at 5 ns, en at 10 ns, code 255, run to 115 ns after en | wakeup_ns, pout_dbm, supply_mw, efficiency_pct |
-| ampm | rx, tree, retime bank, cells, core and network; 16 codes from 16 to 255, 8 carrier periods each (4 settling, 4 measured) | spread_deg, pout_dbm (code 255), duty_error_pct, duty16_pct, lsb_skew_ps |
-| supply | As ampm, behind a package model of 1 nH and 0.1 ohm on each of vdd, vddpa and vss, with the macro's decoupling | spread_deg, pout_dbm, duty_error_pct, ripple of each rail |
+| tx | Whole circuit with the control block and the network; rst_n released at 5 ns, en at 10 ns, code 255, run to 115 ns after en at a 20 ps maximum step | wakeup_ns, pout_dbm, supply_mw, efficiency_pct |
+| ampm | rx, tree, retime bank, cells, core and network; 16 codes from 16 to 255 from 20 periods on, 6 carrier periods each (4 settling, 2 measured); also 3 fixed-seed mismatch samples at ss_cold | spread_deg, pout_dbm (code 255), duty_error_pct, duty16_pct, lsb_skew_ps |
+| supply | As ampm, behind a package model of 1 nH and 0.1 ohm on each of vdd, vddpa and vss, with the macro's decoupling, at 8 periods a code from 37 periods on, since the package rings for tens of ns | spread_deg, pout_dbm, duty_error_pct, ripple of each rail |
 | dnl | Cells and core, top plate floating after a reset switch opens; the cells clocked from a 50-ohm source, low for 1.05 ns to load each code and high for 1.05 ns to apply it, data through kit inverters; steps from code 0 to 1, 2, 4, 8, 16 and 255, and to both codes of every unary boundary | dnl_max_lsb, bit_error_lsb |
-| retime | Command bench: rx, tree, retime bank, cells, core and network; a 14-period probe for the trunk edge and the buffers' delays, then u0 and b0 through kit buffers toggling with opposite levels once a period, the data edge in 5 ps steps over 155 ps either side of the trunk's rising edge and at 8 phases over the rest of the period, at ss_cold and ff_hot | pulse_min_pct |
+| retime | Command bench: rx, tree, retime bank, cells, core and network; a 14-period probe for the trunk edge and the buffers' delays, then u0 and b0 through kit buffers toggling with opposite levels once a period, the data edge in 5 ps steps over 175 ps either side of the trunk's rising edge and at 8 phases over the rest of the period, at ss_cold and ff_hot; the edges' real offsets must cover 150 ps either side with no gap over 7.5 ps | pulse_min_pct |
 | standby | Two copies of the whole circuit with the decoupling at code 255, entering power-down at 96 ns, as soon as they run: reset with the LO running, and en low with the LO stopped 5 ns later; two windows of 9 periods from 60 ns after entry, which must agree within 5% | idd_ua |
 | rxstart | rx loaded by the tree, bias node started at vss and at vdd, run to 40 ns after en | startup_ns |
 | rxloop | rx at its balanced operating point, self-bias loop opened with a Tian probe | phase_margin_deg |
 | div | rx, tree and divider, sclk edges over 32 carrier periods at fc and at 1.3 fc | ratio_error |
 | model | Command bench: one final of the extracted core at DC and with an AC point, then rx, tree, one switching cell, core and network for 34 carrier periods (`python/sarcap/blocks.py`); the core's capacitances from its netlist; the real-number model over all 256 codes in Icarus | evm_pct, pout_dbm, efficiency_pct, spread_deg, inl_lsb, cell_duty_error_pct, and the ideal SCPA's power and efficiency |
-| agree | Command bench: the model bench's block runs and model, then ampm's deck with 6 periods a code (4 settling, 2 measured) | error_db, phase_error_deg, each AM-PM term's share, rf against p0 beside the held-cell formula, spread_deg and model_spread_deg, evm_pct from the transistors' 16 codes and model_evm_pct |
-| ampm_short | Command bench: ampm's deck with agree's 6-period steps, in 3 fixed-seed mismatch samples at ss_cold | spread_deg, pout_dbm |
+| agree | Command bench: the model bench's block runs and model, then ampm's deck | error_db, phase_error_deg, each AM-PM term's share, rf against p0 beside the held-cell formula, spread_deg and model_spread_deg, evm_pct from the transistors' 16 codes and model_evm_pct |
 | logic | Command bench: the control block's self-checking testbench and reset test in Icarus Verilog around the model, no corners | failures, unknown_outputs |
 | flow | Control block through the stock OpenROAD flow (`scripts/flow.sh`), run afresh in the bench's own folder, no corners | violations, setup_slack_ns, hold_slack_ns |
 

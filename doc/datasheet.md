@@ -2,7 +2,7 @@
 
 Sarcap is an 8-bit switched-capacitor power amplifier (SCPA) hard macro in SKY130 for the burst transmitter of a sub-GHz IoT radio. From a 915 MHz differential LO and an 8-bit amplitude code it delivers at least 10 dBm into 50 ohms at 1.62 V through an off-core series inductor and L-match. Phase modulation rides on the LO, so the macro covers polar transmitters whose phase is carried by the clock. It has an asynchronous power-down with leakage-only current and a sequenced wake-up of under 100 ns.
 
-The macro holds a self-biased clock receiver, a tapered inverter tree, 20 unit cells (NAND gate, pre-driver and class-D final) and a capacitor array of 15 unary cells and a 4-bit C-2C segment, whose top plate is the `rf` pin, and MOS decoupling of 219 pF on vddpa and 201 pF on vdd. A control block in sky130_fd_sc_hd cells registers the code, decodes the upper nibble to thermometer lines and holds the code at zero until the clock path is alive. The core (finals and array) is drawn and every figure below that involves it comes from its extracted netlist.
+The macro holds a self-biased clock receiver, a tapered inverter tree, a bank of 19 flops that retimes the code lines on the trunk's rising edge, 20 unit cells (data latch, NAND gate, pre-driver and class-D final) and a capacitor array of 15 unary cells and a 4-bit C-2C segment, whose top plate is the `rf` pin, and MOS decoupling of 219 pF on vddpa and 201 pF on vdd. A control block in sky130_fd_sc_hd cells registers the code, decodes the upper nibble to thermometer lines and holds the code at zero until the clock path is alive. The core (finals and array) is drawn and every figure below that involves it comes from its extracted netlist.
 
 ![Core layout](core_layout.png)
 
@@ -33,7 +33,7 @@ The control block after the stock OpenROAD flow on sky130hd (`make flow`), 58 um
 |---|---|---|
 | Power-down | rst_n low, or en low | Receiver off with its output low, tree static, divider in reset, code, thermometer lines and ready cleared, every bottom plate at vss. Leakage only |
 | Wake | en high | Receiver on at once. The control block synchronises en on sclk (two flops) and counts 16 sclk cycles with the code held at zero |
-| Run | count done | ready high. The code is registered on every rising sclk edge, and the array follows it in the same carrier period |
+| Run | count done | ready high. The code is registered on every rising sclk edge. The retime bank takes the decoded lines at the next rising edge of the trunk, and each cell's latch passes its bit while its clock is low, so the array changes only between whole plate pulses |
 
 ready rises on the 18th rising sclk edge after en and rst_n are both high, and the first code is registered on the 19th. With the receiver's start-up this puts the load envelope within 5% of its final value 85 to 91 ns after en (table below).
 

@@ -263,20 +263,20 @@ The b0 plate lags the unary plate by far more than the 3 ps we aimed for (lsb_sk
 
 ## Retime bank and cell latch
 
-The control block changes u and b on sclk, and the lines settle anywhere within half an sclk period, so a bit that changes while its leaf clock is high starts a plate pulse late or cuts one short. We retime every line twice. A bank of 19 flops in `pa` takes each line on the rising edge of x3, the trunk node that drives the leaves, and the trunk loads and the cells take the retimed lines (ru0 to ru14, rb0 to rb3). Each cell then passes its bit through a latch while its leaf clock is low and holds it on the NAND's gates while the clock is high. The bank adds 213 MOSFETs and the latches 40, 253 in all on a `pa` of 362.
+The control block changes u and b on sclk, and the lines settle anywhere within half an sclk period, so a bit that changes while its leaf clock is high starts a plate pulse late or cuts one short. We retime every line twice. A bank of 19 flops in `pa` takes each line on the rising edge of x3, the trunk node that drives the leaves, and the trunk loads and the cells take the retimed lines (ru0 to ru14, rb0 to rb3). Each cell then passes its bit through a latch while its leaf clock is low and holds it on the NAND's gates while the clock is high. The bank adds 251 MOSFETs and the latches 40, 291 in all on a `pa` of 362.
 
 ### Bank
 
-Each flop has 11 devices. The master is a transmission gate open while x3 is low, an inverter and a weak keeper, so its node m is static. The slave is a transmission gate open while x3 is high and an output inverter, and its node s is dynamic while x3 is low and refreshed every carrier period. The bank shares one inverter for x3's complement (ckb) and one for en's (clr).
+Each flop has 13 devices. The master is a transmission gate open while x3 is low, an inverter and a clocked keeper that closes the loop only while the gate is shut, so its node m is static. The slave is a transmission gate open while x3 is high and an output inverter, and its node s is dynamic while x3 is low and refreshed every carrier period. The bank shares one inverter for x3's complement (ckb) and one for en's (clr).
 
 | Device | Size (W/L, um) | Why |
 |---|---|---|
-| Master gate | NMOS 0.42/0.15 on ckb, PMOS 1.26/0.18 on x3 | At ss_cold the PMOS has only 0.6 V of overdrive to raise m against the keeper |
+| Master gate | NMOS 0.42/0.15 on ckb, PMOS 1.26/0.18 on x3 | At ss_cold the PMOS has only 0.6 V of overdrive to raise m |
 | Master inverter | 0.84/0.15 and 0.84/0.18 | Equal widths put the trip point low, on the weak side of the gate |
-| Keeper | NMOS 0.42/2, PMOS 0.42/1 | Long, so the gate overrides it at ss_cold; a 1 um NMOS held a rising m at 0.47 V |
+| Keeper | Clocked inverter, NMOS 0.42/0.15 on x3 and mb, PMOS 0.84/0.18 on ckb and mb | Off while the gate is open, so nothing is ratioed; a weak keeper that is always on (0.42/2 um) left a half-taken bit unresolved at ff_hot (a 27% pulse) |
 | Clear | NMOS 0.42/0.15 on m, gate on clr | |
 | Slave gate | NMOS 0.42/0.15 on x3, PMOS 0.84/0.18 on ckb | |
-| Output inverter | 1/0.15 and 2/0.18 | About 25 fF of line, trunk load and cell latch |
+| Output inverter | 2/0.15 and 4/0.18 | About 25 fF of line, trunk load and cell latch; at 1/2 um q rose in 280 ps at ss_cold, which left the latch too little of the phase |
 | ckb inverter | 4/0.15 and 12/0.18 | The master's NMOS conducts until ckb falls, so ckb falls fast |
 | clr inverter | 0.42/0.15 and 0.84/0.18 | |
 
@@ -299,35 +299,48 @@ The spread between ss_cold and ss_hot is about 1.5 points, so 82 um leaves the l
 
 ### Cell latch
 
-The latch is one transmission gate from the retimed line to the NAND's data input (dl), NMOS 0.42/0.15 with its gate on x3 and PMOS 0.84/0.18 with its gate on the leaf clock. x3 is high exactly while the leaf is low, so the cell needs no inverter of its own. While the leaf is high, dl holds the bit on the NAND's gates for half a period. The dummy cell's latch passes vss.
+The latch is one transmission gate from the retimed line to the NAND's data input (dl), NMOS 1/0.15 with its gate on x3 and PMOS 2.5/0.18 with its gate on the leaf clock. Above vdd less the NMOS's threshold the PMOS raises dl alone, and at 0.84 um it took dl to only 1.0 to 1.3 V within the half period at ss_cold, so the NAND turned on slowly and the plate pulse started late. x3 is high exactly while the leaf is low, so the cell needs no inverter of its own. While the leaf is high, dl holds the bit on the NAND's gates for half a period. The dummy cell's latch passes vss.
 
 ### Retime testbench
 
-`benches/retime.py` runs `benches/retime.sp` (receiver, tree, bank, cells, core and network) twice. A probe of 14 carrier periods finds the trunk's rising edges and the kit buffers' delays on u0 and b0, with both lines toggling every period from period 3, as in the sweep, because with the lines held the trunk edge came 5 ps later in the sweep than in the probe. The sweep then toggles u0 and b0 with opposite levels once a period, first at the probe's phase until 15 periods have passed, then with the data edge at 5 ps steps from 155 ps before to 155 ps after a trunk edge, and at 8 phases over the rest of the period. The other 17 lines are held at vss. It prints the shortest pulse on p0 and on b0's plate as a share of a half period, an absent pulse counting as whole. The run fails when a data edge lands more than a step away from its intended offset, when a far phase gives no pulse, and on a missing or garbled raw file.
+`benches/retime.py` runs `benches/retime.sp` (receiver, tree, bank, cells, core and network) twice. A probe of 14 carrier periods finds the trunk's rising edges and the kit buffers' delays on u0 and b0, with both lines toggling every period from period 3, as in the sweep, because with the lines held the trunk edge came 5 ps later in the sweep than in the probe. The sweep then toggles u0 and b0 with opposite levels once a period, first at the probe's phase until 15 periods have passed, then with the data edge at 5 ps steps from 155 ps before to 155 ps after a trunk edge, and at 8 phases over the rest of the period. The other 17 lines are held at vss. The dense steps run from 175 ps before to 175 ps after a trunk edge. It prints the shortest pulse on p0 and on b0's plate as a share of a half period, an absent pulse counting as whole. The run fails when the data edges of one sense (rising on u0 and b0 together, or falling) leave a gap wider than 7.5 ps anywhere within 150 ps of the trunk edge, when a far phase gives no pulse, and on a missing or garbled raw file.
 
-The bank's input makes the placement check fail at both corners. While the master is open, u0 and b0 drive m through the gate against the keeper, so a kit buffer's rising edge comes up to 35 ps later and its falling edge up to 17 ps earlier at ss_cold than while the master is closed, and 6 to 11 ps apart at ff_hot. One probe delay can't place both kinds of edge within 5 ps. A second sweep in a scratch run, with each source edge moved by the error that the first one measured, placed every edge within 3 ps except six from 40 to 15 ps before the trunk edge and one far phase, which missed by up to 11.5 ps.
+While the master is open its gate loads the line, so a kit buffer's rising edge comes up to 21 ps later, and its falling edge earlier, than the probe's delays put it (ss_cold), and one probe delay can't place every edge within 5 ps. A second sweep in a scratch run, with each source edge moved by the error that the first one measured, placed every edge within 3 ps except seven, which missed by up to 11.5 ps, at twice the run time. So the bench judges where the edges really landed. With u0 and b0 at opposite levels, each sense of edge gets one line's edge at every offset, and the widest gap over both corners was 6.4 ps.
 
 ### Results
 
-The figures below are from `signoff sim` runs of the circuit at commit 654e1be, one run at a time per corner beside one or two other runs of ours.
+ampm on the built circuit at the slow corners (scratch runs of commit aeea3e1's circuit, one corner each beside three other runs of ours):
 
-| ampm | spread_deg | duty_error_pct | pout_dbm | Without the bank (README run): spread, duty error |
-|---|---|---|---|---|
-| tt | 0.428 | 0.135 | 11.873 | 0.749, 0.235 |
-| ss_cold | 3.413 | 0.938 | 10.687 | 4.0, 0.870 |
-| ss_hot | 2.201 | 0.707 | 10.622 | 2.91, 0.636 |
-| ff_hot | 0.946 | 0.269 | 12.666 | 0.622, 0.115 |
+| ampm | spread_deg | duty_error_pct | pout_dbm | duty16_pct | Without the bank (README run of e34a730): spread, duty error |
+|---|---|---|---|---|---|
+| ss_cold | 3.578 | 0.867 | 10.687 | 49.51 | 3.997, 0.870 |
+| ss_hot | 2.433 | 0.773 | 10.621 | 49.01 | 2.914, 0.636 |
 
-We ran no ampm at 1.62 V on this circuit. Side by side under the same load, ampm at ss_cold took 298 s with the bank and latches (circuit of commit da9f3ab, the same devices) and 197 s without them (commit 3fa1147), 1.5 times as long, against 2.5 to 2.7 times for the first cut. The model bench at tt, whose block run now holds a latch in cell 0, gave cell_duty_error_pct 0.551 and evm_pct 0.348 (0.206 and 0.307 in the README run), on the circuit with x3's PMOS at 88 um.
+The bank and latches cut AM-PM by 0.4 to 0.5 degrees at the slow corners, because the trunk loads now switch on lines that change at one carrier phase. The README gives every corner from the final CI run.
 
-The retime runs took 3.3 minutes at ss_cold and 3.5 at ff_hot (195 and 211 s, beside one or two other runs), and both failed the placement check, so they printed no figure. We read their sweeps' raw files with the bench's own pulse routine in a scratch script:
+The retime bench on the built circuit (scratch runs, about 3.6 minutes a corner beside one other run):
 
-| Corner | Data edges against their offsets | Whole pulses, p0 and b0's plate | Shortest pulse |
+| Corner | Shortest pulse, p0 | Shortest pulse, b0's plate | Widest gap between real offsets |
 |---|---|---|---|
-| ss_cold | 35.2 ps late to 20.6 ps early | 97.3 to 97.5%, 99.3 to 99.4% | 92.3%, b0's plate |
-| ff_hot | 7.2 ps late to 10.7 ps early | 99.9 to 100.2%, 100.1 to 100.3% | 27.1%, p0 |
+| ss_cold | 98.8% (whole pulses 98.9%) | 96.4%, after a data edge 13 ps before the trunk edge (whole pulses 100.4%) | 6.4 ps |
+| ff_hot | 99.95% | 100.1% | under 5 ps |
 
-At both corners the bank takes no bit that lands later than 10 to 20 ps before the trunk edge, so the dense sweep leaves both plates idle from 155 ps before the edge until there, and they start again with a short pulse where the first bit is half taken (92.3% and 95.1% at ss_cold, 27.1% at ff_hot). That is the slow resolution of the master described above. With x3's PMOS at 88 um the shortest pulses were 90.0% at ss_cold and 98.09% at ff_hot, and with 80 um (code-255 duty 51.2 to 51.4% at ss_cold) the whole pulses at ss_cold were 98.0 to 98.1% and 99.9 to 100.0%, and the first ones 92.8 and 95.5%. In the two-pass scratch run above, on that circuit, the shortest was 86.1%. A plate pulsing alone every other period is 1.5 to 2.2 points of duty shorter than at code 255 at ss_cold, so with the code-255 duty inside 50 ± 1% whole pulses there sit close to the row's 98%.
+So the row holds at ff_hot and misses by 1.6 points at ss_cold (pending). A bit that lands 5 to 15 ps before the trunk edge is half taken, the keeper pulls m back, and mb, s and q move only once it has, about 200 ps late. The latch then has less of the phase to charge dl, and at ss_cold, where the thresholds add up to more than the supply, a plate pulse starts late.
+
+### Attempts at the retime row
+
+Each row is one `signoff sim` run of retime at ss_cold in a scratch worktree, on the sizes shown and otherwise the circuit as built.
+
+| Keeper | Latch gate (NMOS/PMOS, um) | Flop output (um) | p0 | b0's plate | ff_hot |
+|---|---|---|---|---|---|
+| 0.42/2 um NMOS, 0.42/1 um PMOS, always on | 0.42/0.84 | 1/2 | 95.1% | 92.3% | 27.1% (p0) |
+| clocked, 0.42 and 0.84 um | 0.42/0.84 | 1/2 | 90.9% | 98.2% | 99.99% |
+| clocked, 0.84 and 1.26 um | 0.42/0.84 | 1/2 | 89.8% | 97.8% | |
+| clocked, 0.42 and 0.84 um (built) | 1/2.5 | 2/4 | 98.8% | 96.4% | 99.95% |
+| clocked, 0.84 and 1.26 um | 1/2.5 | 2/4 | 98.9% | 92.9% | |
+| clocked, 0.42 and 0.84 um | 1.5/4 | 3/6 | 93.1% | 94.0% | |
+
+The last circuit pulsed both plates every period through the whole sweep, which we did not explain in the time, so it was dropped. The third circuit with u1 to u7 held high instead of low gave 84.8% and 97.2%, with whole unary pulses of 98.1 to 98.8% instead of 97.0 to 97.4%, so a lone plate's shorter pulse is not what fails the row. A stronger keeper moves the half-taken case from one plate to the other without removing it. What is left to try is a bank that hands the cells a bit one full period after it is taken, which costs a second latch a line.
 
 ### Clocked dnl
 
@@ -355,6 +368,10 @@ A first cut of the bank and latch (merge 1b26c1f, reverted in 54ea792) used 21-d
 **Keeper sourced from ckb.** Tying the keeper's NMOS source to ckb stops it fighting the gate while the master is open, but then it passes about 20 uA from ckb into every line that is low. With 17 lines low the 2/4 um ckb inverter sagged to 0.9 V at ss_cold and no flop worked. With both keeper sources on the clock lines the fight went, but bits were half taken and left pulses of 0 to 78%.
 
 **Half-taken bits after the trunk edge.** See the ckb inverter above.
+
+**Runt at ff_hot from the always-on keeper.** With the 0.42/2 um keeper a bit half taken 10 to 20 ps before the trunk edge left a 27.1% pulse at ff_hot, since the long keeper regenerated m far too slowly. The clocked keeper at minimum length removed it (99.95%).
+
+**Latch too weak to raise dl at ss_cold.** The waveforms of the runt at ss_cold (scratch run with m, mb, q, dl, the leaf and the pre-driver saved) showed q rising 200 ps late after a half-taken bit and dl reaching only 1.0 V by the leaf's rising edge, through the 0.84 um PMOS. The latch's gate went to 1/2.5 um and the flop's output to 2/4 um, which took p0's shortest pulse from 90.9 to 98.8%.
 
 ## Model
 
