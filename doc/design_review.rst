@@ -261,13 +261,13 @@ names its corner.
      - u and b settle anywhere within 2.185 ns of sclk, so a bit that changes
        while its leaf clock is high cuts a plate pulse or starts it late.
      - serious
-     - A retime bank of 19 flops on the trunk node and a latch in each cell.
-       Both were built and held the retime row, then taken out again because
-       they more than doubled every cell bench's run time (design notes,
-       Retime bank and cell latch).
-     - Open (pending). On the branch the retime bench gave 98.24% at ss_cold
-       and 100.29% at ff_hot (commit 1b86f92), and the wrong-phase latch
-       fault 61.53%.
+     - A retime bank of 19 flops on the trunk node and a latch in each cell,
+       in the product at 291 MOSFETs instead of the first cut's 656 (design
+       notes, Retime bank and cell latch).
+     - Sign-off run: retime_pulse 99.95% at ff_hot and 96.38% at ss_cold,
+       after a bit half taken 10 to 15 ps before the trunk edge (pending,
+       six recorded attempts). The wrong-phase latch fault is run but cannot
+       count while the row fails at ss_cold without it (pending).
    * - 22
      - The drawn core costs 6.8 mW against the schematic.
      - serious
@@ -279,17 +279,20 @@ names its corner.
      - serious
      - As case 21: the bank retimes every line, and the cells' latches take
        the retimed bits while their clocks are low.
-     - As case 21 (pending).
+     - As case 21. In the sign-off run the code lines change only at the
+       trunk's rising edge, and AM-PM fell to 3.58 degrees at ss_cold.
    * - 24
      - The dnl bench holds every clock high, which never passes a code
        through a latch, so its figures would be lost.
      - serious
      - A clocked dnl deck (low to load, high to apply, each read a step
-       from code 0). It comes back with the latch. dnl_post now fails on a
-       full-scale step under 50 mV.
+       from code 0), in CI with the latch. dnl_post fails on a full-scale
+       step under 50 mV.
      - On the cells without the latch the clocked deck agreed with the
        clock-high one within 0.003 LSB at the four corners and in two
-       samples (scratch runs of commit ecadfa0). tests/test_dnl_post.py
+       samples (scratch runs of commit ecadfa0), and with the latch within
+       0.002 LSB at ss_cold, tt and ff_hot (design notes). Sign-off run:
+       dnl_unary 0.142 LSB worst of 10 samples. tests/test_dnl_post.py
        feeds dnl_post a still top plate.
    * - 25
      - The CPU budget did not close: about 50 CPU-minutes could be
@@ -299,7 +302,7 @@ names its corner.
        standby, div and rxstart end once their rows are decided; tx ends
        115 ns after en; ampm and supply step 8 periods a code; the
        mismatch row runs the 6-period deck.
-     - CPU total of the clean-clone CI run in the README: 176.3 CPU-minutes and 28.9 minutes on 8 cores for the clean-clone run of commit e34a730, under the 180 that a 2-core machine allows but 26 over the 150 aimed at (pending).
+     - The clean-clone CI run in the README (commit e409f17), with the retime bank, the retime bench and its fault in: 154.6 CPU-minutes and 47.1 minutes on 8 cores, with at most four runs side by side (147.7 and 45.1 in the run before it, same circuit). Under the 180 that a 2-core machine allows, around the 150 and over the 30 minutes aimed at (pending). Further cuts: ampm on 6 periods a code, inverters on the stepped data lines, longer maximum steps in tx, div, rxstart and standby (design notes, Bench run times).
    * - 26
      - Removing the straps alone cannot reach 30% at tt.
      - serious

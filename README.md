@@ -8,50 +8,52 @@ A differential LO at the carrier is squared up by a self-biased receiver and spr
  lo_p/lo_n ──► rx ──► clktree ──┬──► 15 unary cells ──► core: 15 x Cu         ┐
  (50 ohm, diff)                 ├──►  4 LSB cells   ──► core: C-2C segment   ├─ rf ─ Ls ─ Lm ─┬─ 50 ohm
                                 ├──►  1 dummy cell  ──► core: termination    ┘                Cm
-                                └──► div (/4) ── sclk ──► ctrl ── u[14:0], b[3:0], rx_en
+                                ├──► div (/4) ── sclk ──► ctrl ── u[14:0], b[3:0], rx_en
+                                └──► retime bank (19 flops on the trunk) ◄── u, b; retimed lines to the cells' latches
  en, rst_n, code[7:0] ──────────────────────────────────► ctrl ── ready, sclk pin
 ```
 
 ## Results
 
-Every figure below comes from one clean-clone CI run (`.ci/run` with an empty HOME) of commit e34a730 on 2026-12-21, on 8 cores. The amplifier's configuration ended SIGNOFF OPEN: every binding row is met at every corner, the three planted faults of this configuration are caught, and the one row that fails, the project's own model_phase_error at ss_cold and ff_hot, is on the pending list. The core's own configuration ended SIGNOFF PASS in the same run, with DRC, LVS, its top-plate capacitance (4.196 pF at tt) and its planted layout fault. The core (finals and array) is simulated from its drawn layout's extraction, and the rest of the circuit from its schematic. The From column says which, read from the cells that each bench's runs were given, because signoff labels every figure of this configuration as schematic (a `tool:` row in the pending list). `scripts/results_table.py` wrote this table from the run's `spec/values.csv`. A column such as `tt vdd=1.62` is the corner with the supply that a row sets, and `ss_cold mismatch` holds fixed-seed mismatch samples (10 for dnl_unary, 3 for ampm_mismatch). The datasheet (`doc/datasheet.md`) gives the same table with the ports, the model and integration notes.
+Every figure below comes from one clean-clone CI run (`.ci/run` with an empty HOME) of commit e409f17 on 2026-12-21, on 8 cores. The amplifier's configuration ended SIGNOFF OPEN: every binding row is met at every corner, three of the four planted faults of this configuration are caught, and what fails is on the pending list: the project's own model_phase_error at ff_hot, its retime_pulse at ss_cold, and the latch fault that retime_pulse judges, which cannot catch anything while that row fails without it. The core's own configuration ended SIGNOFF PASS in the same run, with DRC, LVS, its top-plate capacitance (4.196 pF at tt) and its planted layout fault. The core (finals and array) is simulated from its drawn layout's extraction, and the rest of the circuit from its schematic. The From column says which, read from the cells that each bench's runs were given, because signoff labels every figure of this configuration as schematic (a `tool:` row in the pending list). `scripts/results_table.py` wrote this table from the run's `spec/values.csv`. A column such as `tt vdd=1.62` is the corner with the supply that a row sets, and `ss_cold mismatch` holds fixed-seed mismatch samples (10 for dnl_unary, 3 for ampm_mismatch). The datasheet (`doc/datasheet.md`) gives the same table with the ports, the model and integration notes.
 
 | Row | Limit | tt | tt vdd=1.62 | ss_cold | ss_cold mismatch | ss_hot | ff_hot | ff_hot vdd=1.62 | From |
 |---|---|---|---|---|---|---|---|---|---|
 | pout_full | at least 10 dBm |  | 10.9 |  |  |  |  | 10.8 | extracted core |
 | pout_full_slow | at least 10 dBm |  |  | 10.7 |  | 10.6 |  |  | extracted core |
-| efficiency_full | at least 20 % | 26.4 |  | 27.5 |  | 25.9 | 24.5 |  | extracted core |
-| dnl_unary | at most 0.5 LSB |  |  |  | 0.127 (worst of 10) |  |  |  | extracted core |
-| ampm_spread | at most 6 deg | 0.749 |  | 4 |  | 2.91 | 0.622 |  | extracted core |
-| wakeup | at most 200 ns | 86.3 |  | 90.7 |  | 89.6 | 85.2 |  | extracted core |
-| pd_current | at most 25 uA |  |  |  |  |  | 0.591 |  | extracted core |
-| supply_power_typ | at most 120 mW | 58.3 |  |  |  |  |  |  | extracted core |
+| efficiency_full | at least 20 % | 26.1 |  | 27.2 |  | 25.5 | 24.1 |  | extracted core |
+| dnl_unary | at most 0.5 LSB |  |  |  | 0.142 (worst of 10) |  |  |  | extracted core |
+| ampm_spread | at most 6 deg | 0.59 |  | 3.58 |  | 2.43 | 0.723 |  | extracted core |
+| wakeup | at most 200 ns | 87.4 |  | 90.7 |  | 89.6 | 86.3 |  | extracted core |
+| pd_current | at most 25 uA |  |  |  |  |  | 0.71 |  | extracted core |
+| supply_power_typ | at most 120 mW | 58.9 |  |  |  |  |  |  | extracted core |
 | function_tt | at least 10 dBm | 11.9 |  |  |  |  |  |  | extracted core |
 | function | at least 10 dBm | 11.9 |  | 10.7 |  | 10.6 | 12.7 |  | extracted core |
 | rx_startup | at most 100 ns | 3.62 |  | 6.92 |  | 4.73 | 2.48 |  | schematic, no core |
 | rx_stability | at least 45 deg | 90.3 |  | 95.9 |  | 97.6 | 92.5 |  | schematic, no core |
-| model_agreement | at most 0.3 dB | 0.0205 |  | 0.0413 |  | 0.0408 | 0.0149 |  | model against the extracted core |
+| model_agreement | at most 0.3 dB | 0.0159 |  | 0.0294 |  | 0.0261 | 0.0133 |  | model against the extracted core |
 | logic_bench | at most 0 | 0 |  |  |  |  |  |  | RTL and model (Icarus) |
 | logic_reset | at most 0 | 0 |  |  |  |  |  |  | RTL and model (Icarus) |
 | flow_violations | at most 0 | 0 |  |  |  |  |  |  | OpenROAD flow |
 | flow_setup_slack | at least 0 ns | 0.224 |  |  |  |  |  |  | OpenROAD flow |
 | flow_hold_slack | at least 0 ns | 0.189 |  |  |  |  |  |  | OpenROAD flow |
-| evm_16qam (stretch) | at most 4 % | 0.307 |  | 0.67 |  | 0.675 | 0.227 |  | model, from the extracted core |
-| efficiency_typ (stretch) | at least 30 % | 26.4 |  |  |  |  |  |  | extracted core |
+| evm_16qam (stretch) | at most 4 % | 0.296 |  | 0.648 |  | 0.654 | 0.22 |  | model, from the extracted core |
+| efficiency_typ (stretch) | at least 30 % | 26.1 |  |  |  |  |  |  | extracted core |
 | div_ratio | at most 0 | 0 |  | 0 |  | 0 | 0 |  | schematic, no core |
-| plate_duty | at most 2 % | 0.235 |  | 0.87 |  | 0.636 | 0.115 |  | extracted core |
-| lsb_bit_weight | at most 0.25 LSB | 0.0597 |  | 0.0517 |  | 0.0514 | 0.0721 |  | extracted core |
-| cell_duty | at most 2 % | 0.206 |  | 0.439 |  | 0.819 | 0.26 |  | model, from the extracted core |
-| model_phase_error | at most 1 deg | 0.587 |  | 1.03 |  | 0.176 | 1.09 |  | model against the extracted core |
+| plate_duty | at most 2 % | 0.073 |  | 0.867 |  | 0.773 | 0.325 |  | extracted core |
+| lsb_bit_weight | at most 0.25 LSB | 0.0597 |  | 0.0515 |  | 0.0514 | 0.0718 |  | extracted core |
+| cell_duty | at most 2 % | 0.006 |  | 0.747 |  | 1.03 | 0.084 |  | model, from the extracted core |
+| model_phase_error | at most 1 deg | 0.804 |  | 0.851 |  | 0.28 | 1.13 |  | model against the extracted core |
 | supply_pout | at least 10 dBm |  |  | 10.5 |  |  |  |  | extracted core |
-| supply_ampm | at most 6 deg |  |  | 1.81 |  |  |  |  | extracted core |
-| ampm_mismatch | at most 6 deg |  |  |  | 5.04 (worst of 3) |  |  |  | extracted core |
+| supply_ampm | at most 6 deg |  |  | 1.12 |  |  |  |  | extracted core |
+| ampm_mismatch | at most 6 deg |  |  |  | 3.92 (worst of 3) |  |  |  | extracted core |
+| retime_pulse | at least 98 % |  |  | 96.4 |  |  | 100 |  | extracted core |
 
-Every transistor row is met at all four corners on the extracted core, and pout at full code has its least margin at ss_hot (10.62 dBm). AM-PM is 4.0 degrees at ss_cold nominal and 5.04 degrees in the worst of 3 mismatch samples. Behind a package model of 1 nH and 0.1 ohm on each rail with the macro's own decoupling, the supply bench gives 10.48 dBm and 1.81 degrees at ss_cold. The model now carries the four AM-PM terms (design notes, section Model). Its amplitude agrees with the transistors within 0.042 dB, and its phase within 0.59 degrees at tt and 0.18 at ss_hot, but 1.03 and 1.09 degrees at ss_cold and ff_hot, against the project's 1-degree row (pending). The 30% efficiency stretch goal at typical is missed (26.4%), because the drive takes 28 of the model's 54 mW. Since that run, a retime bank of 19 flops and a latch in every cell are in the product, in a version of 253 MOSFETs instead of the first cut's 656, and dnl clocks the cells. Their figures are from scratch runs, not yet from CI. The retime bench fails its own check on where the data edges land at both corners, and at ss_cold its plate pulses fall short of the 98% row, so that row is on the pending list (design notes, section Retime bank and cell latch). `make yield` records the model's 256-code INL over 200 mismatch samples at 1.62 V in `doc/model_yield.md`, and `make mismatch` the full ampm bench over 5 samples at ss_cold in `doc/ampm_mismatch.md`.
+Every transistor row is met at all four corners on the extracted core, and pout at full code has its least margin at ss_hot (10.62 dBm). The code lines are now retimed on the carrier, by a bank of 19 flops at the trunk and a latch in every cell (design notes, section Retime bank and cell latch), and the trunk loads switch on the retimed lines, which took AM-PM at ss_cold from 4.0 to 3.58 degrees nominal and to 3.92 degrees in the worst of 3 mismatch samples. The retime bench holds its row at ff_hot (99.95% of a half period) but gives 96.4% at ss_cold, where a bit that the bank half takes 10 to 15 ps before the trunk edge starts one plate pulse late (pending). Behind a package model of 1 nH and 0.1 ohm on each rail with the macro's own decoupling, the supply bench gives 10.5 dBm and 1.12 degrees at ss_cold. The model carries the four AM-PM terms (design notes, section Model). Its amplitude agrees with the transistors within 0.03 dB, and its phase within 0.85 degrees at tt, ss_cold and ss_hot, but 1.13 degrees at ff_hot, against the project's 1-degree row (pending). The 30% efficiency stretch goal at typical is missed (26.1%), because the drive takes 28 of the model's 54 mW. `make yield` records the model's 256-code INL over 200 mismatch samples at 1.62 V in `doc/model_yield.md`, and `make mismatch` the ampm bench over 5 samples at ss_cold in `doc/ampm_mismatch.md` (run before the retime bank).
 
 ![Wake-up at typical](doc/tx_wakeup.png)
 
-Wake-up of the whole circuit at typical from the run above (tx bench): en rises at 10 ns, ready after the synchroniser and the 16-cycle count, and the load envelope is within 5% of its final value 86 ns after en.
+Wake-up of the whole circuit at typical from the run above (tx bench): en rises at 10 ns, ready after the synchroniser and the 16-cycle count, and the load envelope is within 5% of its final value 87 ns after en.
 
 ![AM-AM and AM-PM at the four corners](doc/ampm.png)
 
@@ -147,23 +149,23 @@ Eight benches are plain ngspice decks in `benches/`, and five (model, agree, ret
 | logic | Command bench: the control block's self-checking testbench and reset test in Icarus Verilog around the model, no corners | failures, unknown_outputs |
 | flow | Control block through the stock OpenROAD flow (`scripts/flow.sh`), run afresh in the bench's own folder, no corners | violations, setup_slack_ns, hold_slack_ns |
 
-Wall time of each bench run in the CI run named under Results, with up to 8 runs side by side on 8 cores (from the run folders' file times, `scripts/results_table.py --times`). Each simulation is one ngspice thread, so these minutes are close to CPU minutes, but runs side by side take about a third longer each than alone (tx at tt took 8.9 minutes beside two other runs and 8.6 to 10.1 in CI). The whole of `.ci/run` took 28.9 minutes and 176.3 CPU-minutes (user and system time of it and all it started, from `/usr/bin/time -v`). The 51 bench runs took 162.4 of them, and the rest is the build (about 2), pytest (1.5, most of it the model's tests), the core's own configuration (about 1) and the three faults of this configuration (171 s on 8 cores): the crossed LSB bits remake the layout and extraction and run dnl at the four corners, the half-width pre-driver runs the model bench at the four corners, and the synchronous shutdown runs the logic bench. That is 3.7 CPU-minutes under the 180 that a 2-core CI machine allows, and 26 over the 150 aimed at (pending).
+Wall time of each bench run in the CI run named under Results, with up to 4 runs side by side on 8 cores (from the run folders' file times, `scripts/results_table.py --times`). Each simulation is one ngspice thread, so these minutes are close to CPU minutes. The whole of `.ci/run` took 47.1 minutes and 154.6 CPU-minutes (user and system time of it and all it started, from `/usr/bin/time -v`). The 53 bench runs took 128.6 of them, and the rest is the build (about 2), pytest (about 2, most of it the model's tests), the core's own configuration (about 1) and the four faults of this configuration (571 s with 4 side by side): the crossed LSB bits remake the layout and extraction and run dnl at the four corners, the half-width pre-driver runs the model bench at the four corners, the wrong-phase latch runs retime at ss_cold and ff_hot, and the synchronous shutdown runs the logic bench. The clean-clone run before it, of the same circuit, took 147.7 CPU-minutes and 45.1 minutes. That is under the 180 that a 2-core CI machine allows, but around the 150 aimed at and well over the 30 minutes (pending). signoff runs at most four runs side by side (`make signoff`), because each ngspice run holds a few hundred MB of per-device model cards and contends for memory: one deck took 1.07 times its CPU time alone with four side by side and 1.32 times with eight (design notes, section Bench run times).
 
 | Bench | Runs | Minutes a run | Minutes in all |
 |---|---|---|---|
-| tx | 4 | 8.6 to 10.1 | 37.8 |
-| ampm | 6 (four corners, tt and ff_hot also at 1.62 V) | 4.0 to 5.0 | 27.3 |
-| agree | 4 | 5.3 to 5.5 | 21.7 |
-| dnl | 4 corners and 10 mismatch samples at ss_cold | 1.3 to 1.5 | 19.5 |
-| standby | 1 (ff_hot) | 14.6 | 14.6 |
-| div | 4 | 3.1 to 3.4 | 13.0 |
-| ampm_short | 3 mismatch samples at ss_cold | 3.1 to 3.2 | 9.4 |
-| rxstart | 4 | 1.4 | 5.6 |
-| model | 4 | 1.2 to 1.3 | 4.9 |
-| supply | 1 (ss_cold) | 4.6 | 4.6 |
-| flow | 1 | 3.5 | 3.5 |
-| rxloop | 4 | 0.1 | 0.4 |
-| logic | 1 | 0.3 | 0.3 |
-| all | 51 | | 162.4 |
+| ampm | 9 | 3.6 to 4.5 | 36.1 |
+| agree | 4 | 5.3 to 5.8 | 22.0 |
+| tx | 4 | 5.2 to 5.8 | 21.8 |
+| dnl | 14 | 0.8 to 0.9 | 11.4 |
+| standby | 1 | 10.0 | 10.0 |
+| retime | 2 | 4.4 to 4.7 | 9.1 |
+| supply | 1 | 6.4 | 6.4 |
+| div | 4 | 0.9 to 1.1 | 4.0 |
+| model | 4 | 0.8 to 1.1 | 3.7 |
+| flow | 1 | 2.6 | 2.6 |
+| rxstart | 4 | 0.3 to 0.4 | 1.3 |
+| logic | 1 | 0.2 | 0.2 |
+| rxloop | 4 | 0.0 | 0.0 |
+| all | 53 | | 128.6 |
 
 The lock holds pout at 1.62 V from the slow corners' own ampm runs, so those corners no longer repeat their run. tx ends 115 ns after en and measures its last 16 periods, so a wake-up later than about 97 ns fails the run instead of being measured. standby, div and rxstart end once their rows are decided, and each fails or gives no figure when its event falls outside its window (design notes, section Bench run times).

@@ -724,6 +724,8 @@ ngspice spends its time evaluating the devices. A profile of ampm's deck at tt (
 
 The 20 ps step reads tx's efficiency 0.1 point lower, which is the safe side of both efficiency rows, and we take it now because tx is the largest bench. ampm's 6-period deck reads AM-PM 0.06 deg lower at ss_cold, within the scatter of the mismatch samples. Five periods a code with one measured was tried and refused, since the duty needs two rising crossings in its window. Every figure above is from `signoff sim` of one bench at one corner in a scratch folder, on commit 3fa1147 with the change applied, with one to three other runs on the machine.
 
+With the retime bank, its bench and its fault added, the clean-clone CI run of commit e409f17 took 154.6 CPU-minutes and 47.1 minutes, and the run of the same circuit before it 147.7 and 45.1. Both ran at most four signoff runs side by side (`make signoff`), which the measurements above favour over eight: eight side by side would cost about a quarter more CPU time for about a third less wall time. The bench runs took 128.6 minutes, led by ampm (36.1 over 9 runs), agree (22.0), tx (21.8), dnl (11.4, 14 runs), standby (10.0) and retime (9.1). ampm's runs took 3.6 to 4.5 minutes, where the same deck without the bank and latches took 2.1 minutes alone at tt (scratch run above). Neither 150 CPU-minutes nor 30 minutes is reliably met (pending). The runs side by side differ by 5% between two CI runs of the same commit, most of it in the faults (471 and 571 s).
+
 ### Failures met
 
 **Standby current still falling 30 ns after entry.** The first shortened run waited 30 ns. vdd's current then fell from 0.742 to 0.683 uA between the two windows, 8%, and the settling check refused the figure, so the wait is now 60 ns.
