@@ -82,6 +82,11 @@ def run(folder, edges, stop, paths):
     blocks.run_deck(blocks.write_deck(text, folder, "retime", paths), folder)
 
 
+def rises_at(index, line):
+    """Whether the line's edge number `index` rises: each line toggles from its START_LEVEL."""
+    return (index % 2 == 0) != START_LEVEL[line]
+
+
 def half(plot):
     return 0.5 * float(plot["v(vdd)"][-1])
 
@@ -97,7 +102,7 @@ def toggles(stop):
     instants = (periods + TOGGLE[1]) * PERIOD
     instants = instants[instants < stop]
     instants = instants[:instants.size - instants.size % 2]
-    return {line: [(float(instant), (index % 2 == 0) != START_LEVEL[line]) for index, instant in enumerate(instants)]
+    return {line: [(float(instant), rises_at(index, line)) for index, instant in enumerate(instants)]
             for line in LINES}
 
 
@@ -144,8 +149,8 @@ def plan(reference, delays):
     edges = toggles(trunk[0] + wanted[0] - 1.5 * PERIOD)
     for index, (edge, offset) in enumerate(zip(trunk, wanted)):
         for line in LINES:
-            rising = (index % 2 == 0) != START_LEVEL[line]
-            edges[line].append((edge + offset - delays[line][rising], rising))
+            up = rises_at(index, line)
+            edges[line].append((edge + offset - delays[line][up], up))
     return trunk, wanted, edges
 
 
@@ -224,7 +229,7 @@ def figures(plot, trunk, wanted):
         errors = edge_errors(trunk, wanted, measured, crossings, not START_LEVEL[line])
         worst_error = max(worst_error, float(np.max(np.abs(errors))))
         for index, offset in enumerate(wanted + errors):
-            real[(index % 2 == 0) != START_LEVEL[line]].append(offset)
+            real[rises_at(index, line)].append(offset)
     for rising, values in real.items():
         gap = coverage_gap(values)
         if gap > GAP:
@@ -237,7 +242,7 @@ def figures(plot, trunk, wanted):
         if not pulses:
             raise RetimeError(f"{line}: no plate pulse in the whole sweep")
         for index, offset in enumerate(wanted):
-            rose = (index % 2 == 0) != START_LEVEL[line]
+            rose = rises_at(index, line)
             if far(offset) and rose:
                 sample = trunk[index] + PERIOD
                 if not any(sample + PERIOD / 4 <= rise < sample + 1.25 * PERIOD and width > 0

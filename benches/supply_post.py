@@ -31,8 +31,8 @@ def rail_ripples(plot, rail):
     time = plot["time"]
     supply = plot[f"v({rail})"] - plot["v(vss)"]
     span = TIMING[3] / measure.FC
-    return [ripple(time, supply, ampm_post.window_start(step, TIMING), ampm_post.window_start(step, TIMING) + span)
-            for step in range(ampm_post.CODES)]
+    starts = [ampm_post.window_start(step, TIMING) for step in range(ampm_post.CODES)]
+    return [ripple(time, supply, start, start + span) for start in starts]
 
 
 if __name__ == "__main__":
