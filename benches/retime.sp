@@ -34,7 +34,9 @@ cdc dc 0 6f
 xnet rf load 0 network
 rload load 0 50
 
-.tran 2p {tstop} 0 10p
+* A 15 ps maximum step read the shortest pulse 0.06 point lower at ss_cold and 0.26 lower at ff_hot
+* than 10 ps, in about three quarters of the time.
+.tran 2p {tstop} 0 15p
 .control
 save v(xpa.x3) v(u0) v(b0) v(xpa.xcore.p0) v(xpa.xcore.p15) v(vdd)
 run

@@ -2,10 +2,11 @@
 .include ../spice/sarcap.spice
 .include network.spice
 
-* The run ends 115 ns after en and its last 16 periods are measured, so a wake-up later than about
-* 97 ns settles inside the measured window and tx_post fails the run rather than pass it. The slowest
-* corner wakes in 91 ns. Ending at 140 ns gave the same figures at tt within 0.01%.
-.param fc=915meg tstop=125n
+* The run ends 106 ns after en and its last 8 periods (two sclk periods) are measured, so a wake-up
+* later than about 97 ns settles inside the measured window and tx_post fails the run rather than
+* pass it. The slowest corner wakes in 91 ns. Ending at 140 ns gave the same figures at tt within
+* 0.01%, and the last 8 periods the same as the 16 measured before within 0.03%.
+.param fc=915meg tstop={125n-8/fc}
 
 * supplies at the pins, each measured
 vvdd vdd 0 {vdd}

@@ -9,7 +9,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 from sarcap import measure  # noqa: E402
 
-MEASURED_CYCLES = 16
+# two sclk periods, so the control block's activity averages out
+MEASURED_CYCLES = 8
 LOAD = 50.0
 
 plot = measure.read_plot(Path(os.environ.get("SIGNOFF_DIR", ".")) / "tx.raw", "transient")

@@ -23,8 +23,10 @@ xkn1 kn mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.121
 xclr m clr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * slave, open while ck is high
-xsn mb ck s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsp mb ckb s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* Twice the first size: at 0.42/0.84 um q changed up to 200 ps into the high phase after a bit the master
+* half took, and the cells' latches then caught a half level (b0's plate pulse 96.4% at ss_cold).
+xsn mb ck s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsp mb ckb s vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * output, into about 25 fF of line, trunk load and cell latch
 * At 1/2 um q rose in 280 ps at ss_cold, and the cell's latch then had too little of the phase left.

@@ -275,7 +275,7 @@ Each flop has 13 devices. The master is a transmission gate open while x3 is low
 | Master inverter | 0.84/0.15 and 0.84/0.18 | Equal widths put the trip point low, on the weak side of the gate |
 | Keeper | Clocked inverter, NMOS 0.42/0.15 on x3 and mb, PMOS 0.84/0.18 on ckb and mb | Off while the gate is open, so nothing is ratioed; a weak keeper that is always on (0.42/2 um) left a half-taken bit unresolved at ff_hot (a 27% pulse) |
 | Clear | NMOS 0.42/0.15 on m, gate on clr | |
-| Slave gate | NMOS 0.42/0.15 on x3, PMOS 0.84/0.18 on ckb | |
+| Slave gate | NMOS 0.84/0.15 on x3, PMOS 1.68/0.18 on ckb | At 0.42/0.84 um, q moved up to 200 ps into x3's high phase after a half-taken bit, and the cells' latches closed on a half level (below) |
 | Output inverter | 2/0.15 and 4/0.18 | About 25 fF of line, trunk load and cell latch; at 1/2 um q rose in 280 ps at ss_cold, which left the latch too little of the phase |
 | ckb inverter | 4/0.15 and 12/0.18 | The master's NMOS conducts until ckb falls, so ckb falls fast |
 | clr inverter | 0.42/0.15 and 0.84/0.18 | |
@@ -318,29 +318,38 @@ ampm on the built circuit at the slow corners (scratch runs of commit aeea3e1's 
 
 The bank and latches cut AM-PM by 0.4 to 0.5 degrees at the slow corners, because the trunk loads now switch on lines that change at one carrier phase. The README gives every corner from the final CI run.
 
-The retime bench on the built circuit (scratch runs, about 3.6 minutes a corner beside one other run):
+The retime bench on the first built circuit, with the slave gate at 0.42/0.84 um (scratch runs of commit aeea3e1's circuit, about 3.6 minutes a corner beside one other run):
 
 | Corner | Shortest pulse, p0 | Shortest pulse, b0's plate | Widest gap between real offsets |
 |---|---|---|---|
 | ss_cold | 98.8% (whole pulses 98.9%) | 96.4%, after a data edge 13 ps before the trunk edge (whole pulses 100.4%) | 6.4 ps |
 | ff_hot | 99.95% | 100.1% | under 5 ps |
 
-So the row holds at ff_hot and misses by 1.6 points at ss_cold (pending). A bit that lands 5 to 15 ps before the trunk edge is half taken, the keeper pulls m back, and mb, s and q move only once it has, about 200 ps late. The latch then has less of the phase to charge dl, and at ss_cold, where the thresholds add up to more than the supply, a plate pulse starts late.
+The row held at ff_hot and missed by 1.6 points at ss_cold. A bit that lands 5 to 15 ps before the trunk edge is half taken, the keeper pulls m back, and mb, s and q move only once it has, about 200 ps late. The latch then has less of the phase to charge dl, and at ss_cold, where the thresholds add up to more than the supply, a plate pulse starts late. The slave gate carries that late bit from mb to s, and at 0.42/0.84 um it was the slowest stage left in the path. At twice that width (built) q follows mb sooner, and the row holds at both corners (scratch runs at the 10 ps step, commit 80494e1 with the wider gate):
+
+| Corner | Shortest pulse, p0 | Shortest pulse, b0's plate | Widest offset error |
+|---|---|---|---|
+| ss_cold | 98.90%, a whole pulse (data edge 238 ps after the trunk edge) | 100.22% | 20.2 ps |
+| ff_hot | 99.96% | 100.03% | 8.5 ps |
+
+With the latch fault applied the same circuit gave 84.65% at ss_cold, so the fault is caught. ampm at ss_cold read 3.441 degrees, a duty error of 0.93 point and 10.687 dBm, against 3.578, 0.867 and 10.687 with the narrower gate (scratch runs). The README gives every corner from the final CI run.
 
 ### Attempts at the retime row
 
-Each row is one `signoff sim` run of retime at ss_cold in a scratch worktree, on the sizes shown and otherwise the circuit as built.
+Each row is one `signoff sim` run of retime at ss_cold in a scratch worktree, on the sizes shown and otherwise the circuit as built, at the 10 ps maximum step. The slave gate was 0.42/0.84 um in the first six.
 
-| Keeper | Latch gate (NMOS/PMOS, um) | Flop output (um) | p0 | b0's plate | ff_hot |
-|---|---|---|---|---|---|
-| 0.42/2 um NMOS, 0.42/1 um PMOS, always on | 0.42/0.84 | 1/2 | 95.1% | 92.3% | 27.1% (p0) |
-| clocked, 0.42 and 0.84 um | 0.42/0.84 | 1/2 | 90.9% | 98.2% | 99.99% |
-| clocked, 0.84 and 1.26 um | 0.42/0.84 | 1/2 | 89.8% | 97.8% | |
-| clocked, 0.42 and 0.84 um (built) | 1/2.5 | 2/4 | 98.8% | 96.4% | 99.95% |
-| clocked, 0.84 and 1.26 um | 1/2.5 | 2/4 | 98.9% | 92.9% | |
-| clocked, 0.42 and 0.84 um | 1.5/4 | 3/6 | 93.1% | 94.0% | |
+| Keeper | Latch gate (NMOS/PMOS, um) | Flop output (um) | Slave gate (um) | p0 | b0's plate | ff_hot |
+|---|---|---|---|---|---|---|
+| 0.42/2 um NMOS, 0.42/1 um PMOS, always on | 0.42/0.84 | 1/2 | 0.42/0.84 | 95.1% | 92.3% | 27.1% (p0) |
+| clocked, 0.42 and 0.84 um | 0.42/0.84 | 1/2 | 0.42/0.84 | 90.9% | 98.2% | 99.99% |
+| clocked, 0.84 and 1.26 um | 0.42/0.84 | 1/2 | 0.42/0.84 | 89.8% | 97.8% | |
+| clocked, 0.42 and 0.84 um | 1/2.5 | 2/4 | 0.42/0.84 | 98.8% | 96.4% | 99.95% |
+| clocked, 0.84 and 1.26 um | 1/2.5 | 2/4 | 0.42/0.84 | 98.9% | 92.9% | |
+| clocked, 0.42 and 0.84 um | 1.5/4 | 3/6 | 0.42/0.84 | 93.1% | 94.0% | |
+| clocked, 0.42 and 0.84 um (built) | 1/2.5 | 2/4 | 0.84/1.68 | 98.9% | 100.2% | 99.96% |
+| clocked, 0.42 and 0.84 um | 1/2.5 | 2/4 | 0.84/2.52 | 98.9% | 98.2% | |
 
-The last circuit pulsed both plates every period through the whole sweep, which we did not explain in the time, so it was dropped. The third circuit with u1 to u7 held high instead of low gave 84.8% and 97.2%, with whole unary pulses of 98.1 to 98.8% instead of 97.0 to 97.4%, so a lone plate's shorter pulse is not what fails the row. A stronger keeper moves the half-taken case from one plate to the other without removing it. What is left to try is a bank that hands the cells a bit one full period after it is taken, which costs a second latch a line.
+The sixth circuit pulsed both plates every period through the whole sweep, which we did not explain in the time, so it was dropped. The third circuit with u1 to u7 held high instead of low gave 84.8% and 97.2%, with whole unary pulses of 98.1 to 98.8% instead of 97.0 to 97.4%, so a lone plate's shorter pulse is not what fails the row. A stronger keeper moves the half-taken case from one plate to the other without removing it. The wider slave gate removes it: the half-taken bit still resolves late in the master, but it then reaches q and the latch in time. At three times the width the widest gate loads mb, which the keeper must regenerate, and b0's plate fell back to 98.2%.
 
 ### Clocked dnl
 
@@ -372,6 +381,8 @@ A first cut of the bank and latch (merge 1b26c1f, reverted in 54ea792) used 21-d
 **Runt at ff_hot from the always-on keeper.** With the 0.42/2 um keeper a bit half taken 10 to 20 ps before the trunk edge left a 27.1% pulse at ff_hot, since the long keeper regenerated m far too slowly. The clocked keeper at minimum length removed it (99.95%).
 
 **Latch too weak to raise dl at ss_cold.** The waveforms of the runt at ss_cold (scratch run with m, mb, q, dl, the leaf and the pre-driver saved) showed q rising 200 ps late after a half-taken bit and dl reaching only 1.0 V by the leaf's rising edge, through the 0.84 um PMOS. The latch's gate went to 1/2.5 um and the flop's output to 2/4 um, which took p0's shortest pulse from 90.9 to 98.8%.
+
+**Trunk loads on the slave node.** To save the 34 devices of the trunk loads' own inverters, a scratch branch took each load's PMOS gate from its flop's slave node s, which is q's complement. ampm read 3.36 degrees at ss_cold (its time was not measured apart from other load), but retime gave a 26.75% pulse on p0 at ss_cold. The waveforms showed why: the PMOS gate and its channel, coupled to x3, slowed s through the slave gate, q fell for 400 ps, and the cell's latch closed on dl at 0.9 V, so the NAND pulled gated_n down slowly and the next plate pulse was a runt. With the slave gate at 0.84/1.68 um it gave 94.6%, and at 0.84/2.52 um 93.7%, so the loads keep their inverters.
 
 ## Model
 
@@ -725,6 +736,32 @@ ngspice spends its time evaluating the devices. A profile of ampm's deck at tt (
 The 20 ps step reads tx's efficiency 0.1 point lower, which is the safe side of both efficiency rows, and we take it now because tx is the largest bench. ampm's 6-period deck reads AM-PM 0.06 deg lower at ss_cold, within the scatter of the mismatch samples. Five periods a code with one measured was tried and refused, since the duty needs two rising crossings in its window. Every figure above is from `signoff sim` of one bench at one corner in a scratch folder, on commit 3fa1147 with the change applied, with one to three other runs on the machine.
 
 With the retime bank, its bench and its fault added, the clean-clone CI run of commit e409f17 took 154.6 CPU-minutes and 47.1 minutes, and the run of the same circuit before it 147.7 and 45.1. Both ran at most four signoff runs side by side (`make signoff`), which the measurements above favour over eight: eight side by side would cost about a quarter more CPU time for about a third less wall time. The bench runs took 128.6 minutes, led by ampm (36.1 over 9 runs), agree (22.0), tx (21.8), dnl (11.4, 14 runs), standby (10.0) and retime (9.1). ampm's runs took 3.6 to 4.5 minutes, where the same deck without the bank and latches took 2.1 minutes alone at tt (scratch run above). Neither 150 CPU-minutes nor 30 minutes is reliably met (pending). The runs side by side differ by 5% between two CI runs of the same commit, most of it in the faults (471 and 571 s).
+
+### Cuts after the retime bank
+
+The two clean-clone runs with the bank took 147.7 and 154.6 CPU-minutes, so we looked for time points that no figure needs. Each figure below is from one `signoff sim` run of one bench at one corner in a scratch worktree, beside one to six other runs of ours; the minutes are wall time of runs under the same load, compared in pairs.
+
+**Maximum step of the stepped decks.** ampm, agree (through ampm's deck), supply and retime now step at most 15 ps instead of 10 ps. Against a 5 ps run at tt the 10 ps run was already converged (AM-PM 0.490 against 0.502 degrees), and 15 ps reads every row on its safe side or within 0.03 point of it:
+
+| Bench, corner | 10 ps | 15 ps | Minutes, 10 and 15 ps |
+|---|---|---|---|
+| ampm tt, spread, duty error, pout | 0.502, 0.102, 11.872 | 0.626, 0.119, 11.868 | 4.2, 3.3 |
+| ampm ss_cold | 3.362, 0.880, 10.687 | 3.397, 0.892, 10.681 | 3.8, 3.2 |
+| ampm ss_hot | 2.282, 0.760, 10.621 | 2.305, 0.771, 10.616 | 3.9, 2.8 |
+| ampm ff_hot (pout at 1.62 V) | 0.802, 0.349, 10.832 | 0.839, 0.325, 10.829 | 4.3, 3.2 |
+| agree tt, phase error and error | 0.926 deg, 0.016 dB | 0.971 deg, 0.014 dB | 6.7, 5.6 |
+| supply ss_cold, spread and pout | 1.036, 10.475 | 1.072, 10.469 | 6.6, 5.0 |
+| retime ss_cold, shortest pulse | 98.90% | 98.84% | |
+| retime ff_hot | 99.96% | 99.70% | |
+
+The tt and ss_cold rows of ampm ran on a scratch circuit that differs from the built one in the trunk loads' inverters (below), the others on the built circuit. A 20 ps step had read AM-PM 0.48 degree higher at tt, which is why the step had stayed at 10 ps. agree's phase error grows by 0.045 degree at tt, against a 1-degree row.
+
+**tx over 8 periods.** tx measures its last 8 carrier periods (two sclk periods, so the control block's activity averages out) and ends 8 periods sooner, so the window still starts about 97 ns after en. Re-measured on the raw file of a scratch run at tt, the last 8 periods of the shorter window gave the same wake-up (87.43 ns), 11.867 dBm both, 58.965 against 58.949 mW and 26.068 against 26.075%.
+
+Tried and refused:
+- **A shorter lead-in.** ampm at ss_cold with 12 carrier periods before the first code read code 16 at -46.38 degrees, where 20, 40 and 60 periods read -46.73, -46.79 and -46.79, so its spread fell from 3.58 to 3.23 degrees. The receiver's bias is still settling then. 20 periods stay.
+- **One measured period a code** for agree. The phase moves by up to 0.29 degree between the two measured periods at code 16, with 40 periods of lead-in as with 20, and by less at higher codes in proportion to the amplitude: a disturbance of constant size that the two-period window averages out.
+- **The trunk loads on the flop's slave node** (Retime bank and cell latch, Failures met).
 
 ### Failures met
 
