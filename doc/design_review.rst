@@ -44,9 +44,9 @@ names its corner.
      - Gate edges of unary, LSB and dummy cells within 1 ps at tt and ss_cold
        (first cut, scratch run of the core at code 255), and within 0.5 ps
        on the extracted core (scratch, tt and ss_hot). ampm prints the plate
-       offsets as lsb_skew_ps. In the sign-off run b3 is within 1.3 ps of a
-       unary plate, and b0 lags by 4.1 ps at tt, 11.1 ps at ss_cold, 9.8 ps
-       at ss_hot and 1.4 ps at ff_hot (pending, against 15.6 ps at ss_hot
+       offsets as lsb_skew_ps. In the sign-off run b3 is within 1.6 ps of a
+       unary plate, and b0 lags by 4.3 ps at tt, 11.3 ps at ss_cold, 10.2 ps
+       at ss_hot and 1.3 ps at ff_hot (pending, against 15.6 ps at ss_hot
        with a half final). b0 weighs 1/256 of full scale, and ampm at every
        corner includes its effect.
    * - 3
@@ -227,7 +227,7 @@ names its corner.
        next.
      - agree prints the model's phase error at the 16 codes and each term's
        share, and the project row model_phase_error holds it at 1 degree
-       (sign-off run: 0.59, 1.03, 0.18 and 1.09 degrees at tt, ss_cold, ss_hot and ff_hot; pending). A scratch agree run at ss_cold with
+       (sign-off run: 0.97, 0.83, 0.36 and 1.10 degrees at tt, ss_cold, ss_hot and ff_hot; pending). A scratch agree run at ss_cold with
        every plate coupling moved to vss (commit 6864f85) took the
        transistors' spread from 3.93 to 2.28 degrees and the model's from
        2.82 to 1.45, so the model has term 2's effect within 0.22 degree.
@@ -253,8 +253,8 @@ names its corner.
        6-period steps) and `make mismatch` (5 samples of the full bench);
        MOS decoupling of 219 pF on vddpa and 201 pF on vdd in the macro; the
        supply bench behind 1 nH and 0.1 ohm on each rail.
-     - Sign-off run: ampm_mismatch 3.78, 5.04 and 3.83 degrees in its three samples, supply_pout 10.48 dBm and
-       supply_ampm 1.81 degrees at ss_cold. `make mismatch` (commit
+     - Sign-off run: ampm_mismatch 3.69, 3.23 and 3.83 degrees in its three samples, supply_pout 10.47 dBm and
+       supply_ampm 1.07 degrees at ss_cold. `make mismatch` (commit
        cf22cf1): 3.85 to 5.11 degrees over 5 samples, with the plate duty
        more than 2 points off in three of them (pending).
    * - 21
@@ -264,10 +264,11 @@ names its corner.
      - A retime bank of 19 flops on the trunk node and a latch in each cell,
        in the product at 291 MOSFETs instead of the first cut's 656 (design
        notes, Retime bank and cell latch).
-     - Sign-off run: retime_pulse 99.95% at ff_hot and 96.38% at ss_cold,
-       after a bit half taken 10 to 15 ps before the trunk edge (pending,
-       six recorded attempts). The wrong-phase latch fault is run but cannot
-       count while the row fails at ss_cold without it (pending).
+     - Sign-off run: retime_pulse 98.84% at ss_cold and 99.70% at ff_hot,
+       with the flops' slave gates at 0.84/1.68 um after six attempts on
+       the keeper, latch and output left a bit half taken 10 to 15 ps
+       before the trunk edge at 96.4% (design notes). The wrong-phase latch
+       fault gives 84.36% and 95.33% and is caught.
    * - 22
      - The drawn core costs 6.8 mW against the schematic.
      - serious
@@ -280,7 +281,7 @@ names its corner.
      - As case 21: the bank retimes every line, and the cells' latches take
        the retimed bits while their clocks are low.
      - As case 21. In the sign-off run the code lines change only at the
-       trunk's rising edge, and AM-PM fell to 3.58 degrees at ss_cold.
+       trunk's rising edge, and AM-PM fell to 3.52 degrees at ss_cold.
    * - 24
      - The dnl bench holds every clock high, which never passes a code
        through a latch, so its figures would be lost.
@@ -302,7 +303,7 @@ names its corner.
        standby, div and rxstart end once their rows are decided; tx ends
        115 ns after en; ampm and supply step 8 periods a code; the
        mismatch row runs the 6-period deck.
-     - The clean-clone CI run in the README (commit e409f17), with the retime bank, the retime bench and its fault in: 154.6 CPU-minutes and 47.1 minutes on 8 cores, with at most four runs side by side (147.7 and 45.1 in the run before it, same circuit). Under the 180 that a 2-core machine allows, around the 150 and over the 30 minutes aimed at (pending). Further cuts: ampm on 6 periods a code, inverters on the stepped data lines, longer maximum steps in tx, div, rxstart and standby (design notes, Bench run times).
+     - The clean-clone CI run in the README (commit 7fa7837), with the retime bank, its bench and its fault in: 112.4 CPU-minutes and 33.6 minutes on 8 cores, with at most four runs side by side, against 154.6 and 47.1 for the run of commit e409f17 before the cuts. Further cuts: ampm on 6 periods a code, inverters on the stepped data lines, longer maximum steps in tx, div, rxstart and standby, then a 15 ps step in ampm, agree, supply and retime and 8 measured periods in tx (design notes, Bench run times).
    * - 26
      - Removing the straps alone cannot reach 30% at tt.
      - serious
@@ -320,7 +321,7 @@ names its corner.
      - minor
      - b0 to b2 keep full finals in the unit cells.
      - Not built yet. Today's lsb_skew_ps is in the sign-off run
-       (4.1, 11.1, 9.8 and 1.4 ps at tt, ss_cold, ss_hot and ff_hot, pending against 3 ps).
+       (4.3, 11.3, 10.2 and 1.4 ps at tt, ss_cold, ss_hot and ff_hot, pending against 3 ps).
    * - 29
      - Fitting term 3 to the whole fall of rf against p0 would count 0.7
        degree twice.

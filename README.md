@@ -15,41 +15,41 @@ A differential LO at the carrier is squared up by a self-biased receiver and spr
 
 ## Results
 
-Every figure below comes from one clean-clone CI run (`.ci/run` with an empty HOME) of commit e409f17 on 2026-12-21, on 8 cores. The amplifier's configuration ended SIGNOFF OPEN: every binding row is met at every corner, three of the four planted faults of this configuration are caught, and what fails is on the pending list: the project's own model_phase_error at ff_hot, its retime_pulse at ss_cold, and the latch fault that retime_pulse judges, which cannot catch anything while that row fails without it. The core's own configuration ended SIGNOFF PASS in the same run, with DRC, LVS, its top-plate capacitance (4.196 pF at tt) and its planted layout fault. The core (finals and array) is simulated from its drawn layout's extraction, and the rest of the circuit from its schematic. The From column says which, read from the cells that each bench's runs were given, because signoff labels every figure of this configuration as schematic (a `tool:` row in the pending list). `scripts/results_table.py` wrote this table from the run's `spec/values.csv`. A column such as `tt vdd=1.62` is the corner with the supply that a row sets, and `ss_cold mismatch` holds fixed-seed mismatch samples (10 for dnl_unary, 3 for ampm_mismatch). The datasheet (`doc/datasheet.md`) gives the same table with the ports, the model and integration notes.
+Every figure below comes from one clean-clone CI run (`.ci/run` with an empty HOME) of commit 7fa7837 on 2026-12-21, on 8 cores. The amplifier's configuration ended SIGNOFF OPEN: every binding row is met at every corner, all four planted faults of this configuration are caught, and the one row that fails is on the pending list: the project's own model_phase_error at ff_hot. The core's own configuration ended SIGNOFF PASS in the same run, with DRC, LVS, its top-plate capacitance (4.196 pF at tt) and its planted layout fault. The core (finals and array) is simulated from its drawn layout's extraction, and the rest of the circuit from its schematic. The From column says which, read from the cells that each bench's runs were given, because signoff labels every figure of this configuration as schematic (a `tool:` row in the pending list). `scripts/results_table.py` wrote this table from the run's `spec/values.csv`. A column such as `tt vdd=1.62` is the corner with the supply that a row sets, and `ss_cold mismatch` holds fixed-seed mismatch samples (10 for dnl_unary, 3 for ampm_mismatch). The datasheet (`doc/datasheet.md`) gives the same table with the ports, the model and integration notes.
 
 | Row | Limit | tt | tt vdd=1.62 | ss_cold | ss_cold mismatch | ss_hot | ff_hot | ff_hot vdd=1.62 | From |
 |---|---|---|---|---|---|---|---|---|---|
 | pout_full | at least 10 dBm |  | 10.9 |  |  |  |  | 10.8 | extracted core |
 | pout_full_slow | at least 10 dBm |  |  | 10.7 |  | 10.6 |  |  | extracted core |
-| efficiency_full | at least 20 % | 26.1 |  | 27.2 |  | 25.5 | 24.1 |  | extracted core |
+| efficiency_full | at least 20 % | 26 |  | 27.1 |  | 25.5 | 24.1 |  | extracted core |
 | dnl_unary | at most 0.5 LSB |  |  |  | 0.142 (worst of 10) |  |  |  | extracted core |
-| ampm_spread | at most 6 deg | 0.59 |  | 3.58 |  | 2.43 | 0.723 |  | extracted core |
+| ampm_spread | at most 6 deg | 0.581 |  | 3.52 |  | 2.31 | 0.839 |  | extracted core |
 | wakeup | at most 200 ns | 87.4 |  | 90.7 |  | 89.6 | 86.3 |  | extracted core |
-| pd_current | at most 25 uA |  |  |  |  |  | 0.71 |  | extracted core |
-| supply_power_typ | at most 120 mW | 58.9 |  |  |  |  |  |  | extracted core |
+| pd_current | at most 25 uA |  |  |  |  |  | 0.714 |  | extracted core |
+| supply_power_typ | at most 120 mW | 59 |  |  |  |  |  |  | extracted core |
 | function_tt | at least 10 dBm | 11.9 |  |  |  |  |  |  | extracted core |
 | function | at least 10 dBm | 11.9 |  | 10.7 |  | 10.6 | 12.7 |  | extracted core |
 | rx_startup | at most 100 ns | 3.62 |  | 6.92 |  | 4.73 | 2.48 |  | schematic, no core |
 | rx_stability | at least 45 deg | 90.3 |  | 95.9 |  | 97.6 | 92.5 |  | schematic, no core |
-| model_agreement | at most 0.3 dB | 0.0159 |  | 0.0294 |  | 0.0261 | 0.0133 |  | model against the extracted core |
+| model_agreement | at most 0.3 dB | 0.0137 |  | 0.024 |  | 0.0205 | 0.0134 |  | model against the extracted core |
 | logic_bench | at most 0 | 0 |  |  |  |  |  |  | RTL and model (Icarus) |
 | logic_reset | at most 0 | 0 |  |  |  |  |  |  | RTL and model (Icarus) |
 | flow_violations | at most 0 | 0 |  |  |  |  |  |  | OpenROAD flow |
 | flow_setup_slack | at least 0 ns | 0.224 |  |  |  |  |  |  | OpenROAD flow |
 | flow_hold_slack | at least 0 ns | 0.189 |  |  |  |  |  |  | OpenROAD flow |
 | evm_16qam (stretch) | at most 4 % | 0.296 |  | 0.648 |  | 0.654 | 0.22 |  | model, from the extracted core |
-| efficiency_typ (stretch) | at least 30 % | 26.1 |  |  |  |  |  |  | extracted core |
+| efficiency_typ (stretch) | at least 30 % | 26 |  |  |  |  |  |  | extracted core |
 | div_ratio | at most 0 | 0 |  | 0 |  | 0 | 0 |  | schematic, no core |
-| plate_duty | at most 2 % | 0.073 |  | 0.867 |  | 0.773 | 0.325 |  | extracted core |
+| plate_duty | at most 2 % | 0.09 |  | 0.935 |  | 0.771 | 0.325 |  | extracted core |
 | lsb_bit_weight | at most 0.25 LSB | 0.0597 |  | 0.0515 |  | 0.0514 | 0.0718 |  | extracted core |
 | cell_duty | at most 2 % | 0.006 |  | 0.747 |  | 1.03 | 0.084 |  | model, from the extracted core |
-| model_phase_error | at most 1 deg | 0.804 |  | 0.851 |  | 0.28 | 1.13 |  | model against the extracted core |
+| model_phase_error | at most 1 deg | 0.971 |  | 0.826 |  | 0.359 | 1.1 |  | model against the extracted core |
 | supply_pout | at least 10 dBm |  |  | 10.5 |  |  |  |  | extracted core |
-| supply_ampm | at most 6 deg |  |  | 1.12 |  |  |  |  | extracted core |
-| ampm_mismatch | at most 6 deg |  |  |  | 3.92 (worst of 3) |  |  |  | extracted core |
-| retime_pulse | at least 98 % |  |  | 96.4 |  |  | 100 |  | extracted core |
+| supply_ampm | at most 6 deg |  |  | 1.07 |  |  |  |  | extracted core |
+| ampm_mismatch | at most 6 deg |  |  |  | 3.83 (worst of 3) |  |  |  | extracted core |
+| retime_pulse | at least 98 % |  |  | 98.8 |  |  | 99.7 |  | extracted core |
 
-Every transistor row is met at all four corners on the extracted core, and pout at full code has its least margin at ss_hot (10.62 dBm). The code lines are now retimed on the carrier, by a bank of 19 flops at the trunk and a latch in every cell (design notes, section Retime bank and cell latch), and the trunk loads switch on the retimed lines, which took AM-PM at ss_cold from 4.0 to 3.58 degrees nominal and to 3.92 degrees in the worst of 3 mismatch samples. The retime bench holds its row at ff_hot (99.95% of a half period) but gives 96.4% at ss_cold, where a bit that the bank half takes 10 to 15 ps before the trunk edge starts one plate pulse late (pending). Behind a package model of 1 nH and 0.1 ohm on each rail with the macro's own decoupling, the supply bench gives 10.5 dBm and 1.12 degrees at ss_cold. The model carries the four AM-PM terms (design notes, section Model). Its amplitude agrees with the transistors within 0.03 dB, and its phase within 0.85 degrees at tt, ss_cold and ss_hot, but 1.13 degrees at ff_hot, against the project's 1-degree row (pending). The 30% efficiency stretch goal at typical is missed (26.1%), because the drive takes 28 of the model's 54 mW. `make yield` records the model's 256-code INL over 200 mismatch samples at 1.62 V in `doc/model_yield.md`, and `make mismatch` the ampm bench over 5 samples at ss_cold in `doc/ampm_mismatch.md` (run before the retime bank).
+Every transistor row is met at all four corners on the extracted core, and pout at full code has its least margin at ss_hot (10.62 dBm). The code lines are retimed on the carrier, by a bank of 19 flops at the trunk and a latch in every cell (design notes, section Retime bank and cell latch), and the trunk loads switch on the retimed lines, which took AM-PM at ss_cold from 4.0 to 3.52 degrees nominal and 3.83 degrees in the worst of 3 mismatch samples. The retime bench holds its row at both corners (98.8% of a half period at ss_cold and 99.7% at ff_hot), since the flops' slave gates were widened to 0.84/1.68 um, and the cell latch clocked on the wrong phase gives 84.4% and 95.3%, so its fault is caught. Behind a package model of 1 nH and 0.1 ohm on each rail with the macro's own decoupling, the supply bench gives 10.5 dBm and 1.07 degrees at ss_cold. The model carries the four AM-PM terms (design notes, section Model). Its amplitude agrees with the transistors within 0.03 dB, and its phase within 0.97 degrees at tt, ss_cold and ss_hot, but 1.10 degrees at ff_hot, against the project's 1-degree row (pending). The 30% efficiency stretch goal at typical is missed (26.0%), because the drive takes 28 of the model's 54 mW. `make yield` records the model's 256-code INL over 200 mismatch samples at 1.62 V in `doc/model_yield.md`, and `make mismatch` the ampm bench over 5 samples at ss_cold in `doc/ampm_mismatch.md` (run before the retime bank).
 
 ![Wake-up at typical](doc/tx_wakeup.png)
 
@@ -98,8 +98,8 @@ The project needs the `signoff` command, which is the project's sign-off. Its la
 | rx | Two self-biased complementary pairs (lvt) with swapped inputs on one bias node, AC-coupled through 0.52 pF MIM capacitors and biased at their own trip point through res_high_po; power-down switches cut every lvt device off the rails and pull the output low | Pairs 4/8 um, tails twice the pair, switches 8/16 um |
 | clktree | Tapered inverter tree to 20 identical leaves, plus true and complement taps for the divider; code-switched loads on the last trunk node cancel the finals' code-dependent edge delay | Trunk 2/4, 8/16, 30/82 um; leaves 3/8 um; PMOS at L = 0.18 um; one 2.6 um square MIM behind a transmission gate a thermometer line, 1.4 and 1.0 um squares on b3 and b2 |
 | div | Static divide-by-4; the first stage is a transmission-gate latch pair clocked only by the tree's taps, held in reset while the receiver is off | First stage 1/1.5 um, second half size, sclk buffer 4/8 um |
-| retime | 19 flops beside the trunk, clocked by x3 (the trunk node that drives the leaves), cleared while en is low; the trunk loads and cells take the retimed lines | 11 devices a flop: transmission-gate master with a 2 um long keeper, transmission-gate slave, output inverter 1/2 um |
-| cell | Data latch (a transmission gate on the leaf clock and x3, open while the leaf is low), NAND2 (clock, data) and a two-inverter pre-driver, rise and fall balanced to the bottom plate | Latch 0.42/0.84 um; NAND 5 um stack, 12 um clock PMOS; inverters 2.5/10 and 12/34 um |
+| retime | 19 flops beside the trunk, clocked by x3 (the trunk node that drives the leaves), cleared while en is low; the trunk loads and cells take the retimed lines | 13 devices a flop: transmission-gate master with a clocked keeper, transmission-gate slave 0.84/1.68 um, output inverter 2/4 um; one ckb inverter 4/12 um for the bank |
+| cell | Data latch (a transmission gate on the leaf clock and x3, open while the leaf is low), NAND2 (clock, data) and a two-inverter pre-driver, rise and fall balanced to the bottom plate | Latch 1/2.5 um; NAND 5 um stack, 12 um clock PMOS; inverters 2.5/10 and 12/34 um |
 | driver | Final class-D inverters; b0 to b2 have full finals, and the half final of b3 and the dummy carries a gate-only copy of the missing half | nfet_01v8 48 um, pfet_01v8 120 um at L = 0.18 um |
 | array | 41 unit capacitors of Cu/2 = 125 fF (cap_mim_m3_1, 7.75 um square): 15 unary cells of two units, a 4-bit C-2C segment, trim MIMs of 2.0, 2.95 and 2.68 um across its series capacitors, and 100 kohm res_high_po from each series node to vss | 4.0 pF at the top plate on the schematic, 4.20 pF extracted at tt; series inductor 7.21 nH |
 | core | 20 finals and the array, the block that is drawn (`layout/core.py`) and simulated from its extraction | 394 by 190 um as drawn |
@@ -135,11 +135,11 @@ Eight benches are plain ngspice decks in `benches/`, and five (model, agree, ret
 
 | Bench | Holds | Figures |
 |---|---|---|
-| tx | Whole circuit with the control block and the network; rst_n released at 5 ns, en at 10 ns, code 255, run to 115 ns after en at a 20 ps maximum step | wakeup_ns, pout_dbm, supply_mw, efficiency_pct |
-| ampm | rx, tree, retime bank, cells, core and network; 16 codes from 16 to 255 from 20 periods on, 6 carrier periods each (4 settling, 2 measured); also 3 fixed-seed mismatch samples at ss_cold | spread_deg, pout_dbm (code 255), duty_error_pct, duty16_pct, lsb_skew_ps |
-| supply | As ampm, behind a package model of 1 nH and 0.1 ohm on each of vdd, vddpa and vss, with the macro's decoupling, at 8 periods a code from 37 periods on, since the package rings for tens of ns | spread_deg, pout_dbm, duty_error_pct, ripple of each rail |
+| tx | Whole circuit with the control block and the network; rst_n released at 5 ns, en at 10 ns, code 255, run to 106 ns after en at a 20 ps maximum step, the last 8 carrier periods measured | wakeup_ns, pout_dbm, supply_mw, efficiency_pct |
+| ampm | rx, tree, retime bank, cells, core and network; 16 codes from 16 to 255 from 20 periods on, 6 carrier periods each (4 settling, 2 measured), at a 15 ps maximum step; also 3 fixed-seed mismatch samples at ss_cold | spread_deg, pout_dbm (code 255), duty_error_pct, duty16_pct, lsb_skew_ps |
+| supply | As ampm, behind a package model of 1 nH and 0.1 ohm on each of vdd, vddpa and vss, with the macro's decoupling, at 8 periods a code from 37 periods on, since the package rings for tens of ns, at a 15 ps maximum step | spread_deg, pout_dbm, duty_error_pct, ripple of each rail |
 | dnl | Cells and core, top plate floating after a reset switch opens; the cells clocked from a 50-ohm source, low for 1.05 ns to load each code and high for 1.05 ns to apply it, data through kit inverters; steps from code 0 to 1, 2, 4, 8, 16 and 255, and to both codes of every unary boundary | dnl_max_lsb, bit_error_lsb |
-| retime | Command bench: rx, tree, retime bank, cells, core and network; a 14-period probe for the trunk edge and the buffers' delays, then u0 and b0 through kit buffers toggling with opposite levels once a period, the data edge in 5 ps steps over 175 ps either side of the trunk's rising edge and at 8 phases over the rest of the period, at ss_cold and ff_hot; the edges' real offsets must cover 150 ps either side with no gap over 7.5 ps | pulse_min_pct |
+| retime | Command bench: rx, tree, retime bank, cells, core and network; a 14-period probe for the trunk edge and the buffers' delays, then u0 and b0 through kit buffers toggling with opposite levels once a period, the data edge in 5 ps steps over 175 ps either side of the trunk's rising edge and at 8 phases over the rest of the period, at ss_cold and ff_hot, at a 15 ps maximum step; the edges' real offsets must cover 150 ps either side with no gap over 7.5 ps | pulse_min_pct |
 | standby | Two copies of the whole circuit with the decoupling at code 255, entering power-down at 96 ns, as soon as they run: reset with the LO running, and en low with the LO stopped 5 ns later; two windows of 9 periods from 60 ns after entry, which must agree within 5% | idd_ua |
 | rxstart | rx loaded by the tree, bias node started at vss and at vdd, run to 40 ns after en | startup_ns |
 | rxloop | rx at its balanced operating point, self-bias loop opened with a Tian probe | phase_margin_deg |
@@ -149,23 +149,23 @@ Eight benches are plain ngspice decks in `benches/`, and five (model, agree, ret
 | logic | Command bench: the control block's self-checking testbench and reset test in Icarus Verilog around the model, no corners | failures, unknown_outputs |
 | flow | Control block through the stock OpenROAD flow (`scripts/flow.sh`), run afresh in the bench's own folder, no corners | violations, setup_slack_ns, hold_slack_ns |
 
-Wall time of each bench run in the CI run named under Results, with up to 4 runs side by side on 8 cores (from the run folders' file times, `scripts/results_table.py --times`). Each simulation is one ngspice thread, so these minutes are close to CPU minutes. The whole of `.ci/run` took 47.1 minutes and 154.6 CPU-minutes (user and system time of it and all it started, from `/usr/bin/time -v`). The 53 bench runs took 128.6 of them, and the rest is the build (about 2), pytest (about 2, most of it the model's tests), the core's own configuration (about 1) and the four faults of this configuration (571 s with 4 side by side): the crossed LSB bits remake the layout and extraction and run dnl at the four corners, the half-width pre-driver runs the model bench at the four corners, the wrong-phase latch runs retime at ss_cold and ff_hot, and the synchronous shutdown runs the logic bench. The clean-clone run before it, of the same circuit, took 147.7 CPU-minutes and 45.1 minutes. That is under the 180 that a 2-core CI machine allows, but around the 150 aimed at and well over the 30 minutes (pending). signoff runs at most four runs side by side (`make signoff`), because each ngspice run holds a few hundred MB of per-device model cards and contends for memory: one deck took 1.07 times its CPU time alone with four side by side and 1.32 times with eight (design notes, section Bench run times).
+Wall time of each bench run in the CI run named under Results, with up to 4 runs side by side on 8 cores (from the run folders' file times, `scripts/results_table.py --times`). Each simulation is one ngspice thread, so these minutes are close to CPU minutes. The whole of `.ci/run` took 33.6 minutes and 112.4 CPU-minutes (user and system time of it and all it started, from `/usr/bin/time -v`), against the 150 aimed at. The 53 bench runs took 96.3 of them, and the rest is the build (about 2), pytest (about 2, most of it the model's tests), the core's own configuration (about 1) and the four faults of this configuration (241 s with 4 side by side): the crossed LSB bits remake the layout and extraction and run dnl at the four corners, the half-width pre-driver runs the model bench at the four corners, the wrong-phase latch runs retime at ss_cold and ff_hot, and the synchronous shutdown runs the logic bench. The two clean-clone runs before this one, with the bank at a 10 ps step, took 147.7 and 154.6 CPU-minutes and 45.1 and 47.1 minutes. Since then ampm, agree, supply and retime step at most 15 ps, which reads AM-PM up to 0.12 degree higher, pout up to 0.007 dB lower and the shortest retime pulse up to 0.26 point lower than a 10 ps step, the safe side of each row, and the plate duty within 0.03 point (design notes, section Bench run times), and tx measures 8 periods instead of 16. signoff runs at most four runs side by side (`make signoff`), because each ngspice run holds a few hundred MB of per-device model cards and contends for memory: one deck took 1.07 times its CPU time alone with four side by side and 1.32 times with eight.
 
 | Bench | Runs | Minutes a run | Minutes in all |
 |---|---|---|---|
-| ampm | 9 | 3.6 to 4.5 | 36.1 |
-| agree | 4 | 5.3 to 5.8 | 22.0 |
-| tx | 4 | 5.2 to 5.8 | 21.8 |
-| dnl | 14 | 0.8 to 0.9 | 11.4 |
-| standby | 1 | 10.0 | 10.0 |
-| retime | 2 | 4.4 to 4.7 | 9.1 |
-| supply | 1 | 6.4 | 6.4 |
-| div | 4 | 0.9 to 1.1 | 4.0 |
-| model | 4 | 0.8 to 1.1 | 3.7 |
-| flow | 1 | 2.6 | 2.6 |
-| rxstart | 4 | 0.3 to 0.4 | 1.3 |
-| logic | 1 | 0.2 | 0.2 |
+| ampm | 9 | 2.0 to 3.0 | 23.7 |
+| tx | 4 | 4.4 to 4.8 | 18.6 |
+| agree | 4 | 3.6 to 4.3 | 15.5 |
+| dnl | 14 | 0.5 to 0.8 | 9.1 |
+| standby | 1 | 9.1 | 9.1 |
+| retime | 2 | 2.1 to 2.2 | 4.3 |
+| supply | 1 | 3.9 | 3.9 |
+| flow | 1 | 3.8 | 3.8 |
+| model | 4 | 0.9 to 1.0 | 3.8 |
+| div | 4 | 0.7 to 0.9 | 3.2 |
+| rxstart | 4 | 0.2 | 0.8 |
+| logic | 1 | 0.3 | 0.3 |
 | rxloop | 4 | 0.0 | 0.0 |
-| all | 53 | | 128.6 |
+| all | 53 | | 96.3 |
 
-The lock holds pout at 1.62 V from the slow corners' own ampm runs, so those corners no longer repeat their run. tx ends 115 ns after en and measures its last 16 periods, so a wake-up later than about 97 ns fails the run instead of being measured. standby, div and rxstart end once their rows are decided, and each fails or gives no figure when its event falls outside its window (design notes, section Bench run times).
+The lock holds pout at 1.62 V from the slow corners' own ampm runs, so those corners no longer repeat their run. tx ends 106 ns after en and measures its last 8 periods, so a wake-up later than about 97 ns fails the run instead of being measured. standby, div and rxstart end once their rows are decided, and each fails or gives no figure when its event falls outside its window (design notes, section Bench run times).

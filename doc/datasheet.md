@@ -43,39 +43,39 @@ ready rises on the 18th rising sclk edge after en and rst_n are both high, and t
 |---|---|---|---|---|---|---|---|---|---|
 | pout_full | at least 10 dBm |  | 10.9 |  |  |  |  | 10.8 | extracted core |
 | pout_full_slow | at least 10 dBm |  |  | 10.7 |  | 10.6 |  |  | extracted core |
-| efficiency_full | at least 20 % | 26.1 |  | 27.2 |  | 25.5 | 24.1 |  | extracted core |
+| efficiency_full | at least 20 % | 26 |  | 27.1 |  | 25.5 | 24.1 |  | extracted core |
 | dnl_unary | at most 0.5 LSB |  |  |  | 0.142 (worst of 10) |  |  |  | extracted core |
-| ampm_spread | at most 6 deg | 0.59 |  | 3.58 |  | 2.43 | 0.723 |  | extracted core |
+| ampm_spread | at most 6 deg | 0.581 |  | 3.52 |  | 2.31 | 0.839 |  | extracted core |
 | wakeup | at most 200 ns | 87.4 |  | 90.7 |  | 89.6 | 86.3 |  | extracted core |
-| pd_current | at most 25 uA |  |  |  |  |  | 0.71 |  | extracted core |
-| supply_power_typ | at most 120 mW | 58.9 |  |  |  |  |  |  | extracted core |
+| pd_current | at most 25 uA |  |  |  |  |  | 0.714 |  | extracted core |
+| supply_power_typ | at most 120 mW | 59 |  |  |  |  |  |  | extracted core |
 | function_tt | at least 10 dBm | 11.9 |  |  |  |  |  |  | extracted core |
 | function | at least 10 dBm | 11.9 |  | 10.7 |  | 10.6 | 12.7 |  | extracted core |
 | rx_startup | at most 100 ns | 3.62 |  | 6.92 |  | 4.73 | 2.48 |  | schematic, no core |
 | rx_stability | at least 45 deg | 90.3 |  | 95.9 |  | 97.6 | 92.5 |  | schematic, no core |
-| model_agreement | at most 0.3 dB | 0.0159 |  | 0.0294 |  | 0.0261 | 0.0133 |  | model against the extracted core |
+| model_agreement | at most 0.3 dB | 0.0137 |  | 0.024 |  | 0.0205 | 0.0134 |  | model against the extracted core |
 | logic_bench | at most 0 | 0 |  |  |  |  |  |  | RTL and model (Icarus) |
 | logic_reset | at most 0 | 0 |  |  |  |  |  |  | RTL and model (Icarus) |
 | flow_violations | at most 0 | 0 |  |  |  |  |  |  | OpenROAD flow |
 | flow_setup_slack | at least 0 ns | 0.224 |  |  |  |  |  |  | OpenROAD flow |
 | flow_hold_slack | at least 0 ns | 0.189 |  |  |  |  |  |  | OpenROAD flow |
 | evm_16qam (stretch) | at most 4 % | 0.296 |  | 0.648 |  | 0.654 | 0.22 |  | model, from the extracted core |
-| efficiency_typ (stretch) | at least 30 % | 26.1 |  |  |  |  |  |  | extracted core |
+| efficiency_typ (stretch) | at least 30 % | 26 |  |  |  |  |  |  | extracted core |
 | div_ratio | at most 0 | 0 |  | 0 |  | 0 | 0 |  | schematic, no core |
-| plate_duty | at most 2 % | 0.073 |  | 0.867 |  | 0.773 | 0.325 |  | extracted core |
+| plate_duty | at most 2 % | 0.09 |  | 0.935 |  | 0.771 | 0.325 |  | extracted core |
 | lsb_bit_weight | at most 0.25 LSB | 0.0597 |  | 0.0515 |  | 0.0514 | 0.0718 |  | extracted core |
 | cell_duty | at most 2 % | 0.006 |  | 0.747 |  | 1.03 | 0.084 |  | model, from the extracted core |
-| model_phase_error | at most 1 deg | 0.804 |  | 0.851 |  | 0.28 | 1.13 |  | model against the extracted core |
+| model_phase_error | at most 1 deg | 0.971 |  | 0.826 |  | 0.359 | 1.1 |  | model against the extracted core |
 | supply_pout | at least 10 dBm |  |  | 10.5 |  |  |  |  | extracted core |
-| supply_ampm | at most 6 deg |  |  | 1.12 |  |  |  |  | extracted core |
-| ampm_mismatch | at most 6 deg |  |  |  | 3.92 (worst of 3) |  |  |  | extracted core |
-| retime_pulse | at least 98 % |  |  | 96.4 |  |  | 100 |  | extracted core |
+| supply_ampm | at most 6 deg |  |  | 1.07 |  |  |  |  | extracted core |
+| ampm_mismatch | at most 6 deg |  |  |  | 3.83 (worst of 3) |  |  |  | extracted core |
+| retime_pulse | at least 98 % |  |  | 98.8 |  |  | 99.7 |  | extracted core |
 
-Every figure above comes from one clean-clone CI run (`.ci/run` with an empty HOME) of commit e409f17 on 2026-12-21, which ended SIGNOFF OPEN: every binding row was met at every corner, three of the four planted faults of this configuration were caught, and the project's own model_phase_error row fails at ff_hot and its retime_pulse row at ss_cold (below), which also leaves the latch fault that retime_pulse judges uncounted. The core's own configuration ended SIGNOFF PASS in the same run, with DRC, LVS, its planted layout fault and its top-plate capacitance (4.196 pF at tt). A column such as `tt vdd=1.62` is the corner with the supply that a row sets, and `ss_cold mismatch` holds fixed-seed mismatch samples (10 for dnl_unary, 3 for ampm_mismatch). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high) and ff_hot (1.98 V, 85 C, low).
+Every figure above comes from one clean-clone CI run (`.ci/run` with an empty HOME) of commit 7fa7837 on 2026-12-21, which ended SIGNOFF OPEN: every binding row was met at every corner, all four planted faults of this configuration were caught, and the project's own model_phase_error row fails at ff_hot (below). The core's own configuration ended SIGNOFF PASS in the same run, with DRC, LVS, its planted layout fault and its top-plate capacitance (4.196 pF at tt). A column such as `tt vdd=1.62` is the corner with the supply that a row sets, and `ss_cold mismatch` holds fixed-seed mismatch samples (10 for dnl_unary, 3 for ampm_mismatch). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high) and ff_hot (1.98 V, 85 C, low).
 
 The From column says what a figure was computed on. The core (finals and array) is always its drawn layout's extraction, and the receiver, tree, divider and cells are schematics with junction areas and estimated wire loads. The model's rows come from the model with its parameters taken at that corner from the extracted core and the block runs, the logic rows from the RTL in Icarus, and the flow rows from the control block's routed layout.
 
-The two stretch rows gate nothing. The model's 16-QAM EVM is at most 0.65%, and the transistors' own 16 codes, interpolated, give at most 1.05% (agree bench, ss_cold). The 30% efficiency at tt is missed, at 26.1%, because the drive alone takes 28.1 of the model's 54.1 mW (below). retime_pulse is the shortest plate pulse, as a share of a half period, while u0 and b0 change at every carrier phase. It holds at ff_hot, and at ss_cold one pulse after a bit that lands 10 to 15 ps before the trunk edge is 96.4%, so a code change there can still shorten one pulse by about 20 ps. supply_pout and supply_ampm come from the supply bench behind a package model (Integration), and ampm_mismatch from 3 mismatch samples of ampm's stepped transient at 6 periods a code.
+The two stretch rows gate nothing. The model's 16-QAM EVM is at most 0.65%, and the transistors' own 16 codes, interpolated, give at most 1.04% (agree bench, ss_cold). The 30% efficiency at tt is missed, at 26.0%, because the drive alone takes 28.1 of the model's 54.1 mW (below). retime_pulse is the shortest plate pulse, as a share of a half period, while u0 and b0 change at every carrier phase, an absent pulse counting as whole. It holds at both corners: the shortest pulse was 98.8% at ss_cold, a whole pulse of p0 far from any data edge, and 99.7% at ff_hot, so no data edge on u0 or b0 shortened a pulse below the plates' own width by more than a fraction of a percent. supply_pout and supply_ampm come from the supply bench behind a package model (Integration), and ampm_mismatch from 3 mismatch samples of ampm's stepped transient at 6 periods a code.
 
 ## Model
 
@@ -103,9 +103,9 @@ We hold the model against the ideal SCPA of Azam, CMOS Digital Transmitters for 
 
 ## Integration
 
-**Supplies.** vdd and vddpa must be at the same voltage, 1.62 to 1.98 V. At full code and typical conditions the macro draws 58.9 mW in all (tx bench). The model splits it into about 16 mA from vddpa (the array's load and network current, and the plates' own wiring) and 16 mA from vdd (receiver, tree, pre-drivers and the finals' gates). vddpa's charge for a whole period, about 18 pC at tt, is drawn within the plates' rising edges of 40 to 80 ps, so its current peaks at a few hundred mA. The macro holds its own MOS decoupling, 220 pF on vddpa and 200 pF on vdd, which keeps each rail within 5% over a carrier period at full code.
+**Supplies.** vdd and vddpa must be at the same voltage, 1.62 to 1.98 V. At full code and typical conditions the macro draws 59.0 mW in all (tx bench). The model splits it into about 16 mA from vddpa (the array's load and network current, and the plates' own wiring) and 16 mA from vdd (receiver, tree, pre-drivers and the finals' gates). vddpa's charge for a whole period, about 18 pC at tt, is drawn within the plates' rising edges of 40 to 80 ps, so its current peaks at a few hundred mA. The macro holds its own MOS decoupling, 220 pF on vddpa and 200 pF on vdd, which keeps each rail within 5% over a carrier period at full code.
 
-**Supply impedance.** Beyond the macro's decoupling, each of vdd, vddpa and vss should reach a stiff supply through no more than 1 nH and 0.1 ohm, about one short bond wire each. That is what the supply bench assumes, with an ideal supply on the board side. There, at ss, -40 C and 1.62 V, the macro still gave 10.47 dBm at full code and 1.12 degrees of AM-PM, and each rail moved by at most 35 mV against the macro's own ground (CI run named under Specification). The array's return current flows through vss, so the macro's ground moved by up to 84 mV at the carrier against the board's (earlier run, design notes, Supply bench). A second vss bond wire or a downbond would lower that bounce (not simulated).
+**Supply impedance.** Beyond the macro's decoupling, each of vdd, vddpa and vss should reach a stiff supply through no more than 1 nH and 0.1 ohm, about one short bond wire each. That is what the supply bench assumes, with an ideal supply on the board side. There, at ss, -40 C and 1.62 V, the macro still gave 10.47 dBm at full code and 1.07 degrees of AM-PM, and each rail moved by at most 35 mV against the macro's own ground (CI run named under Specification). The array's return current flows through vss, so the macro's ground moved by up to 84 mV at the carrier against the board's (earlier run, design notes, Supply bench). A second vss bond wire or a downbond would lower that bounce (not simulated).
 
 **LO drive.** Each of lo_p and lo_n needs a sine of at least 250 mV amplitude from a 50-ohm source at 915 MHz. The inputs are AC-coupled through 0.52 pF MIM capacitors and biased at the receiver's own trip point, so no external bias is needed. The receiver starts in under 7 ns at every corner.
 

@@ -332,7 +332,7 @@ The row held at ff_hot and missed by 1.6 points at ss_cold. A bit that lands 5 t
 | ss_cold | 98.90%, a whole pulse (data edge 238 ps after the trunk edge) | 100.22% | 20.2 ps |
 | ff_hot | 99.96% | 100.03% | 8.5 ps |
 
-With the latch fault applied the same circuit gave 84.65% at ss_cold, so the fault is caught. ampm at ss_cold read 3.441 degrees, a duty error of 0.93 point and 10.687 dBm, against 3.578, 0.867 and 10.687 with the narrower gate (scratch runs). The README gives every corner from the final CI run.
+With the latch fault applied the same circuit gave 84.65% at ss_cold, so the fault is caught. ampm at ss_cold read 3.441 degrees, a duty error of 0.93 point and 10.687 dBm, against 3.578, 0.867 and 10.687 with the narrower gate (scratch runs). In the clean-clone CI run of commit 7fa7837, at the 15 ps step, retime read 98.84% at ss_cold and 99.70% at ff_hot, and the latch fault 84.36% and 95.33%, so signoff counts it caught. The README gives every corner from that run.
 
 ### Attempts at the retime row
 
@@ -493,6 +493,8 @@ Every attempt below carries terms 2, 3 and 4 as above and changes only how a pla
 | The committed model with the trunk delay taken at the plate instead of the leaf | 0.17 | 2.27 | 1.29 | 0.73 |
 
 The constant current gives ss_cold best but misses by 1.3 degrees at ff_hot, because at light loads the finals' edges are limited by their gates. Taking the current as a function of time over the whole edge cuts the lone edge's slow tail off as soon as the load falls below the lone one, so the model's phase rose by 0.8 degree from code 16 to 32 at ss_cold, where the transistors' rises by 0.4. Scaling the tail with the load removed that jump. Taking rf's swing over the edge instead of its slope at one instant moved 0.1 degree from ss_cold to ff_hot. The last row is not a fix but shows the trunk delay's part (above). The best worst-corner figure is 1.09 degrees at ff_hot (committed model, commit dc3f782).
+
+The model has not changed since. With the retime bank in, the clean-clone CI run of commit e409f17 gave 0.80, 0.85, 0.28 and 1.13 degrees at tt, ss_cold, ss_hot and ff_hot, and the run of commit 7fa7837, with the bank's wider slave gates and agree's transient at a 15 ps step, 0.97, 0.83, 0.36 and 1.10 degrees. At tt agree read 0.926 degree at a 10 ps step and 0.971 at 15 ps (Bench run times), so about a tenth of the rise at tt comes from the step and the rest from the circuit, which moved the transistors' phase against the model's.
 
 ### Against the ideal SCPA
 
@@ -735,7 +737,7 @@ ngspice spends its time evaluating the devices. A profile of ampm's deck at tt (
 
 The 20 ps step reads tx's efficiency 0.1 point lower, which is the safe side of both efficiency rows, and we take it now because tx is the largest bench. ampm's 6-period deck reads AM-PM 0.06 deg lower at ss_cold, within the scatter of the mismatch samples. Five periods a code with one measured was tried and refused, since the duty needs two rising crossings in its window. Every figure above is from `signoff sim` of one bench at one corner in a scratch folder, on commit 3fa1147 with the change applied, with one to three other runs on the machine.
 
-With the retime bank, its bench and its fault added, the clean-clone CI run of commit e409f17 took 154.6 CPU-minutes and 47.1 minutes, and the run of the same circuit before it 147.7 and 45.1. Both ran at most four signoff runs side by side (`make signoff`), which the measurements above favour over eight: eight side by side would cost about a quarter more CPU time for about a third less wall time. The bench runs took 128.6 minutes, led by ampm (36.1 over 9 runs), agree (22.0), tx (21.8), dnl (11.4, 14 runs), standby (10.0) and retime (9.1). ampm's runs took 3.6 to 4.5 minutes, where the same deck without the bank and latches took 2.1 minutes alone at tt (scratch run above). Neither 150 CPU-minutes nor 30 minutes is reliably met (pending). The runs side by side differ by 5% between two CI runs of the same commit, most of it in the faults (471 and 571 s).
+With the retime bank, its bench and its fault added, the clean-clone CI run of commit e409f17 took 154.6 CPU-minutes and 47.1 minutes, and the run of the same circuit before it 147.7 and 45.1. Both ran at most four signoff runs side by side (`make signoff`), which the measurements above favour over eight: eight side by side would cost about a quarter more CPU time for about a third less wall time. The bench runs took 128.6 minutes, led by ampm (36.1 over 9 runs), agree (22.0), tx (21.8), dnl (11.4, 14 runs), standby (10.0) and retime (9.1). ampm's runs took 3.6 to 4.5 minutes, where the same deck without the bank and latches took 2.1 minutes alone at tt (scratch run above). Neither 150 CPU-minutes nor 30 minutes was reliably met then. The runs side by side differ by 5% between two CI runs of the same commit, most of it in the faults (471 and 571 s).
 
 ### Cuts after the retime bank
 
@@ -762,6 +764,8 @@ Tried and refused:
 - **A shorter lead-in.** ampm at ss_cold with 12 carrier periods before the first code read code 16 at -46.38 degrees, where 20, 40 and 60 periods read -46.73, -46.79 and -46.79, so its spread fell from 3.58 to 3.23 degrees. The receiver's bias is still settling then. 20 periods stay.
 - **One measured period a code** for agree. The phase moves by up to 0.29 degree between the two measured periods at code 16, with 40 periods of lead-in as with 20, and by less at higher codes in proportion to the amplitude: a disturbance of constant size that the two-period window averages out.
 - **The trunk loads on the flop's slave node** (Retime bank and cell latch, Failures met).
+
+With these cuts and the wider slave gates, the clean-clone CI run of commit 7fa7837 took 112.4 CPU-minutes (user 6,662 s, system 83 s) and 33.6 minutes on 8 cores, at most four runs side by side. The bench runs took 96.3 minutes: ampm 23.7 (2.0 to 3.0 a run), tx 18.6, agree 15.5, dnl 9.1, standby 9.1, retime 4.3 (2.1 to 2.2 a run), supply 3.9 and flow 3.8, and the four faults 241 s of wall time. Every run is shorter than the step alone explains (ampm 2.0 to 3.0 minutes against 3.6 to 4.5 in the run of e409f17). We have not measured why; the same 4 slots held shorter runs, and less contention between them is our guess.
 
 ### Failures met
 
