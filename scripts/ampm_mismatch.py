@@ -8,6 +8,9 @@ import sys
 from datetime import datetime, timezone
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+from sarcap import blocks  # noqa: E402
+
 # row of benches/mismatch.toml, column heading, limit and its sense
 ROWS = {
     "ampm_spread_samples": ("AM-PM spread (deg)", 6.0, "max"),
@@ -111,9 +114,9 @@ def main():
     text = [
         "# AM-PM under mismatch",
         "",
-        "The full ampm bench (16 codes, 8 carrier periods each) at ss_cold, once without mismatch and over "
-        f"{args.samples} fixed-seed mismatch samples, on the extracted core. CI holds the same question on a shorter "
-        "deck with 3 samples (row ampm_mismatch), and this record checks it on the full deck.",
+        f"The ampm bench (16 codes, {blocks.STEPPED_TIMING[1]} carrier periods each) at ss_cold, once without mismatch "
+        f"and over {args.samples} fixed-seed mismatch samples, on the extracted core. CI runs the same deck with the "
+        "first 3 of these samples (row ampm_mismatch), and this record adds the others.",
         "",
         f"Run by `make mismatch` ({args.command}) on {tree}, {date}{took}. signoff exited with {args.status}, "
         f"and {failed} of {args.samples} samples failed a limit or gave no figure.",
