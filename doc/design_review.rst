@@ -255,8 +255,8 @@ names its corner.
        supply bench behind 1 nH and 0.1 ohm on each rail.
      - Sign-off run: ampm_mismatch 3.69, 3.23 and 3.83 degrees in its three samples, supply_pout 10.47 dBm and
        supply_ampm 1.07 degrees at ss_cold. `make mismatch` (commit
-       cf22cf1): 3.85 to 5.11 degrees over 5 samples, with the plate duty
-       more than 2 points off in three of them (pending).
+       7a9c509, the same deck): 3.23 to 4.73 degrees over 5 samples, with
+       the plate duty more than 2 points off in two of them (pending).
    * - 21
      - u and b settle anywhere within 2.185 ns of sclk, so a bit that changes
        while its leaf clock is high cuts a plate pulse or starts it late.

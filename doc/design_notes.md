@@ -682,6 +682,19 @@ AM-PM has its least margin at ss_cold, and one of three mismatch samples of the 
 
 ampm_short is from `signoff sim signoff/sarcap.toml ampm_short --corner ss_cold` at commit 91412c7, and the full bench from `make mismatch` at commit cf22cf1. The samples of the same number share their seed, and the short deck reads 0.02 to 0.07 degrees less than the full one, with the same pout within 0.001 dB. The spread stays under 6 degrees in all five samples (5.11 at worst), but the plate duty at code 255 is more than 2 points from 50% in three of them (3.59 at worst). The plate_duty row holds only the nominal corners, so this adds to the open item on plate duty under mismatch.
 
+ampm_short has since gone: ampm itself runs the 6-period deck, and its 3 samples at ss_cold are the ampm_mismatch row, so `make mismatch` now runs the deck that CI runs over 5 samples. Its record of commit 7a9c509 (the retime bank with the wider slave gates, at the 15 ps step, 7.9 minutes at `-j 2`):
+
+| Sample at ss_cold | Spread (deg) | Plate duty error (points) | pout (dBm) |
+|---|---|---|---|
+| none | 3.518 | 0.935 | 10.681 |
+| 1 | 3.688 | 2.514 | 10.651 |
+| 2 | 3.230 | 0.903 | 10.681 |
+| 3 | 3.829 | 1.826 | 10.668 |
+| 4 | 3.329 | 2.024 | 10.660 |
+| 5 | 4.725 | 1.846 | 10.674 |
+
+Samples 1 to 3 give the CI run's figures of commit 7fa7837 to the digit. The spread is at most 4.73 degrees against 5.11 before the bank, and two samples still put the plate duty more than 2 points from 50% (2.51 and 2.02), against three before.
+
 ### Failures met
 
 **Duplicate run in the first `make mismatch`.** The first version judged the locked ampm rows alongside the sample rows. With `--corner ss_cold` in place of each row's corners, pout_full (held at 1.62 V) added a run at ss_cold and 1.62 V, which repeats the corner's own run. The mismatch configuration now runs ampm's deck under its own bench name (ampm_full) with its own rows, so it makes exactly one run without mismatch and one a sample.
