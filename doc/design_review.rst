@@ -303,7 +303,7 @@ names its corner.
        standby, div and rxstart end once their rows are decided; tx ends
        115 ns after en; ampm and supply step 8 periods a code; the
        mismatch row runs the 6-period deck.
-     - The clean-clone CI run in the README (commit 7fa7837), with the retime bank, its bench and its fault in: 112.4 CPU-minutes and 33.6 minutes on 8 cores, with at most four runs side by side, against 154.6 and 47.1 for the run of commit e409f17 before the cuts. Further cuts: ampm on 6 periods a code, inverters on the stepped data lines, longer maximum steps in tx, div, rxstart and standby, then a 15 ps step in ampm, agree, supply and retime and 8 measured periods in tx (design notes, Bench run times).
+     - The clean-clone CI run in the README (commit 7fa7837), with the retime bank, its bench and its fault in: 112.4 CPU-minutes and 33.6 minutes on 8 cores, with at most four runs side by side, against 154.6 and 47.1 for the run of commit e409f17 before the cuts. A second run of the same circuit (commit abaf019) gave the same figures in 141.9 CPU-minutes and 41.9 minutes, the machine running slower. Further cuts: ampm on 6 periods a code, inverters on the stepped data lines, longer maximum steps in tx, div, rxstart and standby, then a 15 ps step in ampm, agree, supply and retime and 8 measured periods in tx (design notes, Bench run times).
    * - 26
      - Removing the straps alone cannot reach 30% at tt.
      - serious

@@ -49,7 +49,7 @@ Every figure below comes from one clean-clone CI run (`.ci/run` with an empty HO
 | ampm_mismatch | at most 6 deg |  |  |  | 3.83 (worst of 3) |  |  |  | extracted core |
 | retime_pulse | at least 98 % |  |  | 98.8 |  |  | 99.7 |  | extracted core |
 
-Every transistor row is met at all four corners on the extracted core, and pout at full code has its least margin at ss_hot (10.62 dBm). The code lines are retimed on the carrier, by a bank of 19 flops at the trunk and a latch in every cell (design notes, section Retime bank and cell latch), and the trunk loads switch on the retimed lines, which took AM-PM at ss_cold from 4.0 to 3.52 degrees nominal and 3.83 degrees in the worst of 3 mismatch samples. The retime bench holds its row at both corners (98.8% of a half period at ss_cold and 99.7% at ff_hot), since the flops' slave gates were widened to 0.84/1.68 um, and the cell latch clocked on the wrong phase gives 84.4% and 95.3%, so its fault is caught. Behind a package model of 1 nH and 0.1 ohm on each rail with the macro's own decoupling, the supply bench gives 10.5 dBm and 1.07 degrees at ss_cold. The model carries the four AM-PM terms (design notes, section Model). Its amplitude agrees with the transistors within 0.03 dB, and its phase within 0.97 degrees at tt, ss_cold and ss_hot, but 1.10 degrees at ff_hot, against the project's 1-degree row (pending). The 30% efficiency stretch goal at typical is missed (26.0%), because the drive takes 28 of the model's 54 mW. `make yield` records the model's 256-code INL over 200 mismatch samples at 1.62 V in `doc/model_yield.md`, and `make mismatch` the ampm bench over 5 samples at ss_cold in `doc/ampm_mismatch.md` (commit 7a9c509: AM-PM at most 4.73 degrees, and the plate duty more than 2 points off in two samples, pending).
+Every transistor row is met at all four corners on the extracted core, and pout at full code has its least margin at ss_hot (10.62 dBm). The code lines are retimed on the carrier, by a bank of 19 flops at the trunk and a latch in every cell (design notes, section Retime bank and cell latch), and the trunk loads switch on the retimed lines. AM-PM at ss_cold reads 3.52 degrees nominal and 3.83 degrees in the worst of 3 mismatch samples, against 4.0 nominal before the bank. The retime bench holds its row at both corners (98.8% of a half period at ss_cold and 99.7% at ff_hot), since the flops' slave gates were widened to 0.84/1.68 um, and the cell latch clocked on the wrong phase gives 84.4% and 95.3%, so its fault is caught. Behind a package model of 1 nH and 0.1 ohm on each rail with the macro's own decoupling, the supply bench gives 10.5 dBm and 1.07 degrees at ss_cold. The model carries the four AM-PM terms (design notes, section Model). Its amplitude agrees with the transistors within 0.03 dB, and its phase within 0.97 degrees at tt, ss_cold and ss_hot, but 1.10 degrees at ff_hot, against the project's 1-degree row (pending). The 30% efficiency stretch goal at typical is missed (26.0%), because the drive takes 28 of the model's 54 mW. `make yield` records the model's 256-code INL over 200 mismatch samples at 1.62 V in `doc/model_yield.md`, and `make mismatch` the ampm bench over 5 samples at ss_cold in `doc/ampm_mismatch.md` (commit 7a9c509: AM-PM at most 4.73 degrees, and the plate duty more than 2 points off in two samples, pending).
 
 ![Wake-up at typical](doc/tx_wakeup.png)
 
@@ -149,7 +149,7 @@ Eight benches are plain ngspice decks in `benches/`, and five (model, agree, ret
 | logic | Command bench: the control block's self-checking testbench and reset test in Icarus Verilog around the model, no corners | failures, unknown_outputs |
 | flow | Control block through the stock OpenROAD flow (`scripts/flow.sh`), run afresh in the bench's own folder, no corners | violations, setup_slack_ns, hold_slack_ns |
 
-Wall time of each bench run in the CI run named under Results, with up to 4 runs side by side on 8 cores (from the run folders' file times, `scripts/results_table.py --times`). Each simulation is one ngspice thread, so these minutes are close to CPU minutes. The whole of `.ci/run` took 33.6 minutes and 112.4 CPU-minutes (user and system time of it and all it started, from `/usr/bin/time -v`), against the 150 aimed at. The 53 bench runs took 96.3 of them, and the rest is the build (about 2), pytest (about 2, most of it the model's tests), the core's own configuration (about 1) and the four faults of this configuration (241 s with 4 side by side): the crossed LSB bits remake the layout and extraction and run dnl at the four corners, the half-width pre-driver runs the model bench at the four corners, the wrong-phase latch runs retime at ss_cold and ff_hot, and the synchronous shutdown runs the logic bench. The two clean-clone runs before this one, with the bank at a 10 ps step, took 147.7 and 154.6 CPU-minutes and 45.1 and 47.1 minutes. Since then ampm, agree, supply and retime step at most 15 ps, which reads AM-PM up to 0.12 degree higher, pout up to 0.007 dB lower and the shortest retime pulse up to 0.26 point lower than a 10 ps step, the safe side of each row, and the plate duty within 0.03 point (design notes, section Bench run times), and tx measures 8 periods instead of 16. signoff runs at most four runs side by side (`make signoff`), because each ngspice run holds a few hundred MB of per-device model cards and contends for memory: one deck took 1.07 times its CPU time alone with four side by side and 1.32 times with eight.
+Wall time of each bench run in the CI run named under Results, with up to 4 runs side by side on 8 cores (from the run folders' file times, `scripts/results_table.py --times`). Each simulation is one ngspice thread, so these minutes are close to CPU minutes. The whole of `.ci/run` took 33.6 minutes and 112.4 CPU-minutes (user and system time of it and all it started, from `/usr/bin/time -v`), against the 150 aimed at. The 53 bench runs took 96.3 of them, and the rest is the build (about 2), pytest (about 2, most of it the model's tests), the core's own configuration (about 1) and the four faults of this configuration (241 s with 4 side by side): the crossed LSB bits remake the layout and extraction and run dnl at the four corners, the half-width pre-driver runs the model bench at the four corners, the wrong-phase latch runs retime at ss_cold and ff_hot, and the synchronous shutdown runs the logic bench. A second clean-clone run of the same circuit (commit abaf019, which changed only documents and the mismatch record's script) gave every figure of the table again to the digit, but took 141.9 CPU-minutes and 41.9 minutes: each bench run took 1.2 to 1.55 times as long as in the first (flow and logic excepted), so the machine's speed varied by that much between the two runs, and the budget holds with about 8 CPU-minutes to spare at the slower of them. The two clean-clone runs before these, with the bank at a 10 ps step, took 147.7 and 154.6 CPU-minutes and 45.1 and 47.1 minutes. Since then ampm, agree, supply and retime step at most 15 ps, which reads AM-PM up to 0.12 degree higher, pout up to 0.007 dB lower and the shortest retime pulse up to 0.26 point lower than a 10 ps step, the safe side of each row, and the plate duty within 0.03 point (design notes, section Bench run times), and tx measures 8 periods instead of 16. signoff runs at most four runs side by side (`make signoff`), because each ngspice run holds a few hundred MB of per-device model cards and contends for memory: one deck took 1.07 times its CPU time alone with four side by side and 1.32 times with eight.
 
 | Bench | Runs | Minutes a run | Minutes in all |
 |---|---|---|---|

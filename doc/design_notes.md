@@ -778,7 +778,7 @@ Tried and refused:
 - **One measured period a code** for agree. The phase moves by up to 0.29 degree between the two measured periods at code 16, with 40 periods of lead-in as with 20, and by less at higher codes in proportion to the amplitude: a disturbance of constant size that the two-period window averages out.
 - **The trunk loads on the flop's slave node** (Retime bank and cell latch, Failures met).
 
-With these cuts and the wider slave gates, the clean-clone CI run of commit 7fa7837 took 112.4 CPU-minutes (user 6,662 s, system 83 s) and 33.6 minutes on 8 cores, at most four runs side by side. The bench runs took 96.3 minutes: ampm 23.7 (2.0 to 3.0 a run), tx 18.6, agree 15.5, dnl 9.1, standby 9.1, retime 4.3 (2.1 to 2.2 a run), supply 3.9 and flow 3.8, and the four faults 241 s of wall time. Every run is shorter than the step alone explains (ampm 2.0 to 3.0 minutes against 3.6 to 4.5 in the run of e409f17). We have not measured why; the same 4 slots held shorter runs, and less contention between them is our guess.
+With these cuts and the wider slave gates, the clean-clone CI run of commit 7fa7837 took 112.4 CPU-minutes (user 6,662 s, system 83 s) and 33.6 minutes on 8 cores, at most four runs side by side. The bench runs took 96.3 minutes: ampm 23.7 (2.0 to 3.0 a run), tx 18.6, agree 15.5, dnl 9.1, standby 9.1, retime 4.3 (2.1 to 2.2 a run), supply 3.9 and flow 3.8, and the four faults 241 s of wall time. Every run is shorter than the step alone explains (ampm 2.0 to 3.0 minutes against 3.6 to 4.5 in the run of e409f17). We have not measured why; the same 4 slots held shorter runs, and less contention between them is our guess. A second clean-clone run on commit abaf019 (the same circuit and benches) gave every figure again to the digit but took 141.9 CPU-minutes and 41.9 minutes, with each bench run 1.2 to 1.55 times as long (dnl 1.55, div 1.44, agree 1.37, ampm 1.28, retime 1.21, flow 0.92). Nothing else of ours ran beside it, so the machine itself ran slower, and a run-to-run spread of that size has to fit under 150 CPU-minutes.
 
 ### Failures met
 
