@@ -149,7 +149,7 @@ Eight benches are plain ngspice decks in `benches/`, and five (model, agree, ret
 | logic | Command bench: the control block's self-checking testbench and reset test in Icarus Verilog around the model, no corners | failures, unknown_outputs |
 | flow | Control block through the stock OpenROAD flow (`scripts/flow.sh`), run afresh in the bench's own folder, no corners | violations, setup_slack_ns, hold_slack_ns |
 
-Wall time of each bench run in the CI run named under Results, with up to 4 runs side by side on 8 cores (from the run folders' file times, `scripts/results_table.py --times`). Each simulation is one ngspice thread, so these minutes are close to CPU minutes. The whole of `.ci/run` took 33.6 minutes and 112.4 CPU-minutes (user and system time of it and all it started, from `/usr/bin/time -v`), against the 150 aimed at. The 53 bench runs took 96.3 of them, and the rest is the build (about 2), pytest (about 2, most of it the model's tests), the core's own configuration (about 1) and the four faults of this configuration (241 s with 4 side by side): the crossed LSB bits remake the layout and extraction and run dnl at the four corners, the half-width pre-driver runs the model bench at the four corners, the wrong-phase latch runs retime at ss_cold and ff_hot, and the synchronous shutdown runs the logic bench. A second clean-clone run of the same circuit (commit abaf019, which changed only documents and the mismatch record's script) gave every figure of the table again to the digit, but took 141.9 CPU-minutes and 41.9 minutes: each bench run took 1.2 to 1.55 times as long as in the first (flow and logic excepted), so the machine's speed varied by that much between the two runs, and the budget holds with about 8 CPU-minutes to spare at the slower of them. The two clean-clone runs before these, with the bank at a 10 ps step, took 147.7 and 154.6 CPU-minutes and 45.1 and 47.1 minutes. Since then ampm, agree, supply and retime step at most 15 ps, which reads AM-PM up to 0.12 degree higher, pout up to 0.007 dB lower and the shortest retime pulse up to 0.26 point lower than a 10 ps step, the safe side of each row, and the plate duty within 0.03 point (design notes, section Bench run times), and tx measures 8 periods instead of 16. signoff runs at most four runs side by side (`make signoff`), because each ngspice run holds a few hundred MB of per-device model cards and contends for memory: one deck took 1.07 times its CPU time alone with four side by side and 1.32 times with eight.
+Wall time of each bench run in the CI run named under Results, with up to 4 runs side by side on 8 cores (from the run folders' file times, `scripts/results_table.py --times`). Each simulation is one ngspice thread, so these minutes are close to CPU minutes. The whole of `.ci/run` took 33.6 minutes and 112.4 CPU-minutes (user and system time of it and all it started, from `/usr/bin/time -v`), against the 150 aimed at. The 53 bench runs took 96.3 of them, and the rest is the build (about 2), pytest (about 2, most of it the model's tests), the core's own configuration (about 1) and the four faults of this configuration (241 s with 4 side by side): the crossed LSB bits remake the layout and extraction and run dnl at the four corners, the half-width pre-driver runs the model bench at the four corners, the wrong-phase latch runs retime at ss_cold and ff_hot, and the synchronous shutdown runs the logic bench. A second clean-clone run of the same circuit (commit abaf019, which changed only documents and the mismatch record's script) gave every figure of the table again to the digit, but took 141.9 CPU-minutes and 41.9 minutes: each bench run took 1.2 to 1.55 times as long as in the first (flow and logic excepted), so the machine's speed varied by that much between the two runs, and the budget holds with about 8 CPU-minutes to spare at the slower of them. The wall time of the two, 33.6 and 41.9 minutes, stays a pending target against about 30. The two clean-clone runs before these, with the bank at a 10 ps step, took 147.7 and 154.6 CPU-minutes and 45.1 and 47.1 minutes. Since then ampm, agree, supply and retime step at most 15 ps, which reads AM-PM up to 0.12 degree higher, pout up to 0.007 dB lower and the shortest retime pulse up to 0.26 point lower than a 10 ps step, the safe side of each row, and the plate duty within 0.03 point (design notes, section Bench run times), and tx measures 8 periods instead of 16. signoff runs at most four runs side by side (`make signoff`), because each ngspice run holds a few hundred MB of per-device model cards and contends for memory: one deck took 1.07 times its CPU time alone with four side by side and 1.32 times with eight.
 
 | Bench | Runs | Minutes a run | Minutes in all |
 |---|---|---|---|
