@@ -74,8 +74,9 @@ xnet rf load 0 network
 rload load 0 50
 
 * A 15 ps maximum step read AM-PM 0.02 to 0.12 degree higher, the duty within 0.03 point and pout at
-* most 0.007 dB lower than 10 ps at the four corners, in about three quarters of the time; 5 ps read
-* the same as 10 ps within 0.01 degree at tt, and 20 ps 0.48 degree higher.
+* most 0.007 dB lower than 10 ps at the four corners (tt and ss_cold on a scratch variant of the trunk
+* loads, design notes, Bench run times), in about three quarters of the time; 5 ps read the same as
+* 10 ps within 0.012 degree at tt, and 20 ps 0.48 degree higher.
 .tran 2p {tstart+16*tseg} 0 15p
 .control
 save v(load) v(srcp) v(srcn) v(vddpa) v(xpa.xcore.p0) v(xpa.xcore.p15) v(xpa.xcore.p18)

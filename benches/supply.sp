@@ -82,7 +82,8 @@ cdc dc vss 6f
 xnet rf load 0 network
 rload load 0 50
 
-* 15 ps maximum step, as ampm: within 0.12 degree of AM-PM and 0.007 dB of pout of 10 ps there.
+* 15 ps maximum step, as ampm: at ss_cold it read 1.072 degrees and 10.469 dBm against 1.036 and
+* 10.475 at 10 ps, in three quarters of the time.
 .tran 2p {tstart+16*tseg} 0 15p
 .control
 save v(load) v(srcp) v(srcn) v(vddpa) v(vdd) v(vss) v(xpa.xcore.p0) v(xpa.xcore.p15) v(xpa.xcore.p18)
