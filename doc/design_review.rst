@@ -254,7 +254,9 @@ names its corner.
        MOS decoupling of 219 pF on vddpa and 201 pF on vdd in the macro; the
        supply bench behind 1 nH and 0.1 ohm on each rail.
      - Sign-off run: ampm_mismatch 3.69, 3.23 and 3.83 degrees in its three samples, supply_pout 10.47 dBm and
-       supply_ampm 1.07 degrees at ss_cold. `make mismatch` (commit
+       supply_ampm 1.07 degrees at ss_cold, with the codes stepped upward
+       from zero; after a step from full code to code 16 the package rings
+       and AM-PM fails the limit (no bench holds that case). `make mismatch` (commit
        7a9c509, the same deck): 3.23 to 4.73 degrees over 5 samples, with
        the plate duty more than 2 points off in two of them (pending).
    * - 21

@@ -49,7 +49,7 @@ Every figure below comes from one clean-clone CI run (`.ci/run` with an empty HO
 | ampm_mismatch | at most 6 deg |  |  |  | 3.83 (worst of 3) |  |  |  | extracted core |
 | retime_pulse | at least 98 % |  |  | 98.8 |  |  | 99.7 |  | extracted core |
 
-Every transistor row is met at all four corners on the extracted core, and pout at full code has its least margin at ss_hot (10.62 dBm). The code lines are retimed on the carrier, by a bank of 19 flops at the trunk and a latch in every cell (design notes, section Retime bank and cell latch), and the trunk loads switch on the retimed lines. AM-PM at ss_cold reads 3.52 degrees nominal and 3.83 degrees in the worst of 3 mismatch samples, against 4.0 nominal before the bank. The retime bench holds its row at both corners (98.8% of a half period at ss_cold and 99.7% at ff_hot), since the flops' slave gates were widened to 0.84/1.68 um, and the cell latch clocked on the wrong phase gives 84.4% and 95.3%, so its fault is caught. Behind a package model of 1 nH and 0.1 ohm on each rail with the macro's own decoupling, the supply bench gives 10.5 dBm and 1.07 degrees at ss_cold. The model carries the four AM-PM terms (design notes, section Model). Its amplitude agrees with the transistors within 0.03 dB, and its phase within 0.97 degrees at tt, ss_cold and ss_hot, but 1.10 degrees at ff_hot, against the project's 1-degree row (pending). The 30% efficiency stretch goal at typical is missed (26.0%), because the drive takes 28 of the model's 54 mW. `make yield` records the model's 256-code INL over 200 mismatch samples at 1.62 V in `doc/model_yield.md`, and `make mismatch` the ampm bench over 5 samples at ss_cold in `doc/ampm_mismatch.md` (commit 7a9c509: AM-PM at most 4.73 degrees, and the plate duty more than 2 points off in two samples, pending).
+Every transistor row is met at all four corners on the extracted core, and pout at full code has its least margin at ss_hot (10.62 dBm). The code lines are retimed on the carrier, by a bank of 19 flops at the trunk and a latch in every cell (design notes, section Retime bank and cell latch), and the trunk loads switch on the retimed lines. AM-PM at ss_cold reads 3.52 degrees nominal and 3.83 degrees in the worst of 3 mismatch samples, against 4.0 nominal before the bank. The retime bench holds its row at both corners (98.8% of a half period at ss_cold and 99.7% at ff_hot), since the flops' slave gates were widened to 0.84/1.68 um, and the cell latch clocked on the wrong phase gives 84.4% and 95.3%, so its fault is caught. Behind a package model of 1 nH and 0.1 ohm on each rail with the macro's own decoupling, the supply bench gives 10.5 dBm and 1.07 degrees at ss_cold, with the code held at zero and then stepped upward through the 16 AM-PM codes. After a step from full code down to code 16, the bond wires ring with the decoupling, and the AM-PM behind this package fails the 6-degree limit. No supply impedance has yet been shown to hold the AM-PM after such steps. The model carries the four AM-PM terms (design notes, section Model). Its amplitude agrees with the transistors within 0.03 dB, and its phase within 0.97 degrees at tt, ss_cold and ss_hot, but 1.10 degrees at ff_hot, against the project's 1-degree row (pending). The 30% efficiency stretch goal at typical is missed (26.0%), because the drive takes 28 of the model's 54 mW. `make yield` records the model's 256-code INL over 200 mismatch samples at 1.62 V in `doc/model_yield.md`, and `make mismatch` the ampm bench over 5 samples at ss_cold in `doc/ampm_mismatch.md` (commit 7a9c509: AM-PM at most 4.73 degrees, and the plate duty more than 2 points off in two samples, pending).
 
 ![Wake-up at typical](doc/tx_wakeup.png)
 

@@ -105,7 +105,7 @@ We hold the model against the ideal SCPA of Azam, CMOS Digital Transmitters for 
 
 **Supplies.** vdd and vddpa must be at the same voltage, 1.62 to 1.98 V. At full code and typical conditions the macro draws 59.0 mW in all (tx bench). The model splits it into about 16 mA from vddpa (the array's load and network current, and the plates' own wiring) and 16 mA from vdd (receiver, tree, pre-drivers and the finals' gates). vddpa's charge for a whole period, about 18 pC at tt, is drawn within the plates' rising edges of 40 to 80 ps, so its current peaks at a few hundred mA. The macro holds its own MOS decoupling, 220 pF on vddpa and 200 pF on vdd, which keeps each rail within 5% over a carrier period at full code.
 
-**Supply impedance.** Beyond the macro's decoupling, each of vdd, vddpa and vss should reach a stiff supply through no more than 1 nH and 0.1 ohm, about one short bond wire each. That is what the supply bench assumes, with an ideal supply on the board side. There, at ss, -40 C and 1.62 V, the macro still gave 10.47 dBm at full code and 1.07 degrees of AM-PM, and each rail moved by at most 35 mV against the macro's own ground (CI run named under Specification). The array's return current flows through vss, so the macro's ground moved by up to 84 mV at the carrier against the board's (earlier run, design notes, Supply bench). A second vss bond wire or a downbond would lower that bounce (not simulated).
+**Supply impedance.** Beyond the macro's decoupling, each of vdd, vddpa and vss should reach a stiff supply through no more than 1 nH and 0.1 ohm, about one short bond wire each. That is what the supply bench assumes, with an ideal supply on the board side. There, at ss, -40 C and 1.62 V, with the code held at zero for the first 37 carrier periods and then stepped upward through the 16 AM-PM codes from 16 to 255, 8 periods each, the macro still gave 10.47 dBm at full code and 1.07 degrees of AM-PM, and each rail moved by at most 35 mV against the macro's own ground (CI run named under Specification). After a step from full code down to code 16, the bond wires ring with the decoupling, and the AM-PM behind this package fails the 6-degree limit. No supply impedance has yet been shown to hold the AM-PM after such steps. The array's return current flows through vss, so the macro's ground moved by up to 84 mV at the carrier against the board's (earlier run, design notes, Supply bench). A second vss bond wire or a downbond would lower that bounce (not simulated).
 
 **LO drive.** Each of lo_p and lo_n needs a sine of at least 250 mV amplitude from a 50-ohm source at 915 MHz. The inputs are AC-coupled through 0.52 pF MIM capacitors and biased at the receiver's own trip point, so no external bias is needed. The receiver starts in under 7 ns at every corner.
 

@@ -647,7 +647,7 @@ The standby figure is from `signoff sim signoff/sarcap.toml standby --corner ff_
 
 ## Supply bench
 
-The supply bench (`benches/supply.sp`, `benches/supply_post.py`) runs ampm's stepped transient behind a package model. Each of vdd, vddpa and vss reaches the board through one bond wire of 1 nH and 0.1 ohm, and the macro's decoupling sits inside it. The receiver, tree, cells and core are the `pa` level, the network and load sit on the board, and u, b and en come through sky130_fd_sc_hd__buf_2 on the rails inside the package, as they would from the control block. The timing is ampm's, so the post script takes pout, AM-PM and the plate duty with ampm's own code and adds the peak-to-peak of each rail against vss inside the package over every step's measured periods.
+The supply bench (`benches/supply.sp`, `benches/supply_post.py`) runs ampm's stepped transient behind a package model. Each of vdd, vddpa and vss reaches the board through one bond wire of 1 nH and 0.1 ohm, and the macro's decoupling sits inside it. The receiver, tree, cells and core are the `pa` level, the network and load sit on the board, and u, b and en come through sky130_fd_sc_hd__buf_2 on the rails inside the package, as they would from the control block. The code stays at zero for the first 37 carrier periods, with the receiver enabled from 1 ns, and then steps upward through ampm's 16 codes from 16 to 255, 8 periods each, the last 4 measured. The post script takes pout, AM-PM and the plate duty with ampm's own code at these times and adds the peak-to-peak of each rail against vss inside the package over every step's measured periods. The supply_ampm row holds for this order only (datasheet, Integration).
 
 At ss_cold (`signoff sim signoff/sarcap.toml supply --corner ss_cold`, commit 754a568) against ampm with ideal supplies on the same circuit (the run without mismatch of `make mismatch`, commit cf22cf1):
 
