@@ -15,7 +15,7 @@ A differential LO at the carrier is squared up by a self-biased receiver and spr
 
 ## Results
 
-Every figure below comes from one clean-clone CI run (`.ci/run` with an empty HOME) of commit 7fa7837 on 2026-12-21, on 8 cores. The amplifier's configuration ended SIGNOFF OPEN: every binding row is met at every corner, all four planted faults of this configuration are caught, and the one row that fails is on the pending list: the project's own model_phase_error at ff_hot. The core's own configuration ended SIGNOFF PASS in the same run, with DRC, LVS, its top-plate capacitance (4.196 pF at tt) and its planted layout fault. The core (finals and array) is simulated from its drawn layout's extraction, and the rest of the circuit from its schematic. The From column says which, read from the cells that each bench's runs were given, because signoff labels every figure of this configuration as schematic (a `tool:` row in the pending list). `scripts/results_table.py` wrote this table from the run's `spec/values.csv`. A column such as `tt vdd=1.62` is the corner with the supply that a row sets, and `ss_cold mismatch` holds fixed-seed mismatch samples (10 for dnl_unary, 3 for ampm_mismatch). The datasheet (`doc/datasheet.md`) gives the same table with the ports, the model and integration notes.
+Every figure below comes from one clean-clone CI run (`.ci/run` with an empty HOME) of commit 7fa7837 on 2026-12-21, on 8 cores. The clean-clone run of commit 1f1a769 on the same day, after which only documents and comments had changed, gave every figure of the table again to the digit and the same verdicts. The amplifier's configuration ended SIGNOFF OPEN: every binding row is met at every corner, all four planted faults of this configuration are caught, and the one row that fails is on the pending list: the project's own model_phase_error at ff_hot. The core's own configuration ended SIGNOFF PASS in the same run, with DRC, LVS, its top-plate capacitance (4.196 pF at tt) and its planted layout fault. The core (finals and array) is simulated from its drawn layout's extraction, and the rest of the circuit from its schematic. The From column says which, read from the cells that each bench's runs were given, because signoff labels every figure of this configuration as schematic (a `tool:` row in the pending list). `scripts/results_table.py` wrote this table from the run's `spec/values.csv`. A column such as `tt vdd=1.62` is the corner with the supply that a row sets, and `ss_cold mismatch` holds fixed-seed mismatch samples (10 for dnl_unary, 3 for ampm_mismatch). The datasheet (`doc/datasheet.md`) gives the same table with the ports, the model and integration notes.
 
 | Row | Limit | tt | tt vdd=1.62 | ss_cold | ss_cold mismatch | ss_hot | ff_hot | ff_hot vdd=1.62 | From |
 |---|---|---|---|---|---|---|---|---|---|
@@ -149,23 +149,23 @@ Eight benches are plain ngspice decks in `benches/`, and five (model, agree, ret
 | logic | Command bench: the control block's self-checking testbench and reset test in Icarus Verilog around the model, no corners | failures, unknown_outputs |
 | flow | Control block through the stock OpenROAD flow (`scripts/flow.sh`), run afresh in the bench's own folder, no corners | violations, setup_slack_ns, hold_slack_ns |
 
-Wall time of each bench run in the CI run named under Results, with up to 4 runs side by side on 8 cores (from the run folders' file times, `scripts/results_table.py --times`). Each simulation is one ngspice thread, so these minutes are close to CPU minutes. The whole of `.ci/run` took 33.6 minutes and 112.4 CPU-minutes (user and system time of it and all it started, from `/usr/bin/time -v`), against the 150 aimed at. The 53 bench runs took 96.3 of them, and the rest is the build (about 2), pytest (about 2, most of it the model's tests), the core's own configuration (about 1) and the four faults of this configuration (241 s with 4 side by side): the crossed LSB bits remake the layout and extraction and run dnl at the four corners, the half-width pre-driver runs the model bench at the four corners, the wrong-phase latch runs retime at ss_cold and ff_hot, and the synchronous shutdown runs the logic bench. A second clean-clone run of the same circuit (commit abaf019, which changed only documents and the mismatch record's script) gave every figure of the table again to the digit, but took 141.9 CPU-minutes and 41.9 minutes: each bench run took 1.2 to 1.55 times as long as in the first (flow and logic excepted), so the machine's speed varied by that much between the two runs, and the budget holds with about 8 CPU-minutes to spare at the slower of them. The wall time of the two, 33.6 and 41.9 minutes, stays a pending target against about 30. The two clean-clone runs before these, with the bank at a 10 ps step, took 147.7 and 154.6 CPU-minutes and 45.1 and 47.1 minutes. Since then ampm, agree, supply and retime step at most 15 ps, which reads AM-PM up to 0.12 degree higher, pout up to 0.007 dB lower and the shortest retime pulse up to 0.26 point lower than a 10 ps step, the safe side of each row, and the plate duty within 0.03 point (design notes, section Bench run times), and tx measures 8 periods instead of 16. signoff runs at most four runs side by side (`make signoff`), because each ngspice run holds a few hundred MB of per-device model cards and contends for memory: one deck took 1.07 times its CPU time alone with four side by side and 1.32 times with eight.
+Wall time of each bench run in the CI run named under Results, with up to 4 runs side by side on 8 cores (from the run folders' file times, `scripts/results_table.py --times`). Each simulation is one ngspice thread, so these minutes are close to CPU minutes. The whole of `.ci/run` took 33.6 minutes and 112.4 CPU-minutes (user and system time of it and all it started, from `/usr/bin/time -v`), against the 150 aimed at. The 53 bench runs took 96.3 of them, and the rest is the build (about 2), pytest (about 2, most of it the model's tests), the core's own configuration (about 1) and the four faults of this configuration (241 s with 4 side by side): the crossed LSB bits remake the layout and extraction and run dnl at the four corners, the half-width pre-driver runs the model bench at the four corners, the wrong-phase latch runs retime at ss_cold and ff_hot, and the synchronous shutdown runs the logic bench. A second clean-clone run of the same circuit (commit abaf019, which changed only documents and the mismatch record's script) gave every figure of the table again to the digit, but took 141.9 CPU-minutes and 41.9 minutes: each bench run took 1.2 to 1.55 times as long as in the first (flow and logic excepted), so the machine's speed varied by that much between the two runs, and the budget holds with about 8 CPU-minutes to spare at the slower of them. A third clean-clone run, of commit 1f1a769 (the same circuit and benches, documents and comments changed), again gave every figure to the digit and took 44.0 CPU-minutes (user 2,582 s, system 57 s) and 13.3 minutes, each bench taking 2.0 to 3.2 times fewer minutes than in the first (rxloop excepted, last column of the table below). Only this third run met the about 30 minutes aimed at, so on this machine the same CI took 13.3 to 41.9 minutes, and the wall time stays a pending target. The two clean-clone runs before these, with the bank at a 10 ps step, took 147.7 and 154.6 CPU-minutes and 45.1 and 47.1 minutes. Since then ampm, agree, supply and retime step at most 15 ps, which reads AM-PM up to 0.12 degree higher, pout up to 0.007 dB lower and the shortest retime pulse up to 0.26 point lower than a 10 ps step, the safe side of each row, and the plate duty within 0.03 point (design notes, section Bench run times), and tx measures 8 periods instead of 16. signoff runs at most four runs side by side (`make signoff`), because each ngspice run holds a few hundred MB of per-device model cards and contends for memory: one deck took 1.07 times its CPU time alone with four side by side and 1.32 times with eight.
 
-| Bench | Runs | Minutes a run | Minutes in all |
-|---|---|---|---|
-| ampm | 9 | 2.0 to 3.0 | 23.7 |
-| tx | 4 | 4.4 to 4.8 | 18.6 |
-| agree | 4 | 3.6 to 4.3 | 15.5 |
-| dnl | 14 | 0.5 to 0.8 | 9.1 |
-| standby | 1 | 9.1 | 9.1 |
-| retime | 2 | 2.1 to 2.2 | 4.3 |
-| supply | 1 | 3.9 | 3.9 |
-| flow | 1 | 3.8 | 3.8 |
-| model | 4 | 0.9 to 1.0 | 3.8 |
-| div | 4 | 0.7 to 0.9 | 3.2 |
-| rxstart | 4 | 0.2 | 0.8 |
-| logic | 1 | 0.3 | 0.3 |
-| rxloop | 4 | 0.0 | 0.0 |
-| all | 53 | | 96.3 |
+| Bench | Runs | Minutes a run | Minutes in all | Minutes in all, run of 1f1a769 |
+|---|---|---|---|---|
+| ampm | 9 | 2.0 to 3.0 | 23.7 | 7.6 |
+| tx | 4 | 4.4 to 4.8 | 18.6 | 8.3 |
+| agree | 4 | 3.6 to 4.3 | 15.5 | 5.5 |
+| dnl | 14 | 0.5 to 0.8 | 9.1 | 3.7 |
+| standby | 1 | 9.1 | 9.1 | 4.2 |
+| retime | 2 | 2.1 to 2.2 | 4.3 | 1.9 |
+| supply | 1 | 3.9 | 3.9 | 1.4 |
+| flow | 1 | 3.8 | 3.8 | 1.2 |
+| model | 4 | 0.9 to 1.0 | 3.8 | 1.2 |
+| div | 4 | 0.7 to 0.9 | 3.2 | 1.1 |
+| rxstart | 4 | 0.2 | 0.8 | 0.4 |
+| logic | 1 | 0.3 | 0.3 | 0.1 |
+| rxloop | 4 | 0.0 | 0.0 | 0.1 |
+| all | 53 | | 96.3 | 36.7 |
 
 The lock holds pout at 1.62 V from the slow corners' own ampm runs, so those corners no longer repeat their run. tx ends 106 ns after en and measures its last 8 periods, so a wake-up later than about 97 ns fails the run instead of being measured. standby, div and rxstart end once their rows are decided, and each fails or gives no figure when its event falls outside its window (design notes, section Bench run times).
