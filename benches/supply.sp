@@ -1,6 +1,6 @@
 * supply: ampm's stepped transient behind a package model of vdd, vddpa and vss, with the macro's decoupling
-* ampm's 16 codes stepped upward from code zero, 37 periods at zero and then 8 a code; benches/supply_post.py
-* measures with ampm's post code at these times.
+* ampm's 16 codes stepped upward from code zero, at the longer steps of tstart and tseg below;
+* benches/supply_post.py measures with ampm's post code at these times.
 .include ../spice/sarcap.spice
 .include network.spice
 
